@@ -1,0 +1,30 @@
+VENV := build/venv
+PYTHON ?= $(VENV)/bin/python
+CONFIG := signoff/cdac7.toml
+
+.PHONY: all gds netlists test pytest signoff clean
+
+all: gds netlists
+
+$(VENV)/bin/python: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --no-cache-dir -e ".[test]"
+	touch $@
+
+gds: $(PYTHON)
+	$(PYTHON) -m shimtile.build --out build/gds
+
+netlists: gds
+	signoff extract $(CONFIG)
+
+test: all pytest signoff
+
+pytest: $(PYTHON)
+	$(PYTHON) -m pytest -q tests
+
+# exits non-zero on SIGNOFF FAIL or ERROR, zero on PASS or OPEN
+signoff: gds
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,94 @@
+"""Builds the GDS of every signoff cell into one folder."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from shimtile import tech
+from shimtile.cells import guardring, unitcap
+from shimtile.draw import Drawing, RuleError, new_layout, to_dbu
+
+
+def unit(w, l):
+    def build(layout, name):
+        return unitcap.draw(layout, w, l, name=name)
+    return build
+
+
+def ringcap(w, l, rings=("p",), ring_width=0.41, clearance=0.5):
+    """A unit capacitor inside tap rings, listed from the inside out.
+
+    A p ring is tied to vss; an n ring is tied to vdd and carries an nwell
+    under the whole area it encloses.
+    """
+    nets = {"p": "vss", "n": "vdd"}
+
+    def build(layout, name):
+        drawing = Drawing(layout, name)
+        cap = unitcap.draw(layout, w, l, name=f"{name}_unit", pins=False)
+        drawing.place(cap.cell)
+
+        width = to_dbu(ring_width)
+        gap = to_dbu(clearance)
+        inner = cap.bbox().enlarged(gap, gap)
+        guardring.check(inner.width() / 1000, inner.height() / 1000, ring_width)
+        previous = None
+        for kind in rings:
+            if previous is not None:
+                gap = guardring.ring_extent(previous, width) + guardring.ring_gap(previous, kind)
+                inner = inner.enlarged(gap, gap)
+            inner = guardring.draw_ring(drawing, inner, width, kind, nets[kind])
+            previous = kind
+
+        capm = cap.cell.bbox_per_layer(layout.layer(*tech.layer("capm")))
+        met4 = cap.cell.bbox_per_layer(layout.layer(*tech.layer("met4")))
+        drawing.pin("met4", "top", met4)
+        rim = to_dbu(tech.rule("capm.3"))
+        drawing.pin("met3", "bot", db.Box(capm.left - rim, capm.bottom, capm.left, capm.top))
+        return drawing
+    return build
+
+
+# every cell that signoff/cdac7.toml lists, by name
+CELLS = {
+    "unitcap_1x1": unit(1.0, 1.0),
+    "unitcap_4x4": unit(4.0, 4.0),
+    "ringcap_4x4": ringcap(4.0, 4.0),
+    "wellcap_4x4": ringcap(4.0, 4.0, rings=("n", "p")),
+}
+
+
+def build_cell(name, folder):
+    """Writes folder/name.gds; a rule error leaves no file behind."""
+    layout = new_layout()
+    CELLS[name](layout, name)
+    path = Path(folder) / f"{name}.gds"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(f".{name}.part.gds")
+    layout.write(str(partial))
+    partial.replace(path)
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/gds")
+    parser.add_argument("cells", nargs="*", help="default: every cell")
+    args = parser.parse_args(argv)
+    names = args.cells or list(CELLS)
+    for name in names:
+        if name not in CELLS:
+            parser.error(f"no cell named {name}; cells are {', '.join(CELLS)}")
+    try:
+        for name in names:
+            print(build_cell(name, args.out))
+    except RuleError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,111 @@
+"""Figures read from the sky130A model files under PDK_ROOT."""
+
+import ast
+import operator
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+PROCESS = "sky130A"
+PASSIVES = ("nom", "high", "low")
+
+
+class KitError(RuntimeError):
+    """The kit, a model file or a parameter in it is missing or unreadable."""
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    path = Path(root) / PROCESS
+    if not path.is_dir():
+        raise KitError(f"{path} is not a folder: PDK_ROOT must hold {PROCESS}")
+    return path
+
+
+def model_dir():
+    return pdk_root() / "libs.tech" / "combined" / "continuous"
+
+
+def read_model_file(name):
+    path = model_dir() / name
+    if not path.is_file():
+        raise KitError(f"model file {path} is missing")
+    return path.read_text()
+
+
+_OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub,
+              ast.Mult: operator.mul, ast.Div: operator.truediv,
+              ast.USub: operator.neg, ast.UAdd: operator.pos}
+
+
+def evaluate(expression, names):
+    """Arithmetic of numbers and named parameters, nothing else."""
+
+    def walk(node):
+        if isinstance(node, ast.Expression):
+            return walk(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name) and node.id in names:
+            return float(names[node.id])
+        if isinstance(node, ast.BinOp) and type(node.op) in _OPERATORS:
+            return _OPERATORS[type(node.op)](walk(node.left), walk(node.right))
+        if isinstance(node, ast.UnaryOp) and type(node.op) in _OPERATORS:
+            return _OPERATORS[type(node.op)](walk(node.operand))
+        raise KitError(f"cannot evaluate {expression!r}")
+
+    try:
+        tree = ast.parse(expression.strip(), mode="eval")
+    except SyntaxError as error:
+        raise KitError(f"cannot parse {expression!r}") from error
+    return walk(tree)
+
+
+def _corner_param(text, name, source):
+    # the nominal part sits in braces, the process spread follows it
+    match = re.search(r"^\.param\s+" + name + r"\s*=\s*\{([^}]*)\}", text, re.MULTILINE)
+    if not match:
+        raise KitError(f"{name} is not in {source}")
+    return evaluate(match.group(1), {"corner_factor": 1.0})
+
+
+@dataclass(frozen=True)
+class Mim:
+    """sky130_fd_pr__cap_mim_m3_1: C = ca (w + dw)(l + dw), sigma = mismatch / sqrt(area)."""
+
+    ca_f_per_um2: float
+    dw_um: float
+    mismatch: float
+    passives: str
+
+    def capacitance(self, w, l):
+        """Capacitance in F of a w by l um plate."""
+        return self.ca_f_per_um2 * (w + self.dw_um) * (l + self.dw_um)
+
+    def sigma(self, w, l):
+        """Relative standard deviation of one plate's capacitance."""
+        return self.mismatch / ((w + self.dw_um) * (l + self.dw_um)) ** 0.5
+
+
+def mim(passives="nom"):
+    if passives not in PASSIVES:
+        raise KitError(f"passive corner {passives!r} is not one of {PASSIVES}")
+    source = f"parameters_cap_{passives}.spice"
+    text = read_model_file(source)
+    ca = _corner_param(text, "sw_cap_mim_ca", source)
+    dw = _corner_param(text, "sw_cap_mim_dw", source)
+
+    text = read_model_file("models_global.spice")
+    match = re.search(r"\bsw_mm_cmim\s*=\s*([-+0-9.eE]+)", text)
+    if not match:
+        raise KitError("sw_mm_cmim is not in models_global.spice")
+    try:
+        mismatch = float(match.group(1))
+    except ValueError as error:
+        raise KitError(f"sw_mm_cmim = {match.group(1)!r} is not a number") from error
+
+    # the model takes w and l in um, so ca is in F per um2 and dw in m
+    return Mim(ca_f_per_um2=ca, dw_um=dw * 1e6, mismatch=mismatch, passives=passives)

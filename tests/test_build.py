@@ -1,0 +1,44 @@
+import tomllib
+
+import klayout.db as db
+import pytest
+
+from conftest import ROOT
+from shimtile import build
+
+
+def test_every_cell_builds_on_grid(tmp_path):
+    for name in build.CELLS:
+        path = build.build_cell(name, tmp_path)
+        layout = db.Layout()
+        layout.read(str(path))
+        top = layout.top_cell()
+        assert top.name == name
+        for index in layout.layer_indexes():
+            for shape in top.begin_shapes_rec(index).each():
+                pass
+            region = db.Region(top.begin_shapes_rec(index))
+            for polygon in region.each():
+                for point in polygon.each_point_hull():
+                    assert point.x % 5 == 0 and point.y % 5 == 0, (name, point)
+
+
+def test_rule_error_writes_nothing(tmp_path, monkeypatch, capsys):
+    monkeypatch.setitem(build.CELLS, "bad_unit", build.unit(0.995, 1.0))
+    assert build.main(["--out", str(tmp_path), "bad_unit"]) == 1
+    assert "capm.1" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_unknown_cell(tmp_path):
+    with pytest.raises(SystemExit):
+        build.main(["--out", str(tmp_path), "nokit_cell"])
+
+
+def test_config_lists_every_cell_with_a_schematic():
+    config = tomllib.loads((ROOT / "signoff" / "cdac7.toml").read_text())
+    listed = config["library"]["cells"]
+    assert sorted(listed) == sorted(build.CELLS)
+    for name in listed:
+        text = (ROOT / "cells" / f"{name}.spice").read_text()
+        assert f".subckt {name} " in text

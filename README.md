@@ -1,0 +1,53 @@
+# Shimtile
+
+Shimtile is a Python layout library for the SkyWater SKY130 process (sky130A). It draws the matched structures of SAR converters with klayout.db: unit MIM capacitors, common-centroid capacitor arrays with dummies, transmission gates, bottom-plate switch inverters and guard rings. The library is proved on cdac7, a 7-bit charge-redistribution capacitor DAC with its sampling switch, described in the Shimtile architecture and specified by signoff/cdac7.limits.toml.
+
+Every layout is drawn by the project's own generators on the 5 nm grid. No kit PCell or kit cell is read or copied. Each signed-off cell has a schematic in cells/, written apart from the layout.
+
+## Cells
+
+| Cell | Content | Ports |
+| --- | --- | --- |
+| unitcap_1x1 | one sky130_fd_pr__cap_mim_m3_1, 1 x 1 um, the least plate that capm.1 allows | top, bot |
+| unitcap_4x4 | the same unit at 4 x 4 um | top, bot |
+| ringcap_4x4 | a 4 x 4 um unit inside a p+ substrate ring | top, bot, vss |
+| wellcap_4x4 | a 4 x 4 um unit over an nwell with its n+ ring, inside a p+ substrate ring | top, bot, vdd, vss |
+
+The top plate (capm, through a via3 array to met4) is the `top` port and the met3 bottom plate is `bot`. The p+ ring is tied to vss and the n+ ring to vdd, both on met1.
+
+## Use on a fresh machine
+
+The machine must have python3 with venv, make, Magic, Netgen, ngspice, the sky130A kit under `PDK_ROOT`, and `signoff`. The Python packages (klayout, numpy, pytest) are installed from the package registry into build/venv by the first `make`. Two commands do the work:
+
+| Command | What it does |
+| --- | --- |
+| `make` | builds every GDS into build/gds and every extracted netlist into build/extracted |
+| `make test` | runs the unit tests and `signoff run signoff/cdac7.toml` |
+
+`make test` fails when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR. CI runs `bash .ci/run`, which installs the Debian packages it needs, checks for the tools above, prints signoff/pending, and calls both commands.
+
+## Sign-off
+
+`signoff` is a required tool and is installed with the machine. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every specification row not met yet and every part of the architecture not built yet. Rows whose reason starts with `tool:` are items that signoff itself cannot judge, and a unit test (shimtile/pending.py) checks them against what is built.
+
+The specification signoff/cdac7.limits.toml is a copy of the locked file and must not be edited. It is refreshed from the lock, from the project's root, with
+
+```
+rsync -rl --exclude pending ../shared/lock/ .
+```
+
+## Layout
+
+| Path | Content |
+| --- | --- |
+| shimtile/tech.py | sky130A layers and the drawing rules that the generators use, under the kit's rule names |
+| shimtile/draw.py | boxes, rings, cut arrays, labels and pins on the grid |
+| shimtile/kit.py | MIM constants read from the kit's model files |
+| shimtile/cells/ | generators: unitcap, guardring |
+| shimtile/build.py | the list of signoff cells and the GDS writer |
+| cells/ | schematics, one SPICE subcircuit for each cell |
+| signoff/ | cdac7.toml, the locked limits and the pending list |
+| tests/ | pytest cases |
+| doc/ | design review table |
+
+A generator stops with an error that names the broken rule, and writes no GDS, when it is given a size below a rule, off the grid, negative or not a number.
