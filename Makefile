@@ -1,6 +1,8 @@
 VENV := build/venv
 PYTHON ?= $(VENV)/bin/python
 CONFIG := signoff/cdac7.toml
+# the venv is made only when it is the python in use
+SETUP := $(filter $(VENV)/bin/python,$(PYTHON))
 
 .PHONY: all gds netlists test pytest signoff clean
 
@@ -11,7 +13,7 @@ $(VENV)/bin/python: pyproject.toml
 	$(VENV)/bin/python -m pip install -q --no-cache-dir -e ".[test]"
 	touch $@
 
-gds: $(PYTHON)
+gds: $(SETUP)
 	$(PYTHON) -m shimtile.build --out build/gds
 
 netlists: gds
@@ -19,7 +21,7 @@ netlists: gds
 
 test: all pytest signoff
 
-pytest: $(PYTHON)
+pytest: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
 # exits non-zero on SIGNOFF FAIL or ERROR, zero on PASS or OPEN

@@ -54,6 +54,7 @@ def ringcap(w, l, rings=("p",), ring_width=0.41, clearance=0.5):
 # every cell that signoff/cdac7.toml lists, by name
 CELLS = {
     "unitcap_1x1": unit(1.0, 1.0),
+    "unitcap_3p75x3p75": unit(3.75, 3.75),
     "unitcap_4x4": unit(4.0, 4.0),
     "ringcap_4x4": ringcap(4.0, 4.0),
     "wellcap_4x4": ringcap(4.0, 4.0, rings=("n", "p")),

@@ -9,6 +9,7 @@ Every layout is drawn by the project's own generators on the 5 nm grid. No kit P
 | Cell | Content | Ports |
 | --- | --- | --- |
 | unitcap_1x1 | one sky130_fd_pr__cap_mim_m3_1, 1 x 1 um, the least plate that capm.1 allows | top, bot |
+| unitcap_3p75x3p75 | the same unit at 3.75 x 3.75 um, near the size that the area row is expected to set | top, bot |
 | unitcap_4x4 | the same unit at 4 x 4 um | top, bot |
 | ringcap_4x4 | a 4 x 4 um unit inside a p+ substrate ring | top, bot, vss |
 | wellcap_4x4 | a 4 x 4 um unit over an nwell with its n+ ring, inside a p+ substrate ring | top, bot, vdd, vss |
