@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from shimtile import tech
-from shimtile.cells import guardring, unitcap
+from shimtile.cells import bpdrv, guardring, tgate, unitcap
 from shimtile.draw import Drawing, RuleError, new_layout, to_dbu
 
 
@@ -58,6 +58,10 @@ CELLS = {
     "unitcap_4x4": unit(4.0, 4.0),
     "ringcap_4x4": ringcap(4.0, 4.0),
     "wellcap_4x4": ringcap(4.0, 4.0, rings=("n", "p")),
+    "tgate_w10": lambda layout, name: tgate.draw(layout, name, w=10.0),
+    "tgate_w40": lambda layout, name: tgate.draw(layout, name, w=40.0, stage=2.5, pass_gate=1.9),
+    "bpdrv_small": lambda layout, name: bpdrv.draw(layout, name, wn1=0.42, wp1=0.84, wn2=0.42, wp2=0.84),
+    "bpdrv_large": lambda layout, name: bpdrv.draw(layout, name, wn1=0.84, wp1=1.68, wn2=8.0, wp2=16.0, nf2=4),
 }
 
 

@@ -109,3 +109,49 @@ def mim(passives="nom"):
 
     # the model takes w and l in um, so ca is in F per um2 and dw in m
     return Mim(ca_f_per_um2=ca, dw_um=dw * 1e6, mismatch=mismatch, passives=passives)
+
+
+EPSILON_OX = 3.9 * 8.854e-12
+
+# nfet bin parameters that the hand figures use
+BIN_PARAMETERS = ("lmin", "lmax", "wmin", "wmax", "u0", "vth0", "toxe", "k1", "rdsw")
+
+
+@dataclass(frozen=True)
+class MosBin:
+    """One bin of a kit transistor model, in SI units."""
+
+    name: str
+    u0: float
+    vth0: float
+    toxe: float
+    k1: float
+    rdsw: float
+
+    @property
+    def cox(self):
+        return EPSILON_OX / self.toxe
+
+
+def mos_bin(device, w_finger, l):
+    """The model bin of device for one finger of w_finger by l um."""
+    text = read_model_file("models_fet.spice")
+    match = re.search(r"^\.subckt\s+" + device + r"\s", text, re.MULTILINE)
+    if not match:
+        raise KitError(f"{device} is not in models_fet.spice")
+    end = text.find(".ends", match.end())
+    if end < 0:
+        raise KitError(f"{device} has no .ends in models_fet.spice")
+    body = text[match.end():end]
+    w, length = w_finger * 1e-6, l * 1e-6
+    for model in re.split(r"\n\.model\s+", body)[1:]:
+        values = {}
+        for name in BIN_PARAMETERS:
+            found = re.search(r"\b" + name + r"\s*=\s*([-+0-9.eE]+)(?=\s|$)", model)
+            if not found:
+                raise KitError(f"{name} is missing from model {model.split()[0]} of {device}")
+            values[name] = float(found.group(1))
+        if values["lmin"] <= length < values["lmax"] and values["wmin"] <= w < values["wmax"]:
+            return MosBin(model.split()[0], values["u0"], values["vth0"], values["toxe"],
+                          values["k1"], values["rdsw"])
+    raise KitError(f"no bin of {device} holds w = {w_finger} um, l = {l} um")

@@ -1,0 +1,295 @@
+"""Columns of an nfet below a mirrored pfet, with their rings and wiring.
+
+Each column holds at most one nfet and one pfet. The pfets sit in one nwell
+inside an n+ ring, and the whole cell inside a p+ ring. Every connection
+leaves its terminal on a met3 strap; a net with terminals at more than one x
+runs on a met2 track in the band between the two rows, so no two nets ever
+cross on one layer.
+"""
+
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from shimtile import devices, tech
+from shimtile.cells import guardring
+from shimtile.draw import Drawing, to_dbu
+
+RAILS = {"nfet": "vss", "pfet": "vdd"}
+
+
+def r(name):
+    return to_dbu(tech.rule(name))
+
+
+RING = 410
+GAP = 300
+SLOT = 650
+TRACK = 300
+TRACK_PITCH = 650
+STRAP = r("via2.1a") + 2 * r("m3.4")
+PAD2 = r("via2.1a") + 2 * r("via2.5")
+PAD1 = r("via.1a") + 2 * r("via.5a")
+
+
+@dataclass
+class Device:
+    kind: str
+    w: float
+    gate: str
+    drain: str
+    source: str
+    nf: int = 1
+    l: float = 0.15
+    shorted: bool = False
+
+
+@dataclass
+class Column:
+    n: Device = None
+    p: Device = None
+
+
+@dataclass
+class Terminal:
+    net: str
+    x: int
+    y: int
+    row: str
+
+
+@dataclass
+class Cell:
+    drawing: Drawing
+    terminals: list = field(default_factory=list)
+    tracks: dict = field(default_factory=dict)
+    straps: dict = field(default_factory=dict)
+
+
+def via_stack(drawing, x, y, bottom):
+    """Cuts from met1 (bottom = "met1") or met2 up to met3, centred on (x, y)."""
+    if bottom == "met1":
+        half = PAD1 // 2
+        drawing.box("met1", x - half, y - half, x + half, y + half)
+        drawing.cuts("via", db.Box(x - half, y - half, x + half, y + half), "via.5a")
+    half = PAD2 // 2
+    pad = drawing.box("met2", x - half, y - half, x + half, y + half)
+    drawing.cuts("via2", pad, "via2.5")
+    half = STRAP // 2
+    drawing.box("met3", x - half, y - half, x + half, y + half)
+
+
+def place_device(drawing, device, name, x, y, mirror):
+    mos = devices.draw(drawing.layout, device.kind, device.w, device.l, device.nf,
+                       name=name, pins=False, well=False, shorted=device.shorted)
+    trans = db.Trans(db.Trans.M0, x, y) if mirror else db.Trans(x, y)
+    drawing.cell.insert(db.CellInstArray(mos.cell.cell_index(), trans))
+    return mos, trans
+
+
+def build(layout, name, columns, ports, probes=()):
+    """Draws the columns, wires every net and labels the ports given by name.
+
+    Nets named in probes get a text label but no pin, so that a bench can
+    reach them in the extracted netlist.
+    """
+    drawing = Drawing(layout, name)
+    cell = Cell(drawing)
+
+    n_devices = [c.n for c in columns if c.n]
+    p_devices = [c.p for c in columns if c.p]
+    n_tallest = max((to_dbu(d.w) // d.nf for d in n_devices), default=0)
+    p_tallest = max((to_dbu(d.w) // d.nf for d in p_devices), default=0)
+
+    lengths = {d.l for d in n_devices + p_devices}
+    if len(lengths) != 1:
+        raise ValueError(f"columns mix gate lengths {sorted(lengths)}")
+    bar_reach, source_reach = devices.reach(lengths.pop())
+
+    # the band height follows from the tracked nets, so they come first
+    places = _places(columns)
+    tracked = [net for net, found in places.items() if len(found) > 1 and net not in RAILS.values()]
+    band_bottom = n_tallest + bar_reach + GAP
+    band_top = band_bottom + len(tracked) * TRACK_PITCH
+    nring_inner_bottom = band_top + GAP + RING
+    p_origin = nring_inner_bottom + GAP + p_tallest + bar_reach
+    nring_inner_top = p_origin + source_reach + GAP
+    for index, net in enumerate(tracked):
+        cell.tracks[net] = band_bottom + index * TRACK_PITCH + TRACK // 2
+
+    # rail sides that a gate can be tied to, from each row
+    cell.rails = {
+        ("nfet", "vdd"): nring_inner_bottom - RING // 2,
+        ("pfet", "vdd"): nring_inner_top + RING // 2,
+        ("nfet", "vss"): -source_reach - GAP - RING // 2,
+        ("pfet", "vss"): nring_inner_top + RING + _nwell_reach() + RING // 2,
+    }
+
+    # columns
+    x = 0
+    right_edges = []
+    for number, column in enumerate(columns):
+        x = _place_column(cell, column, number, x, p_origin)
+        right_edges.append(x)
+        x += GAP
+
+    # rings
+    left = min(t.x for t in cell.terminals) - SLOT
+    right = max(right_edges) + GAP
+    if p_devices:
+        inner = db.Box(left, nring_inner_bottom, right, nring_inner_top)
+        guardring.draw_ring(drawing, inner, RING, "n", "vdd", pin="vdd" in ports)
+        nwell_reach = _nwell_reach()
+        outer_left, outer_right = left - RING - nwell_reach, right + RING + nwell_reach
+        outer_top = nring_inner_top + RING + nwell_reach
+    else:
+        outer_left, outer_right, outer_top = left, right, band_top + GAP
+    inner = db.Box(outer_left, -source_reach - GAP, outer_right, outer_top)
+    guardring.draw_ring(drawing, inner, RING, "p", "vss", pin="vss" in ports)
+
+    # rails
+    for terminal in cell.terminals:
+        if terminal.net in ("vss", "vdd") and terminal.row in ("nsource", "psource"):
+            _rail_stub(drawing, terminal, -source_reach - GAP, nring_inner_top)
+
+    _wire(cell, ports)
+    for net in probes:
+        strap = cell.straps[net]
+        layer = "met2" if net in cell.tracks else "met3"
+        centre = strap.center()
+        drawing.label(layer, net, centre.x, centre.y)
+    return cell
+
+
+def _nwell_reach():
+    return guardring.ring_extent("n", RING) + guardring.ring_gap("n", "p")
+
+
+def _places(columns):
+    """For each net, the distinct x slots of its terminals, as (column, role) pairs."""
+    places = {}
+    for number, column in enumerate(columns):
+        split = _split(column)
+        for device in (column.n, column.p):
+            if device is None:
+                continue
+            gate_role = "gate " + device.kind if split else "gate"
+            places.setdefault(device.gate, set()).add((number, gate_role))
+            places.setdefault(device.drain, set()).add((number, "drain"))
+            if not device.shorted:
+                places.setdefault(device.source, set()).add((number, "source"))
+    return places
+
+
+def _split(column):
+    return bool(column.n and column.p and column.n.gate != column.p.gate)
+
+
+def _place_column(cell, column, number, x, p_origin):
+    """Places one column from x and records its terminals; returns its right edge."""
+    drawing = cell.drawing
+    split = _split(column)
+    device_x = x + (2 if split else 1) * SLOT + GAP
+    gate_slots = {"pfet": x + SLOT // 2, "nfet": x + (SLOT if split else 0) + SLOT // 2}
+
+    right = device_x
+    sources = {}
+    for device, mirror in ((column.n, False), (column.p, True)):
+        if device is None:
+            continue
+        y = p_origin if mirror else 0
+        mos, trans = place_device(drawing, device, f"{drawing.cell.name}_c{number}{device.kind[0]}",
+                                  device_x, y, mirror)
+        right = max(right, device_x + mos.diff.right)
+        row = "p" if mirror else "n"
+
+        gate_bar = trans * mos.gate_bar
+        slot = gate_slots[device.kind]
+        drawing.box("met1", slot - PAD1 // 2, gate_bar.bottom, gate_bar.left + 5, gate_bar.top)
+        cell.terminals.append(Terminal(device.gate, slot, gate_bar.center().y, row + "gate"))
+        if device.gate in ("vss", "vdd"):
+            cell.terminals.append(Terminal(device.gate, slot, cell.rails[(device.kind, device.gate)], "ring"))
+
+        plate = trans * mos.drain_plate
+        drain_x = plate.left + 130
+        drain_y = plate.top - PAD2 // 2 if not mirror else plate.bottom + PAD2 // 2
+        cell.terminals.append(Terminal(device.drain, drain_x, drain_y, row + "drain"))
+
+        if not device.shorted:
+            bar = trans * mos.source_bar
+            sources[row] = (device.source, bar)
+    for row, (net, bar) in sources.items():
+        if net in ("vss", "vdd"):
+            cell.terminals.append(Terminal(net, bar.center().x, bar.center().y, row + "source"))
+            cell.terminals[-1].box = bar
+            continue
+        slot = right + GAP + SLOT // 2
+        drawing.box("met1", bar.right - 5, bar.bottom, slot + PAD1 // 2, bar.top)
+        cell.terminals.append(Terminal(net, slot, bar.center().y, row + "source"))
+    if any(net not in ("vss", "vdd") for net, _ in sources.values()):
+        right += GAP + SLOT
+    return right
+
+
+def _rail_stub(drawing, terminal, bottom, top):
+    bar = terminal.box
+    if terminal.row == "nsource":
+        drawing.box("met1", bar.left, bottom, bar.right, bar.bottom + 5)
+    else:
+        drawing.box("met1", bar.left, bar.top - 5, bar.right, top)
+
+
+def _wire(cell, ports):
+    drawing = cell.drawing
+    by_net = {}
+    for terminal in cell.terminals:
+        if terminal.net in ("vss", "vdd") and terminal.row.endswith("source"):
+            continue
+        key = (terminal.net, terminal.x) if terminal.net in ("vss", "vdd") else terminal.net
+        by_net.setdefault(key, []).append(terminal)
+
+    half = STRAP // 2
+    spans = []
+    for key, terminals in by_net.items():
+        net = terminals[0].net
+        for terminal in terminals:
+            bottom = "met1" if terminal.row.endswith(("gate", "source", "ring")) else "met2"
+            via_stack(drawing, terminal.x, terminal.y, bottom)
+        if net in cell.tracks:
+            y = cell.tracks[net]
+            xs = [t.x for t in terminals]
+            track = drawing.box("met2", min(xs) - PAD2 // 2, y - TRACK // 2, max(xs) + PAD2 // 2, y + TRACK // 2)
+            for terminal in terminals:
+                low, high = sorted((terminal.y, y))
+                spans.append((terminal.x, low - half, high + half, net))
+                drawing.box("met3", terminal.x - half, low - half, terminal.x + half, high + half)
+                drawing.cuts("via2", db.Box(terminal.x - PAD2 // 2, y - TRACK // 2,
+                                            terminal.x + PAD2 // 2, y + TRACK // 2), "via2.4")
+            cell.straps[net] = track
+            if net in ports:
+                drawing.pin("met2", net, track)
+        else:
+            xs = {t.x for t in terminals}
+            if len(xs) != 1:
+                raise ValueError(f"net {net} has terminals at {sorted(xs)} and no track")
+            x = terminals[0].x
+            low = min(t.y for t in terminals) - half
+            high = max(t.y for t in terminals) + half
+            least = int(-(-tech.rule("m3.6") * 1e6 // STRAP))
+            if high - low < least:
+                grow = (least - (high - low) + 9) // 10 * 5
+                low, high = low - grow, high + grow
+            spans.append((x, low, high, net))
+            strap = drawing.box("met3", x - half, low, x + half, high)
+            cell.straps[net] = strap
+            if net in ports and net not in ("vss", "vdd"):
+                drawing.pin("met3", net, strap)
+    _check_spans(spans)
+
+
+def _check_spans(spans):
+    """Straps of two nets must not meet at one x."""
+    for index, (x, low, high, net) in enumerate(spans):
+        for other_x, other_low, other_high, other in spans[index + 1:]:
+            if net != other and abs(x - other_x) < STRAP + r("m3.2") and low < other_high and other_low < high:
+                raise ValueError(f"straps of {net} and {other} meet near x = {x / 1000} um")

@@ -1,0 +1,192 @@
+"""nfet_01v8 and pfet_01v8 drawn from diffusion up.
+
+Gates run vertically and share diffusion. Even diffusion strips are sources,
+odd ones drains. The gates are strapped by a poly bar above the diffusion
+and brought to a met1 bar; the sources join on a met1 bar below, and the
+drains on a met2 plate over the device.
+"""
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from shimtile import tech
+from shimtile.draw import Drawing, RuleError, check_number, check_size, to_dbu
+
+KINDS = {
+    "nfet": ("sky130_fd_pr__nfet_01v8", "nsdm", "nsd.5a"),
+    "pfet": ("sky130_fd_pr__pfet_01v8", "psdm", "psd.5a"),
+}
+
+
+def r(name):
+    return to_dbu(tech.rule(name))
+
+
+def widen_to_area(box, area_rule):
+    """The box widened in x, on the grid, until it holds the rule's least area."""
+    least = tech.rule(area_rule) * 1e6
+    if box.width() * box.height() >= least:
+        return box
+    width = -(-least // box.height())
+    grow = int(-(-(width - box.width()) // 10)) * 5
+    return box.enlarged(grow, 0)
+
+
+@dataclass
+class Mos:
+    """A drawn device and where its terminals are, in dbu of its cell."""
+
+    drawing: Drawing
+    kind: str
+    w: float
+    l: float
+    nf: int
+    diff: db.Box
+    gate_bar: db.Box
+    source_bar: db.Box
+    drain_plate: db.Box
+    gates: list
+
+    @property
+    def cell(self):
+        return self.drawing.cell
+
+    @property
+    def model(self):
+        return KINDS[self.kind][0]
+
+
+def check(kind, w, l, nf):
+    """Finger width, length and count in dbu, or a RuleError naming the rule."""
+    if kind not in KINDS:
+        raise ValueError(f"device kind {kind!r} is neither nfet nor pfet")
+    if isinstance(nf, bool) or not isinstance(nf, int):
+        raise RuleError("device.nf", f"finger count {nf!r} is not a whole number")
+    if nf < tech.rule("device.nf"):
+        raise RuleError("device.nf", f"finger count {nf} is below 1")
+    check_number(w, "w")
+    width_rule = f"{kind}_01v8.w"
+    finger = w / nf
+    finger_dbu = check_size(round(finger, 9), width_rule, f"finger width w / nf = {w} / {nf}")
+    if finger_dbu * nf != to_dbu(w, "w"):
+        raise RuleError("x.1b", f"w = {w} um does not split into {nf} fingers on the grid")
+    l_dbu = check_size(l, "poly.1a", "l")
+    return finger_dbu, l_dbu
+
+
+def draw(layout, kind, w, l, nf=1, name=None, pins=True, well=True, shorted=False):
+    """A device of total width w um, length l um and nf fingers.
+
+    A shorted device (a dummy) has its sources on the drain plate as well.
+    """
+    finger, length = check(kind, w, l, nf)
+    drawing = Drawing(layout, name or f"{kind}_w{w:g}_l{l:g}_nf{nf}".replace(".", "p"))
+
+    contact = r("licon.1")
+    inner_sd = 2 * r("licon.11") + contact
+    end_sd = max(r("licon.11") + contact + r("licon.5a"), r("poly.7"))
+
+    # diffusion strips and gates along x
+    columns = []
+    gates = []
+    x = 0
+    for index in range(nf + 1):
+        end = index in (0, nf)
+        width = end_sd if end else inner_sd
+        if index == 0:
+            centre = x + width - r("licon.11") - contact // 2
+        elif index == nf:
+            centre = x + r("licon.11") + contact // 2
+        else:
+            centre = x + width // 2
+        columns.append(centre)
+        x += width
+        if index < nf:
+            gates.append(db.Box(x, 0, x + length, finger))
+            x += length
+    diff = drawing.box("diff", 0, 0, x, finger)
+
+    # implant and well
+    model, implant, enclosure_rule = KINDS[kind]
+    grown = diff.enlarged(r(enclosure_rule), r(enclosure_rule))
+    drawing.box(implant, grown.left, grown.bottom, grown.right, grown.top)
+    if kind == "pfet" and well:
+        grown = diff.enlarged(r("difftap.8"), r("difftap.8"))
+        least = r("nwell.1")
+        grow_x = max(0, least - grown.width() + 9) // 10 * 5
+        grow_y = max(0, least - grown.height() + 9) // 10 * 5
+        grown = grown.enlarged(grow_x, grow_y)
+        drawing.box("nwell", grown.left, grown.bottom, grown.right, grown.top)
+
+    # gates and their poly bar
+    poly_contact_gap = max(r("licon.14"), r("licon.9"))
+    bar_bottom = finger + poly_contact_gap - r("licon.8")
+    bar_top = bar_bottom + contact + 2 * r("licon.8")
+    least_bar = contact + 2 * r("licon.8a")
+    left, right = gates[0].left, gates[-1].right
+    if right - left < least_bar:
+        grow = (least_bar - (right - left) + 9) // 10 * 5
+        left, right = left - grow, right + grow
+    for gate in gates:
+        drawing.box("poly", gate.left, -r("poly.8"), gate.right, bar_bottom)
+    bar = drawing.box("poly", left, bar_bottom, right, bar_top)
+    drawing.cuts("licon", bar, enclosure=(r("licon.8a"), r("licon.8")))
+    licons = [s.box for s in drawing.shapes("licon").each() if s.box.bottom >= bar_bottom]
+    cut_left = min(b.left for b in licons)
+    cut_right = max(b.right for b in licons)
+    npc = db.Box(cut_left, bar_bottom + r("licon.8"), cut_right, bar_top - r("licon.8"))
+    npc = npc.enlarged(r("licon.15"), r("licon.15"))
+    drawing.box("npc", npc.left, npc.bottom, npc.right, npc.top)
+
+    li_bar = widen_to_area(db.Box(cut_left - r("li.5"), bar_bottom + r("licon.8"),
+                                  cut_right + r("li.5"), bar_top - r("licon.8")), "li.6")
+    drawing.box("li1", li_bar.left, li_bar.bottom, li_bar.right, li_bar.top)
+    drawing.cuts("mcon", db.Box(cut_left - r("li.5"), li_bar.bottom, cut_right + r("li.5"), li_bar.top),
+                 enclosure=(r("li.5"), 0))
+    gate_bar = widen_to_area(db.Box(cut_left - r("m1.5"), li_bar.bottom - r("m1.4"),
+                                    cut_right + r("m1.5"), li_bar.top + r("m1.4")), "m1.6")
+    drawing.box("met1", gate_bar.left, gate_bar.bottom, gate_bar.right, gate_bar.top)
+
+    # contact columns
+    strip = contact // 2
+    metal = contact // 2 + r("via.4a") + (to_dbu(tech.rule("via.1a")) - contact) // 2
+    li_low, li_high = -r("li.5") + r("licon.5c"), finger + r("li.5") - r("licon.5c")
+    source_top = -r("m1.2") + li_low
+    source_bar = db.Box(0, source_top - (2 * metal), x, source_top)
+    drains = []
+    for index, centre in enumerate(columns):
+        column = db.Box(centre - strip, 0, centre + strip, finger)
+        drawing.cuts("licon", column, enclosure=(0, r("licon.5c")))
+        drawing.box("li1", centre - strip, li_low, centre + strip, li_high)
+        drawing.cuts("mcon", column, enclosure=(0, r("licon.5c")))
+        if index % 2 == 0:
+            drawing.box("met1", centre - metal, source_bar.bottom, centre + metal, li_high)
+            if shorted:
+                strip_box = db.Box(centre - metal, li_low, centre + metal, li_high)
+                drawing.cuts("via", strip_box, enclosure=(r("via.4a"), r("via.5a")))
+                drains.append(strip_box)
+        else:
+            strip_box = drawing.box("met1", centre - metal, li_low, centre + metal, li_high)
+            drawing.cuts("via", strip_box, enclosure=(r("via.4a"), r("via.5a")))
+            drains.append(strip_box)
+    drawing.box("met1", source_bar.left, source_bar.bottom, source_bar.right, source_bar.top)
+    plate = db.Box(drains[0].left, drains[0].bottom, drains[-1].right, drains[-1].top)
+    drawing.box("met2", plate.left, plate.bottom, plate.right, plate.top)
+
+    if pins:
+        drawing.pin("met1", "g", gate_bar)
+        drawing.pin("met1", "s", source_bar)
+        drawing.pin("met2", "d", plate)
+    return Mos(drawing, kind, w, l, nf, diff, gate_bar, source_bar, plate, gates)
+
+
+def reach(l=0.15):
+    """How far the gate bar rises above the diff and the source bar falls below it, in dbu.
+
+    Neither depends on the width or the finger count.
+    """
+    from shimtile.draw import new_layout
+
+    mos = draw(new_layout(), "nfet", 0.42, l, pins=False)
+    return mos.gate_bar.top - mos.diff.top, mos.diff.bottom - mos.source_bar.bottom

@@ -13,8 +13,12 @@ Every layout is drawn by the project's own generators on the 5 nm grid. No kit P
 | unitcap_4x4 | the same unit at 4 x 4 um | top, bot |
 | ringcap_4x4 | a 4 x 4 um unit inside a p+ substrate ring | top, bot, vss |
 | wellcap_4x4 | a 4 x 4 um unit over an nwell with its n+ ring, inside a p+ substrate ring | top, bot, vdd, vss |
+| tgate_w10 | sampling switch of 10 um nfet and pfet with half-size dummies and its sample buffer | vin, top, sample, vdd, vss |
+| tgate_w40 | the same switch at 40 um | vin, top, sample, vdd, vss |
+| bpdrv_small | bottom-plate driver, two inverters of least size, the second on vref | d, out, vref, vdd, vss |
+| bpdrv_large | bottom-plate driver with an 8 / 16 um output stage of four fingers | d, out, vref, vdd, vss |
 
-The top plate (capm, through a via3 array to met4) is the `top` port and the met3 bottom plate is `bot`. The p+ ring is tied to vss and the n+ ring to vdd, both on met1.
+The top plate (capm, through a via3 array to met4) is the `top` port and the met3 bottom plate is `bot`. The p+ ring is tied to vss and the n+ ring to vdd, both on met1. In the transistor cells every pfet sits in an nwell inside an n+ ring, and the whole cell inside a p+ ring. `sample` = 1 tracks vin onto top, and `d` = 1 puts the driver's output at vref. The switch is characterised in doc/switch.md.
 
 ## Use on a fresh machine
 
@@ -43,12 +47,16 @@ rsync -rl --exclude pending ../shared/lock/ .
 | --- | --- |
 | shimtile/tech.py | sky130A layers and the drawing rules that the generators use, under the kit's rule names |
 | shimtile/draw.py | boxes, rings, cut arrays, labels and pins on the grid |
-| shimtile/kit.py | MIM constants read from the kit's model files |
-| shimtile/cells/ | generators: unitcap, guardring |
+| shimtile/kit.py | MIM constants and transistor model bins read from the kit's model files |
+| shimtile/devices.py | nfet_01v8 and pfet_01v8 drawn from diffusion up |
+| shimtile/cells/ | generators: unitcap, guardring, tgate, bpdrv, and cmos (columns of devices with their rings and wiring) |
+| shimtile/hand.py | hand figures that simulated figures are compared with |
+| shimtile/pending.py | the check of the project's rows in signoff/pending |
 | shimtile/build.py | the list of signoff cells and the GDS writer |
 | cells/ | schematics, one SPICE subcircuit for each cell |
+| benches/ | ngspice benches run by signoff, and studies/ with their own runners |
 | signoff/ | cdac7.toml, the locked limits and the pending list |
 | tests/ | pytest cases |
-| doc/ | design review table |
+| doc/ | design review table, sampling switch |
 
-A generator stops with an error that names the broken rule, and writes no GDS, when it is given a size below a rule, off the grid, negative or not a number.
+A generator stops with an error that names the broken rule, and writes no GDS, when it is given a size below a rule, off the grid, negative or not a number. For a transistor that covers a finger under 0.42 um, a length under 0.15 um and a finger count under 1.

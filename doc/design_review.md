@@ -2,13 +2,13 @@
 
 The findings DR1 to DR12 come from the design review of the cdac7 plan, and the cases of the second review from the review that followed it. Each row names the test or signoff item that covers the finding. A row that says "not covered yet" names the part that will cover it, and that part is listed in signoff/pending.
 
-Built so far: the unit capacitor, the guard rings, the technology rules and the MIM constants read from the kit (tests/test_unitcap.py, tests/test_guardring.py, tests/test_draw.py, tests/test_kit.py), with four cells clean in signoff's drc, lvs and pex.
+Built so far: the unit capacitor, the guard rings, the drawn nfet_01v8 and pfet_01v8, the sampling switch (tgate) and the bottom-plate driver (bpdrv), with nine cells clean in signoff's drc, lvs and pex, and the switch bench described in the sampling switch document (doc/switch.md).
 
 ## Findings of the design review
 
 | Finding | Subject | Covered by |
 | --- | --- | --- |
-| DR1 | the worst CI corner for the switch is tt_1v62, and ss at 0 C is worse still | not covered yet: the sizing tests with measured resistances (part:sizing), the tracking bench at tt_1v62 and ss_1v62 (cdac7:spec:tracking), the halved-gate fault (fault:halved_gate), and the slow and cold crossing (crossings:*) |
+| DR1 | the worst CI corner for the switch is tt_1v62, and ss at 0 C is worse still | partly: the switch bench on the extracted tgate_w10 shows the order (peaks of 5.3 kOhm at tt_1v62, 3.7 kOhm at ss_1v62 and 27 kOhm at ss, 1.62 V, 0 C). Not covered yet: the sizing tests with measured resistances (part:sizing), the tracking bench at tt_1v62 and ss_1v62 (cdac7:spec:tracking), the halved-gate fault (fault:halved_gate), and the slow and cold crossing (crossings:*) |
 | DR2 | tracking and pedestal conflict by a product that width cannot change | not covered yet: the sizing test of the product against 11.4 mV ns (part:sizing), tracking and pedestal at every CI corner (cdac7:spec:tracking, cdac7:spec:pedestal) |
 | DR3 | the drivers are in series with the array during tracking | not covered yet: the tracking bench with ideal sources and with the drivers (bench:tracking), and the joint budget in the sizing code (part:sizing) |
 | DR4 | each driver drives its whole bit | not covered yet: settling at ss_1v62 in both directions (cdac7:spec:settling) and the hand tau of each driver (part:sizing) |
@@ -18,5 +18,15 @@ Built so far: the unit capacitor, the guard rings, the technology rules and the 
 | DR8 | a swap of two mirrored units changes nothing | not covered yet: the swap of units at non-mirrored sites and its layoutcheck case (fault:swapped_units, part:layoutcheck) |
 | DR9 | shared met3 plates break the point symmetry | not covered yet: one uniform pitch in the placer and a compressed-pair case in layoutcheck (part:placer, part:layoutcheck) |
 | DR10 | the area row sets the unit size, and met3 straps would double the block | partly: tech.py carries capm.11 at Magic's 1.34 um and capm.2b at 1.2 um, which set the pitch. Not covered yet: the area sweep (part:sizing) and cap_area_ratio on the built GDS (cdac7:spec:cap_area) |
-| DR11 | the pedestal depends on the edge at the sample port | not covered yet: the sample buffer in the tgate (part:tgate), its edge and skew figures (bench:switch), and the pedestal bench at two fall times (bench:pedestal) |
+| DR11 | the pedestal depends on the edge at the sample port | partly: the tgate buffers sample and drives both gates and both dummies from equal final stages, and the switch bench measures a hold skew of 10.9 ps at ss_1v62 and 5.4 ps at ff_1v98, under 20 ps. Still open: the ng edge is 124 ps at ss_1v62, above about 100 ps, and the hold skew is 38 ps at ss, 1.62 V, 0 C. Not covered yet: the pedestal bench at fall times of 20 ps and 1 ns (bench:pedestal) |
 | DR12 | the energy figure and its hand figure can differ by 2 | not covered yet: the hand count on a two-bit array (part:sizing) and energy_pj against hand_pj (bench:energy) |
+
+## Cases of the second review
+
+The second review read the plan and raised three cases. Each was run as a short study on ideal arrays with the kit's models (benches/studies/review2, `python3 benches/studies/review2/run.py`), and each held for the plan.
+
+| Case | Subject | Result | Status |
+| --- | --- | --- | --- |
+| 1 | neither planned switch meets tracking and pedestal at ss, 1.62 V, 0 C | Holds. With the bodies at the rails, tracking needs about 190 um on 2 pF and the pedestal at vin = 0.2 V allows about 150 um. Tying the bodies to vin needs an isolated pwell over a deep nwell under the nfet, which the plan does not draw. An lvt gate (nfet_01v8_lvt at 0.15 um, pfet_01v8_lvt at 0.35 um) of 18 um met both rows with margin in the study. | still open, listed as crossings:ss_1v62_0c; the switch of the block is chosen by the sizing code (part:sizing) |
+| 2 | the tracking figure misses the charge still missing on the bottom plates | Holds. With 1 ns in the switch and 1 ns in the driver, top minus vin reads 0.43 LSB at 10 ns while the held sample is 0.86 LSB wrong. The tracking bench must open the switch after 10 ns and after long tracking at the same input, and report the larger of the held difference and top minus vin. | not built yet, the rule stands in bench:tracking |
+| 3 | sf and fs are never simulated | Holds for the plan, which names only tt, ss and ff. For the plain 40 um gate on an ideal array the skewed corners stay inside the span of ss and ff, with every pedestal under 0.19 LSB. Settling and tracking at sf and fs need the block. | not built yet, listed as crossings:sf_fs |

@@ -1,0 +1,53 @@
+# Sampling switch
+
+The sampling switch (cell tgate) is an nfet and a pfet of equal width and 0.15 um length between `vin` and `top`. Half-size dummies on `top` are shorted, with their gates on the opposite phase. The `sample` port drives one inverter (s1). From s1, one path runs through an always-on pass gate and an inverter to the nfet gate (ng), and the other through two inverters to the pfet gate (pg). Each final inverter drives one switch gate and the opposite dummy, so the two loads are equal.
+
+| Cell | Switch W (um) | Fingers | Dummies (um) | Final inverters, n / p (um) | First stages, n / p (um) | Pass gate, n / p (um) |
+| --- | --- | --- | --- | --- | --- | --- |
+| tgate_w10 | 10 | 4 | 5 | 2.5 / 5 | 0.84 / 1.68 | 0.63 / 1.26 |
+| tgate_w40 | 40 | 16 | 20 | 10 / 20 | 2.5 / 5 | 1.9 / 3.8 |
+
+The pass gate is the narrower device because the ng path has less wiring. With equal first stages, ng crossed half supply 22 ps before pg at ss_1v62 after extraction, and 7 ps on the schematic.
+
+## Characterisation
+
+The bench `switch` (benches/switch.sp) runs on the extracted tgate_w10. It holds `top` 1 mV below `vin`, sweeps `vin` from 0 to vdd in 5 mV steps with `sample` high, and reports the peak on-resistance and the input where it occurs. A transient then measures the gate edges (10 to 90 %) and the skew at half supply at both edges of `sample`. The hold edge is the falling edge of `sample`, where ng falls and pg rises.
+
+| Corner | Peak Ron (ohm) | At vin (V) | Ron at 0.1 V (ohm) | ng fall (ps) | pg rise (ps) | Hold skew (ps) | ng rise (ps) | pg fall (ps) | Track skew (ps) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt_1v62 | 5320 | 0.885 | 94.7 | 108 | 80 | 19.1 | 110 | 62 | 20.8 |
+| ss_1v62 | 3665 | 0.870 | 124.8 | 124 | 93 | 10.9 | 132 | 74 | 13.0 |
+| ff_1v98 | 723 | 1.200 | 62.3 | 77 | 58 | 5.4 | 76 | 43 | 20.9 |
+| ss, 1.62 V, 0 C (crossing) | 27157 | 0.885 | 97.9 | 117 | 90 | 38.3 | 122 | 66 | 24.5 |
+
+The corners come from signoff/cdac7.limits.toml. The crossing is ss_1v62 with the temperature set to 0 C. The peak is narrowest and highest there, and the corner order of the design review holds: tt_1v62 has a higher peak than ss_1v62, and ss at 0 C is seven times higher still.
+
+The bench `switch_bodies` (benches/switch_bodies.sp) holds the schematic of tgate_w10 beside a variant whose two switch devices have their bodies tied to `vin`. The variant is a study only. An nfet body can leave vss only in an isolated pwell over a deep nwell, which the cell does not draw.
+
+| Case | Peak Ron, bodies at the rails (ohm) | Peak Ron, bodies at vin (ohm) |
+| --- | --- | --- |
+| schematic, ss, 1.62 V, 0 C | 25348 | 2652 |
+
+## Findings
+
+The hold skew is under 20 ps at ss_1v62 and ff_1v98, as design review DR11 asks. The ng edges are 108 to 124 ps at the 1.62 V corners, slower than the "about 100 ps" that DR11 gives. Wider final inverters (3 / 6 um) changed them by less than 1 ps, so the edge is set by the slope at t1, after the pass gate. At the slow and cold crossing the hold skew is 38 ps. Both misses are recorded in the project's design review table.
+
+At ss, 1.62 V, 0 C the 10 um gate peaks at 27 kOhm, which is about 30 times the 900 ohm that the tracking budget allows on 2 pF. Tying the bodies to the input lowers the peak by a factor of 9.6, to 2.65 kOhm.
+
+## Hand check
+
+At tt_1v62 with `vin` = 0.1 V the pfet is off, and the nfet alone sets the resistance. The hand figure is R = L / (u0 Cox W (vgs - vth)) + rdsw / W, with u0, vth0, toxe, k1 and rdsw read from the kit's model bin for one 2.5 um by 0.15 um finger (nshort_model.32), vgs = 1.52 V, and the body effect of vsb = 0.1 V with a surface potential of 0.8 V. It gives 68.2 ohm, against 94.7 ohm simulated, a ratio of 1.39. The hand figure leaves out mobility degradation and the diffusion resistance. tests/test_hand.py repeats this comparison on every test run, and accepts a ratio from 0.75 to 1.5, so a factor of 2 in either direction fails.
+
+## Commands
+
+Every figure above was made from the project's root after `make`:
+
+```
+signoff sim signoff/cdac7.toml switch --corner tt_1v62
+signoff sim signoff/cdac7.toml switch --corner ss_1v62
+signoff sim signoff/cdac7.toml switch --corner ff_1v98
+signoff sim signoff/cdac7.toml switch --corner ss_1v62 --at temp=0
+signoff sim signoff/cdac7.toml switch_bodies --corner ss_1v62 --at temp=0 --schematic
+```
+
+The bench is not a specification row, and `signoff run` does not run it.
