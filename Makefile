@@ -4,7 +4,7 @@ CONFIG := signoff/cdac7.toml
 # the venv is made only when it is the python in use
 SETUP := $(filter $(VENV)/bin/python,$(PYTHON))
 
-.PHONY: all gds netlists test pytest signoff clean
+.PHONY: all gds netlists test pytest signoff study clean
 
 all: gds netlists
 
@@ -27,6 +27,11 @@ pytest: $(SETUP)
 # exits non-zero on SIGNOFF FAIL or ERROR, zero on PASS or OPEN
 signoff: gds
 	signoff run $(CONFIG)
+
+# rewrites doc/thesis_study.md and doc/linearity_7bit.png
+study: $(SETUP)
+	$(PYTHON) -m pip install -q --no-cache-dir -e ".[study]"
+	PYTHONPATH=. $(PYTHON) benches/studies/thesis/study.py
 
 clean:
 	rm -rf build

@@ -2,7 +2,7 @@
 
 The findings DR1 to DR12 come from the design review of the cdac7 plan, and the cases of the second review from the review that followed it. Each row names the test or signoff item that covers the finding. A row that says "not covered yet" names the part that will cover it, and that part is listed in signoff/pending.
 
-Built so far: the unit capacitor, the guard rings, the drawn nfet_01v8 and pfet_01v8, the sampling switch (tgate) and the bottom-plate driver (bpdrv), with nine cells clean in signoff's drc, lvs and pex, and the switch bench described in the sampling switch document (doc/switch.md).
+Built so far: the unit capacitor, the guard rings, the drawn nfet_01v8 and pfet_01v8, the sampling switch (tgate) and the bottom-plate driver (bpdrv), with nine cells clean in signoff's drc, lvs and pex, the switch bench described in the sampling switch document (doc/switch.md), and the behavioural model with its thesis study (doc/thesis_study.md).
 
 ## Findings of the design review
 
@@ -13,7 +13,7 @@ Built so far: the unit capacitor, the guard rings, the drawn nfet_01v8 and pfet_
 | DR3 | the drivers are in series with the array during tracking | not covered yet: the tracking bench with ideal sources and with the drivers (bench:tracking), and the joint budget in the sizing code (part:sizing) |
 | DR4 | each driver drives its whole bit | not covered yet: settling at ss_1v62 in both directions (cdac7:spec:settling) and the hand tau of each driver (part:sizing) |
 | DR5 | the 63 to 64 step hides slow drivers | not covered yet: settle_error_lsb over six steps and a quarter-width driver case (bench:settling) |
-| DR6 | end codes and the top-plate parasitic break a naive DNL | not covered yet: the unit cases of the behavioural model (part:model) and the transitions bench (bench:transitions) |
+| DR6 | end codes and the top-plate parasitic break a naive DNL | partly: the behavioural model takes transitions from the scheme's own code mapping, DNL over codes 1 to 126 with LSB = (T127 - T1) / 126, INL against the line through T1 and T127, and the MSB figure from the worse of codes 63 and 64. tests/test_model.py holds the cases of the finding: ideal weights, alpha = 0.9 and 0.8, an MSB error of 0.50 LSB that passes and of 0.51 LSB that fails on code 64 and not 63, the dropped unit (-1 on codes 64 and 65), unequal errors in both orders, and garbled weight lists. Not covered yet: the transitions bench, which divides by the mean step of its own run (bench:transitions) |
 | DR7 | faults that change a device count or size fail LVS first | not covered yet: the dropped-unit and halved-gate patches, which edit generator and schematic together (fault:dropped_msb_unit, fault:halved_gate) |
 | DR8 | a swap of two mirrored units changes nothing | not covered yet: the swap of units at non-mirrored sites and its layoutcheck case (fault:swapped_units, part:layoutcheck) |
 | DR9 | shared met3 plates break the point symmetry | not covered yet: one uniform pitch in the placer and a compressed-pair case in layoutcheck (part:placer, part:layoutcheck) |
