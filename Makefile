@@ -4,7 +4,7 @@ CONFIG := signoff/cdac7.toml
 # the venv is made only when it is the python in use
 SETUP := $(filter $(VENV)/bin/python,$(PYTHON))
 
-.PHONY: all gds netlists test pytest signoff study clean
+.PHONY: all gds netlists test pytest signoff study sizing clean
 
 all: gds netlists
 
@@ -32,6 +32,11 @@ signoff: gds
 study: $(SETUP)
 	$(PYTHON) -m pip install -q --no-cache-dir -e ".[study]"
 	PYTHONPATH=. $(PYTHON) benches/studies/thesis/study.py
+
+# runs the characterisation benches, then rewrites cells/sizing.json and doc/sizing.md
+sizing: gds $(SETUP)
+	$(PYTHON) -m shimtile.sizing measure
+	$(PYTHON) -m shimtile.sizing
 
 clean:
 	rm -rf build

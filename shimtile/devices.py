@@ -6,6 +6,7 @@ and brought to a met1 bar; the sources join on a met1 bar below, and the
 drains on a met2 plate over the device.
 """
 
+import math
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -179,6 +180,19 @@ def draw(layout, kind, w, l, nf=1, name=None, pins=True, well=True, shorted=Fals
         drawing.pin("met1", "s", source_bar)
         drawing.pin("met2", "d", plate)
     return Mos(drawing, kind, w, l, nf, diff, gate_bar, source_bar, plate, gates)
+
+
+def fingered(width, finger=2.5, least=0.42):
+    """Total width rounded up to split into fingers of about finger um on the grid.
+
+    Returns the width and the finger count; each finger is at least least um.
+    """
+    if isinstance(width, bool) or not isinstance(width, (int, float)) or not math.isfinite(width) or width <= 0:
+        raise RuleError("x.1b", f"width {width!r} is not a positive number")
+    count = max(1, round(width / finger))
+    step = count * 5
+    dbu = max(-(-round(width * 1000, 6) // step) * step, round(least * 1000) * count)
+    return int(dbu) / 1000, count
 
 
 def reach(l=0.15):

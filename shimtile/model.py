@@ -43,14 +43,9 @@ class Array:
         self.capacitors.append((first, second, float(value)))
         return self
 
-    def gains(self):
-        """Top-plate step per bit, in units of vref, with the top plate floating."""
+    def matrix(self):
+        """Nodes, their index and the capacitance matrix, so that charge = matrix @ voltage."""
         nodes = sorted({n for c in self.capacitors for n in c[:2]})
-        drivers = [f"b{k}" for k in range(self.bits)]
-        missing = [d for d in drivers if d not in nodes]
-        if missing or TOP not in nodes:
-            raise ModelError(f"the array has no {', '.join(missing or [TOP])}")
-        floating = [TOP] + [n for n in nodes if n not in drivers and n not in (TOP, GROUND)]
         index = {n: i for i, n in enumerate(nodes)}
         matrix = numpy.zeros((len(nodes), len(nodes)))
         for first, second, value in self.capacitors:
@@ -59,6 +54,16 @@ class Array:
             matrix[j, j] += value
             matrix[i, j] -= value
             matrix[j, i] -= value
+        return nodes, index, matrix
+
+    def gains(self):
+        """Top-plate step per bit, in units of vref, with the top plate floating."""
+        nodes, index, matrix = self.matrix()
+        drivers = [f"b{k}" for k in range(self.bits)]
+        missing = [d for d in drivers if d not in nodes]
+        if missing or TOP not in nodes:
+            raise ModelError(f"the array has no {', '.join(missing or [TOP])}")
+        floating = [TOP] + [n for n in nodes if n not in drivers and n not in (TOP, GROUND)]
         free = [index[n] for n in floating]
         inner = matrix[numpy.ix_(free, free)]
         if abs(numpy.linalg.det(inner)) < 1e-12:

@@ -6,12 +6,17 @@ from shimtile.cells.cmos import Column, Device
 PORTS = ("d", "out", "vref", "vdd", "vss")
 
 
-def draw(layout, name, wn1=0.42, wp1=0.84, wn2=1.0, wp2=2.0, nf2=1):
-    """d = 1 puts out at vref. The first stage runs on vdd, the output stage on vref."""
-    columns = [
-        Column(n=Device("nfet", wn1, gate="d", drain="dn", source="vss"),
-               p=Device("pfet", wp1, gate="d", drain="dn", source="vdd")),
-        Column(n=Device("nfet", wn2, gate="dn", drain="out", source="vss", nf=nf2),
-               p=Device("pfet", wp2, gate="dn", drain="out", source="vref", nf=nf2)),
+def columns(wn1=0.42, wp1=0.84, wn2=1.0, wp2=2.0, nf2=1, suffix=""):
+    """The driver's two columns; suffix tells the nets of one driver among several."""
+    d, dn, out = f"d{suffix}", f"dn{suffix}", f"out{suffix}"
+    return [
+        Column(n=Device("nfet", wn1, gate=d, drain=dn, source="vss"),
+               p=Device("pfet", wp1, gate=d, drain=dn, source="vdd")),
+        Column(n=Device("nfet", wn2, gate=dn, drain=out, source="vss", nf=nf2),
+               p=Device("pfet", wp2, gate=dn, drain=out, source="vref", nf=nf2)),
     ]
-    return cmos.build(layout, name, columns, PORTS)
+
+
+def draw(layout, name, **sizes):
+    """d = 1 puts out at vref. The first stage runs on vdd, the output stage on vref."""
+    return cmos.build(layout, name, columns(**sizes), PORTS)

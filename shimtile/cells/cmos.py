@@ -13,7 +13,7 @@ import klayout.db as db
 
 from shimtile import devices, tech
 from shimtile.cells import guardring
-from shimtile.draw import Drawing, to_dbu
+from shimtile.draw import Drawing, new_layout, to_dbu
 
 RAILS = {"nfet": "vss", "pfet": "vdd"}
 
@@ -109,13 +109,14 @@ def build(layout, name, columns, ports, probes=()):
     # the band height follows from the tracked nets, so they come first
     places = _places(columns)
     tracked = [net for net, found in places.items() if len(found) > 1 and net not in RAILS.values()]
+    rows = _left_edge({net: span for net, span in _spans(columns).items() if net in tracked})
     band_bottom = n_tallest + bar_reach + GAP
-    band_top = band_bottom + len(tracked) * TRACK_PITCH
+    band_top = band_bottom + (max(rows.values()) + 1 if rows else 0) * TRACK_PITCH
     nring_inner_bottom = band_top + GAP + RING
     p_origin = nring_inner_bottom + GAP + p_tallest + bar_reach
     nring_inner_top = p_origin + source_reach + GAP
-    for index, net in enumerate(tracked):
-        cell.tracks[net] = band_bottom + index * TRACK_PITCH + TRACK // 2
+    for net, row in rows.items():
+        cell.tracks[net] = band_bottom + row * TRACK_PITCH + TRACK // 2
 
     # rail sides that a gate can be tied to, from each row
     cell.rails = {
@@ -179,6 +180,40 @@ def _places(columns):
             if not device.shorted:
                 places.setdefault(device.source, set()).add((number, "source"))
     return places
+
+
+def _spans(columns):
+    """The x span of each net's terminals, from a dry run of the placement.
+
+    x places do not depend on the heights of the rows, so a scratch layout
+    gives them before the band is sized.
+    """
+    scratch = Cell(Drawing(new_layout(), "scratch"))
+    scratch.rails = {(kind, rail): 0 for kind in RAILS for rail in RAILS.values()}
+    x = 0
+    for number, column in enumerate(columns):
+        x = _place_column(scratch, column, number, x, 0) + GAP
+    spans = {}
+    for terminal in scratch.terminals:
+        low, high = spans.get(terminal.net, (terminal.x, terminal.x))
+        spans[terminal.net] = (min(low, terminal.x), max(high, terminal.x))
+    return spans
+
+
+def _left_edge(spans):
+    """Track row of each net: nets whose spans stay apart share a row."""
+    rows = {}
+    ends = []
+    for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
+        for row, end in enumerate(ends):
+            if end + PAD2 + GAP <= low:
+                rows[net] = row
+                ends[row] = high
+                break
+        else:
+            rows[net] = len(ends)
+            ends.append(high)
+    return rows
 
 
 def _split(column):

@@ -6,6 +6,7 @@ path to ng goes through an always-on pass gate where the path to pg has an
 inverter, so both lines switch together after the first inverter.
 """
 
+from shimtile import devices
 from shimtile.cells import cmos
 from shimtile.cells.cmos import Column, Device
 from shimtile.draw import RuleError, check_size
@@ -19,43 +20,52 @@ def fingers(w, finger=2.5):
     return max(1, round(w / finger))
 
 
-def draw(layout, name, w=10.0, dummy=0.5, driver=0.25, stage=0.84, pass_gate=0.63, nf=None):
+def sized(w, finger=2.5):
+    """A width on the grid for its finger count, and the count."""
+    return devices.fingered(w, finger)
+
+
+def draw(layout, name, **sizes):
+    """The switch with its buffer and dummies in its own rings; sizes as for columns()."""
+    return cmos.build(layout, name, columns(**sizes), PORTS, probes=PROBES)
+
+
+def columns(w=10.0, dummy=0.5, driver=0.25, stage=0.84, pass_gate=0.63, nf=None, finger=2.5):
     """Switch of width w um per device and dummies of dummy * w.
 
     The final drivers have nfets of driver * w, the first inverter, the pass
     gate and the second inverter nfets of stage um, and the pass gate an nfet of
     pass_gate um; every pfet is twice its nfet. The pass gate is the weaker
     because its path to ng has the less wiring; at equal sizes ng led pg by
-    about 20 ps after extraction.
+    about 20 ps after extraction, on an earlier routing of the cell.
     """
     check_size(w, "nfet_01v8.w", "switch width")
-    nf = nf or fingers(w)
-    dummy_nf = max(1, nf // 2) if nf > 1 else 1
-    dummy_w = round(w * dummy / 0.005) * 0.005
+    nf = nf or fingers(w, finger)
+    dummy_nf = max(1, nf // 2)
+    dummy_w = round(w * dummy / (dummy_nf * 0.005)) * dummy_nf * 0.005
     if dummy_w / dummy_nf < 0.42:
         raise RuleError("nfet_01v8.w", f"dummy of {dummy_w} um in {dummy_nf} fingers is below 0.42 um")
-    drive_n = max(0.42, round(w * driver / 0.005) * 0.005)
-    drive_p = round(2 * drive_n / 0.005) * 0.005
+    drive_n, drive_nf = sized(w * driver, finger)
+    drive_p, drive_pf = sized(2 * drive_n, finger)
 
     check_size(stage, "nfet_01v8.w", "stage width")
     check_size(pass_gate, "nfet_01v8.w", "pass gate width")
     stage_p = round(2 * stage / 0.005) * 0.005
     pass_p = round(2 * pass_gate / 0.005) * 0.005
-    columns = [
+    return [
         Column(n=Device("nfet", stage, gate="sample", drain="s1", source="vss", nf=fingers(stage)),
                p=Device("pfet", stage_p, gate="sample", drain="s1", source="vdd", nf=fingers(stage_p))),
         Column(n=Device("nfet", pass_gate, gate="vdd", drain="t1", source="s1", nf=fingers(pass_gate)),
                p=Device("pfet", pass_p, gate="vss", drain="t1", source="s1", nf=fingers(pass_p))),
         Column(n=Device("nfet", stage, gate="s1", drain="s2", source="vss", nf=fingers(stage)),
                p=Device("pfet", stage_p, gate="s1", drain="s2", source="vdd", nf=fingers(stage_p))),
-        Column(n=Device("nfet", drive_n, gate="t1", drain="ng", source="vss", nf=fingers(drive_n)),
-               p=Device("pfet", drive_p, gate="t1", drain="ng", source="vdd", nf=fingers(drive_p))),
-        Column(n=Device("nfet", drive_n, gate="s2", drain="pg", source="vss", nf=fingers(drive_n)),
-               p=Device("pfet", drive_p, gate="s2", drain="pg", source="vdd", nf=fingers(drive_p))),
+        Column(n=Device("nfet", drive_n, gate="t1", drain="ng", source="vss", nf=drive_nf),
+               p=Device("pfet", drive_p, gate="t1", drain="ng", source="vdd", nf=drive_pf)),
+        Column(n=Device("nfet", drive_n, gate="s2", drain="pg", source="vss", nf=drive_nf),
+               p=Device("pfet", drive_p, gate="s2", drain="pg", source="vdd", nf=drive_pf)),
         Column(n=Device("nfet", dummy_w, gate="pg", drain="top", source="top", nf=dummy_nf, shorted=True),
                p=Device("pfet", dummy_w, gate="ng", drain="top", source="top", nf=dummy_nf, shorted=True)),
         Column(n=Device("nfet", w, gate="ng", drain="top", source="vin", nf=nf),
                p=Device("pfet", w, gate="pg", drain="top", source="vin", nf=nf)),
     ]
-    return cmos.build(layout, name, columns, PORTS, probes=PROBES)
 

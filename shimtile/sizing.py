@@ -1,0 +1,476 @@
+"""Sizing of cdac7: unit capacitor, sampling switch and bottom-plate drivers.
+
+`python3 -m shimtile.sizing measure` runs the characterisation benches with
+signoff sim and writes cells/sizing_measured.json; `python3 -m shimtile.sizing`
+reads it, sizes the block and writes cells/sizing.json and doc/sizing.md.
+"""
+
+import argparse
+import json
+import math
+import re
+import subprocess
+import sys
+import tomllib
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+from shimtile import devices, kit, model, tech
+from shimtile.cells import bpdrv, cmos, tgate
+from shimtile.draw import new_layout
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "cdac7.limits.toml"
+MEASURED = ROOT / "cells" / "sizing_measured.json"
+RESULT = ROOT / "cells" / "sizing.json"
+DOC = ROOT / "doc" / "sizing.md"
+
+BOLTZMANN = 1.380649e-23
+BITS = 7
+UNITS = 64
+TRACK_NS = 10.0
+STEP_NS = 5.0
+HOT_C = 85.0
+MATCHING_SAMPLES = 40
+MATCHING_YIELD = 0.9
+
+# the characterised cells: the switch at 10 um, the hold load, the driver's output stage
+SWITCH_W = 10.0
+HOLD_LOAD_PF = 0.5
+DRIVER_N_W = 8.0
+DRIVER_P_W = 16.0
+
+# allowances until the block is extracted: top-plate wiring against 64 Cu,
+# bottom-plate and routing parasitics against each bit, and the share of
+# each bound that the sizing uses
+TOP_PARASITIC = 0.10
+BOTTOM_PARASITIC = 0.05
+MARGIN = 0.8
+
+# the array: a 9 x 9 core of 67 units and fill dummies, and a ring of dummies
+CORE = 9
+SITES = (CORE + 2) ** 2
+GUARD_MARGIN = 0.5 + 0.41 + tech.rule("psd.5a")
+FINGERS = (2.5, 5.0)
+
+
+class SizingError(RuntimeError):
+    """A missing, garbled or unparsed input of the sizing."""
+
+
+def _read(path, loader, what):
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"{what} {path} is missing")
+    try:
+        return loader(path.read_text())
+    except ValueError as error:
+        raise SizingError(f"{path}: {error}") from error
+
+
+# limits
+
+def limits(path=LIMITS):
+    """Corners and the bounds that the sizing uses, from the locked limits file."""
+    data = _read(path, tomllib.loads, "limits file")
+    rows = {row.get("name"): row for row in data.get("spec", [])}
+    found = {}
+    for name, key in (("tracking", "max"), ("settling", "max"), ("pedestal", "max"), ("cap_area", "min")):
+        if name not in rows or key not in rows[name]:
+            raise SizingError(f"{path} has no {key} for the {name} row")
+        found[name] = float(rows[name][key])
+    corners = data.get("corner", [])
+    if not corners:
+        raise SizingError(f"{path} names no corner")
+    found["corners"] = {c["name"]: c for c in corners}
+    return found
+
+
+# unit capacitor
+
+def ktc_bound(vref, temp_c=HOT_C, bits=BITS, fraction=0.5):
+    """Least unit in F for sqrt(kT / (2^(n-1) Cu)) under fraction of an LSB."""
+    lsb = vref / 2 ** bits
+    kelvin = temp_c + 273.15
+    return BOLTZMANN * kelvin / (2 ** (bits - 1) * (fraction * lsb) ** 2)
+
+
+def plate_for(capacitance, mim):
+    """Square plate side in um that holds the capacitance; negative when none is small enough."""
+    return math.sqrt(capacitance / mim.ca_f_per_um2) - mim.dw_um
+
+
+def msb_yield(side, mim, samples=MATCHING_SAMPLES):
+    """Share of fixed-seed samples whose MSB figure holds, for square units of side um."""
+    sigma = mim.mismatch / (side + mim.dw_um)
+    passes = 0
+    for seed in range(1, samples + 1):
+        array = model.mismatched(model.cdac7, sigma, seed)
+        passes += model.Converter(array.gains()).linearity().msb_pass
+    return passes / samples
+
+
+def matching_bound(mim, sides):
+    """Least side of the list whose MSB yield reaches MATCHING_YIELD, and the yields."""
+    yields = [(side, msb_yield(side, mim)) for side in sides]
+    passing = [side for side, share in yields if share >= MATCHING_YIELD]
+    return (min(passing) if passing else None), yields
+
+
+# switch and drivers
+
+def worst(figures):
+    """Name and value of the largest figure; ties go to the first name."""
+    if not figures:
+        raise SizingError("no figure to choose a worst from")
+    name = max(figures, key=lambda key: (figures[key], -list(figures).index(key)))
+    return name, figures[name]
+
+
+def settling_bound(step_lsb=64, limit_lsb=0.5, time_ns=STEP_NS):
+    """Largest driver time constant whose residual after time_ns stays under the limit."""
+    return time_ns / math.log(step_lsb / limit_lsb)
+
+
+def tracking_budget(limit_lsb=0.5, time_ns=TRACK_NS, bits=BITS):
+    """Largest total time constant that comes within the limit from the far rail."""
+    return time_ns / math.log(2 ** bits / limit_lsb)
+
+
+def product(pedestal_mv, ron_ohm, load_pf=HOLD_LOAD_PF):
+    """Pedestal times tracking time constant in mV ns, the same at every width."""
+    return pedestal_mv * ron_ohm * load_pf * 1e-3
+
+
+def product_limit(vdd, tau_switch_ns, limit_lsb=0.5, bits=BITS):
+    """The most that the product may be with the switch's share of the budget."""
+    return limit_lsb * vdd / 2 ** bits * 1e3 * tau_switch_ns
+
+
+@dataclass
+class Reserve:
+    corner: str
+    product_mv_ns: float
+    limit_mv_ns: float
+
+    @property
+    def reserve_mv_ns(self):
+        return self.limit_mv_ns - self.product_mv_ns
+
+    @property
+    def met(self):
+        return self.reserve_mv_ns >= 0
+
+
+def driver_sizes(wn, wp, finger=2.0):
+    """Output stage widths and their common finger count, each on the grid."""
+    count = max(1, round(max(wp, 2 * wn) / finger))
+    nfet, _ = devices.fingered(wn, max(wn, 0.42 * count) / count)
+    pfet, _ = devices.fingered(wp, max(wp, 0.42 * count) / count)
+    if nfet / count < 0.42 or pfet / count < 0.42:
+        raise SizingError(f"driver of {nfet} / {pfet} um does not split into {count} fingers")
+    return nfet, pfet, count
+
+
+def split_time(settle, budget, needed_switch, margin=MARGIN):
+    """Driver and switch time constants in ns.
+
+    The drivers take the settling bound when the switch can still hold the
+    pedestal with the rest of the tracking budget; else they are widened
+    until it can. Fails when not even ideal drivers leave the switch enough.
+    """
+    tau_switch_least = needed_switch / margin
+    total = margin * budget
+    tau_driver = min(margin * settle, total - tau_switch_least)
+    if tau_driver <= 0:
+        raise SizingError(f"the switch needs {tau_switch_least:.3f} ns of the {total:.3f} ns budget "
+                          "to hold the pedestal, which leaves the drivers nothing")
+    return tau_driver, total - tau_driver
+
+
+# floor plan
+
+def array_side(side):
+    """Extent of the 11 x 11 plates at one uniform pitch, met3 rims included."""
+    space = tech.rule("capm.2b") + 2 * tech.rule("capm.3")
+    sites = CORE + 2
+    return sites * side + (sites - 1) * space + 2 * tech.rule("capm.3")
+
+
+def floorplan(side, strip_width, strip_height):
+    """Block width, height, capm area and ratio for one unit size and device strip."""
+    array = array_side(side) + 2 * GUARD_MARGIN
+    width = max(array, strip_width)
+    height = array + strip_height
+    capm = SITES * side ** 2
+    return {"side_um": side, "width_um": width, "height_um": height, "area_um2": width * height,
+            "capm_um2": capm, "ratio": capm / (width * height)}
+
+
+def least_block(points, least_ratio):
+    """The point of least block area whose ratio meets the bound, or None."""
+    meeting = [p for p in points if p["ratio"] >= least_ratio]
+    return min(meeting, key=lambda p: p["area_um2"]) if meeting else None
+
+
+# energy
+
+def hand_energy(array, vin, vref=1.0):
+    """vref times the charge into the plates on vref over one cycle, in units of Cu vref^2.
+
+    The cycle starts with the top plate tracking vin with the MSB on vref,
+    tries every bit, and ends back in the tracking state for the same input.
+    """
+    converter = model.Converter(array.gains())
+    bits = array.bits
+    sampled = [0] * bits
+    sampled[-1] = 1
+    states = [(list(sampled), True)]
+    word = list(sampled)
+    for k in range(bits - 1, -1, -1):
+        word[k] = 1
+        states.append((list(word), False))
+        top = vin + sum(g * (w - s) for g, w, s in zip(converter.gains, word, sampled))
+        if top > 0.5:
+            word[k] = 0
+            states.append((list(word), False))
+    states.append((list(sampled), True))
+
+    solver = Solver(array, vin)
+    energy = 0.0
+    before = solver.charges(*states[0])
+    for state in states[1:]:
+        after = solver.charges(*state)
+        on_vref = [k for k in range(bits) if state[0][k]]
+        energy += vref * sum(after[k] - before[k] for k in on_vref)
+        before = after
+    return energy
+
+
+class Solver:
+    """Charges on the bottom-plate drivers of an array for a word and a top-plate mode."""
+
+    def __init__(self, array, vin):
+        import numpy
+
+        self.numpy = numpy
+        self.array = array
+        self.vin = vin
+        self.nodes, self.index, self.matrix = array.matrix()
+        self.drivers = [f"b{k}" for k in range(array.bits)]
+        self.top_charge = None
+
+    def charges(self, word, tracking):
+        """Charge on each bottom plate; the top plate is driven to vin while tracking."""
+        numpy = self.numpy
+        fixed = {model.GROUND: 0.0}
+        fixed.update({f"b{k}": float(bit) for k, bit in enumerate(word)})
+        if tracking:
+            fixed[model.TOP] = self.vin
+        free = [n for n in self.nodes if n not in fixed]
+        known = numpy.array([fixed.get(n, 0.0) for n in self.nodes])
+        f = [self.index[n] for n in free]
+        d = [self.index[n] for n in self.nodes if n in fixed]
+        target = numpy.zeros(len(free))
+        if not tracking:
+            target[free.index(model.TOP)] = self.top_charge
+        voltages = known.copy()
+        if free:
+            rhs = target - self.matrix[numpy.ix_(f, d)] @ known[d]
+            voltages[f] = numpy.linalg.solve(self.matrix[numpy.ix_(f, f)], rhs)
+        charge = self.matrix @ voltages
+        if tracking:
+            self.top_charge = charge[self.index[model.TOP]]
+        return [charge[self.index[name]] for name in self.drivers]
+
+
+# measurement
+
+BENCHES = {
+    "switch": ("ron_peak_ohm", "ron_peak_vin_v"),
+    "hold": ("pedestal_mv_max",),
+    "driver": ("r_down_ohm", "r_up_ohm"),
+}
+FIGURE = re.compile(r"(\w+)=([-+0-9.eE]+)(?=,|$)")
+
+
+def parse(output, names):
+    """Figures of the first line of signoff sim's output, by name."""
+    lines = [line for line in output.splitlines() if line.strip()]
+    if not lines or ":" not in lines[0]:
+        raise SizingError(f"signoff sim printed no figures: {output[:200]!r}")
+    found = dict(FIGURE.findall(lines[0].split(":", 1)[1].replace(" ", "")))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SizingError(f"signoff sim printed no {', '.join(missing)}: {lines[0][:200]!r}")
+    return {name: float(found[name]) for name in names}
+
+
+def simulate(bench, corner, extra=()):
+    command = ["signoff", "sim", "signoff/cdac7.toml", bench, "--corner", corner, *extra]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900)
+    if result.returncode != 0:
+        raise SizingError(f"{' '.join(command)} failed: {result.stdout[-400:]} {result.stderr[-400:]}")
+    return parse(result.stdout, BENCHES.get(bench, ("ron_peak_rails_ohm", "ron_peak_bodyin_ohm")))
+
+
+def measure():
+    bounds = limits()
+    measured = {"corners": {}, "crossing": {}}
+    for corner in bounds["corners"]:
+        figures = {}
+        for bench in BENCHES:
+            figures.update(simulate(bench, corner))
+        measured["corners"][corner] = figures
+        print(corner, figures, flush=True)
+    cold = ["--at", "temp=0"]
+    measured["crossing"]["ss_1v62_0c"] = {
+        **simulate("switch", "ss_1v62", cold),
+        **simulate("hold", "ss_1v62", cold),
+        **simulate("switch_bodies", "ss_1v62", cold + ["--schematic"]),
+    }
+    MEASURED.write_text(json.dumps(measured, indent=1, sort_keys=True) + "\n")
+    return measured
+
+
+def read_measured(path=MEASURED):
+    data = _read(path, json.loads, "measurement file (python3 -m shimtile.sizing measure writes it)")
+    needed = [name for names in BENCHES.values() for name in names]
+    for corner, figures in data.get("corners", {}).items():
+        for name in needed:
+            value = figures.get(name)
+            if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0 and name != "ron_peak_vin_v":
+                raise SizingError(f"{path}: {corner} has no usable {name}")
+    if not data.get("corners"):
+        raise SizingError(f"{path} holds no corner")
+    return data
+
+
+# the sizing
+
+def strip(switch_w, nf, finger, drivers):
+    """Width and height in um of one strip holding the switch and every driver."""
+    columns = tgate.columns(w=switch_w, nf=nf, finger=finger, stage=STAGE, pass_gate=PASS_GATE)
+    for bit, (wn, wp, nf) in enumerate(drivers):
+        columns += bpdrv.columns(wn1=0.42, wp1=0.84, wn2=wn, wp2=wp, nf2=nf, suffix=str(bit))
+    cell = cmos.build(new_layout(), "strip", columns, ())
+    box = cell.drawing.cell.dbbox()
+    return box.width(), box.height()
+
+
+STAGE = 0.84
+PASS_GATE = 0.63
+
+
+def size(measured, bounds, sides=None):
+    """Every figure of the sizing, as one dictionary."""
+    corners = bounds["corners"]
+    mim_nom = kit.mim("nom")
+    low = min(c["vdd"] for c in corners.values())
+
+    settle = settling_bound(limit_lsb=bounds["settling"])
+    budget = tracking_budget(limit_lsb=bounds["tracking"])
+
+    ron = {name: measured["corners"][name]["ron_peak_ohm"] for name in corners}
+    ron_corner, ron_worst = worst(ron)
+    products = {name: product(measured["corners"][name]["pedestal_mv_max"], ron[name]) for name in corners}
+    # the switch must hold the pedestal at every corner with its share of the budget
+    needed_switch = max(products[name] / product_limit(corners[name]["vdd"], 1.0, bounds["pedestal"])
+                        for name in corners)
+    least_driver, _ = split_time(settle, budget, needed_switch)
+    total = MARGIN * budget
+    # wider drivers leave the switch more of the budget, and the switch costs far more area
+    taus = sorted({round(t, 3) for t in (0.25, 0.4, 0.6, least_driver) if t <= least_driver})
+
+    down = max(measured["corners"][n]["r_down_ohm"] for n in corners) * DRIVER_N_W
+    up = max(measured["corners"][n]["r_up_ohm"] for n in corners) * DRIVER_P_W
+
+    sides = sides or [round(1.0 + 0.25 * i, 2) for i in range(29)]
+    points = []
+    for side in sides:
+        cu = kit.mim("high").capacitance(side, side)
+        c_track = UNITS * cu * (1 + TOP_PARASITIC)
+        best = None
+        for tau_driver in taus:
+            tau_switch = total - tau_driver
+            switch_w = SWITCH_W * ron_worst * c_track / (tau_switch * 1e-9)
+            drivers = []
+            for bit in range(BITS):
+                c_bit = (0.5 if bit == 0 else 2 ** (bit - 1)) * cu * (1 + BOTTOM_PARASITIC)
+                r_bit = tau_driver * 1e-9 / c_bit
+                drivers.append(driver_sizes(down / r_bit, up / r_bit))
+            for finger in FINGERS:
+                width, nf = devices.fingered(switch_w, finger)
+                strip_w, strip_h = strip(width, nf, finger, drivers)
+                point = floorplan(side, strip_w, strip_h)
+                point.update({"switch_w_um": width, "switch_nf": nf, "finger_um": finger, "drivers": drivers,
+                              "tau_driver_ns": tau_driver, "tau_switch_ns": tau_switch,
+                              "strip_w_um": strip_w, "strip_h_um": strip_h,
+                              "cu_f": kit.mim("nom").capacitance(side, side)})
+                if best is None or point["ratio"] > best["ratio"]:
+                    best = point
+        points.append(best)
+    chosen = least_block(points, bounds["cap_area"])
+    closest = chosen or max(points, key=lambda p: p["ratio"])
+    tau_driver, tau_switch = closest["tau_driver_ns"], closest["tau_switch_ns"]
+
+    reserves = [Reserve(name, products[name], product_limit(corners[name]["vdd"], tau_switch, bounds["pedestal"]))
+                for name in corners]
+    crossing = measured.get("crossing", {}).get("ss_1v62_0c", {})
+    cold = {}
+    if crossing:
+        c_track = UNITS * kit.mim("high").capacitance(closest["side_um"], closest["side_um"]) * (1 + TOP_PARASITIC)
+        for label, key in (("bodies at the rails", "ron_peak_ohm"), ("bodies at vin, schematic", "ron_peak_bodyin_ohm")):
+            if key in crossing:
+                cold[label] = {"ron_ohm": crossing[key],
+                               "width_um": SWITCH_W * crossing[key] * c_track / (tau_switch * 1e-9)}
+        if "pedestal_mv_max" in crossing:
+            reserves.append(Reserve("ss_1v62_0c (crossing)", product(crossing["pedestal_mv_max"], crossing["ron_peak_ohm"]),
+                                    product_limit(1.62, tau_switch, bounds["pedestal"])))
+
+    energy = {}
+    if closest:
+        inputs = [(i + 0.5) / 16 for i in range(16)]
+        counts = [hand_energy(model.cdac7(), x) for x in inputs]
+        vref = corners["tt"]["vdd"] if "tt" in corners else low
+        unit = closest["cu_f"] * vref ** 2 * 1e12
+        energy = {"inputs": inputs, "cu_vref2": counts, "mean_cu_vref2": sum(counts) / len(counts),
+                  "vref": vref, "mean_pj": unit * sum(counts) / len(counts)}
+
+    ktc = ktc_bound(low)
+    match_side, yields = matching_bound(mim_nom, [0.1, 0.2, 0.3, 0.5, 0.75, 1.0])
+    return {
+        "limits": {k: v for k, v in bounds.items() if k != "corners"},
+        "ktc_cu_f": ktc, "ktc_side_um": plate_for(ktc, mim_nom),
+        "matching_side_um": match_side, "matching_yields": yields,
+        "drawing_side_um": tech.rule("capm.1"),
+        "settling_bound_ns": settle, "tracking_budget_ns": budget,
+        "tau_driver_ns": tau_driver, "tau_switch_ns": tau_switch,
+        "ron_ohm": ron, "worst_corner": ron_corner, "products_mv_ns": products,
+        "driver_ohm_um": {"down": down, "up": up},
+        "reserves": [dict(asdict(r), reserve_mv_ns=r.reserve_mv_ns, met=r.met) for r in reserves],
+        "crossing": cold, "points": points, "chosen": chosen, "closest": closest, "energy": energy,
+        "allowances": {"top_parasitic": TOP_PARASITIC, "bottom_parasitic": BOTTOM_PARASITIC, "margin": MARGIN},
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("step", nargs="?", choices=("measure", "size"), default="size")
+    args = parser.parse_args(argv)
+    try:
+        if args.step == "measure":
+            measure()
+            return 0
+        result = size(read_measured(), limits())
+    except (SizingError, kit.KitError, model.ModelError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    RESULT.write_text(json.dumps(result, indent=1, sort_keys=True) + "\n")
+    from shimtile import sizing_doc
+    DOC.write_text(sizing_doc.render(result))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,130 @@
+"""doc/sizing.md from the result of shimtile.sizing."""
+
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + " --- |" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def render(result):
+    chosen = result["chosen"] or result["closest"]
+    meets = result["chosen"] is not None
+    allow = result["allowances"]
+    out = [
+        "# Sizing",
+        "",
+        "This file is written by shimtile/sizing.py (`make sizing`). Edit the generator, not this file. "
+        "Every figure comes from `python3 -m shimtile.sizing measure`, which runs the benches switch, hold and "
+        "driver with `signoff sim` on the extracted cells at every corner of the limits file and switch_bodies "
+        "on the schematic, followed by `python3 -m shimtile.sizing`, which reads cells/sizing_measured.json "
+        "and writes cells/sizing.json and this file.",
+        "",
+        "The sizing sets the unit capacitor, the sampling switch and the seven bottom-plate drivers of cdac7. "
+        "Until the block is extracted it allows "
+        f"{allow['top_parasitic']:.0%} of 64 Cu for the top-plate wiring and {allow['bottom_parasitic']:.0%} "
+        f"of each bit for its bottom plate and routing, and it uses {allow['margin']:.0%} of each time bound. "
+        "Capacitances for tracking and settling are taken at the high passive corner.",
+        "",
+        "## Unit capacitor",
+        "",
+        table(["Bound", "Rule", "Least plate"], [
+            ["kT/C", f"sqrt(kT / (64 Cu)) under 0.5 LSB at {min(c for c in [1.62])} V and 85 C, so Cu of at least "
+             f"{result['ktc_cu_f'] * 1e18:.2f} aF",
+             "none: every plate holds more" if result["ktc_side_um"] <= 0 else f"{result['ktc_side_um']:.3f} um"],
+            ["matching", "MSB figure within 0.5 LSB in 90% of 40 fixed-seed samples, kit MIM mismatch",
+             f"{result['matching_side_um']} um" if result["matching_side_um"] else "none of the sizes tried"],
+            ["drawing", "capm.1", f"{result['drawing_side_um']} um"],
+            ["area", f"cap_area of at least {result['limits']['cap_area']}",
+             f"{chosen['side_um']} um" if meets else "no size in the sweep"],
+        ]),
+        "",
+        "MSB yield of the matching bound, by plate side:",
+        "",
+        table(["Side (um)", "Yield"], [[side, f"{share:.3f}"] for side, share in result["matching_yields"]]),
+        "",
+        "The area sweep draws the array as 11 x 11 plates at one pitch of W + 1.48 um (capm.2b and two "
+        "capm.3 rims), inside a guard margin, over one strip that holds the switch, its buffer and every driver. "
+        "The strip is drawn with the project's generators at the sizes that each point needs, with switch "
+        "fingers of 2.5 or 5 um and a driver time constant of 0.25 ns up to its settling bound, "
+        "whichever gives the higher ratio. Wider drivers leave the switch more of the tracking budget.",
+        "",
+        table(["W (um)", "Drivers tau (ns)", "Switch (um)", "Strip (um)", "Block (um)", "Area (um2)", "Ratio"],
+              [[p["side_um"], p["tau_driver_ns"], f"{p['switch_w_um']:.1f} in {p['switch_nf']}", f"{p['strip_w_um']:.1f} x {p['strip_h_um']:.1f}",
+                f"{p['width_um']:.1f} x {p['height_um']:.1f}", f"{p['area_um2']:.0f}", f"{p['ratio']:.4f}"]
+               for p in _sample(result["points"], chosen)]),
+        "",
+    ]
+    if meets:
+        out.append(f"The least block that meets the row has W = {chosen['side_um']} um, "
+                   f"{chosen['width_um']:.1f} x {chosen['height_um']:.1f} um, ratio {chosen['ratio']:.4f}, "
+                   f"and Cu = {chosen['cu_f'] * 1e15:.2f} fF at the typical corner.")
+    else:
+        array = chosen["width_um"] if chosen["strip_w_um"] < chosen["width_um"] else None
+        out.append(f"No size in the sweep meets the cap_area row. The highest ratio is {chosen['ratio']:.4f}, at "
+                   f"W = {chosen['side_um']} um, where the strip is {chosen['strip_w_um']:.1f} um wide against "
+                   f"{chosen['height_um'] - chosen['strip_h_um']:.1f} um of array. "
+                   + ("The array sets the width there." if array else
+                      "The strip, not the array, sets the block's width at every size, because the switch grows "
+                      "with the square of the plate side. ")
+                   + "The sections below give the sizes at that point, and the generators draw them.")
+    out += [
+        "",
+        "## Time constants",
+        "",
+        table(["Figure", "Value (ns)"], [
+            ["settling bound, 64 LSB to 0.5 LSB in 5 ns", f"{result['settling_bound_ns']:.3f}"],
+            ["tracking budget, 128 LSB to 0.5 LSB in 10 ns", f"{result['tracking_budget_ns']:.3f}"],
+            ["drivers, every bit", f"{result['tau_driver_ns']:.3f}"],
+            ["switch", f"{result['tau_switch_ns']:.3f}"],
+        ]),
+        "",
+        "The figures are those of the point named above. Its drivers are the widest that the sweep tries, "
+        "because each ns they give up lets the switch shrink by far more area than they gain. Switch and "
+        "drivers together stay within the tracking budget, and the drivers within the settling bound.",
+        "",
+        "## Sampling switch",
+        "",
+        table(["Corner", "Peak Ron at 10 um (ohm)", "Pedestal x tau (mV ns)"],
+              [[name, f"{value:.0f}", f"{result['products_mv_ns'][name]:.2f}"] for name, value in result["ron_ohm"].items()]),
+        "",
+        f"The worst CI corner for tracking is {result['worst_corner']}.",
+    ]
+    if chosen:
+        out.append(f"The switch is {chosen['switch_w_um']:.1f} um in {chosen['switch_nf']} fingers of "
+                   f"{chosen['finger_um']} um.")
+    if result["crossing"]:
+        out += ["", "At the slow and cold crossing (ss, 1.62 V, 0 C) the width that the same time constant needs is:", "",
+                table(["Gate", "Peak Ron at 10 um (ohm)", "Width (um)"],
+                      [[label, f"{v['ron_ohm']:.0f}", f"{v['width_um']:.0f}"] for label, v in result["crossing"].items()])]
+    out += ["", "The product of pedestal and time constant does not depend on the width. Its limit is 0.5 LSB times "
+            "the switch's share of the budget:", "",
+            table(["Corner", "Product (mV ns)", "Limit (mV ns)", "Reserve (mV ns)", ""],
+                  [[r["corner"], f"{r['product_mv_ns']:.2f}", f"{r['limit_mv_ns']:.2f}", f"{r['reserve_mv_ns']:.2f}",
+                    "met" if r["met"] else "NOT MET"] for r in result["reserves"]])]
+    unmet = [r["corner"] for r in result["reserves"] if not r["met"]]
+    if unmet:
+        out += ["", f"The reserve is negative at {', '.join(unmet)}. Nothing was widened to hide it."]
+    if chosen:
+        out += ["", "## Bottom-plate drivers", "",
+                "Each output stage is sized on its whole bit, with the pull-down and pull-up resistance per um of "
+                f"the characterised driver at its worst corner ({result['driver_ohm_um']['down']:.0f} and "
+                f"{result['driver_ohm_um']['up']:.0f} ohm um). The first stage is 0.42 / 0.84 um.", "",
+                table(["Bit", "nfet (um)", "pfet (um)", "Fingers"],
+                      [[bit, wn, wp, nf] for bit, (wn, wp, nf) in enumerate(chosen["drivers"])])]
+    energy = result.get("energy")
+    if energy:
+        out += ["", "## Hand energy", "",
+                "vref times the charge into the plates on vref, counted step by step from the start of one "
+                "tracking phase to the next with the same input, for 16 inputs across the range. Equation 4.7 of "
+                "the thesis is to be read with C = Cu / 2.", "",
+                f"The mean is {energy['mean_cu_vref2']:.2f} Cu vref^2, which is {energy['mean_pj']:.3f} pJ at "
+                f"vref = {energy['vref']} V."]
+    return "\n".join(out) + "\n"
+
+
+def _sample(points, chosen, every=2):
+    picked = [p for i, p in enumerate(points) if i % every == 0]
+    if chosen and chosen not in picked:
+        picked.append(chosen)
+    return sorted(picked, key=lambda p: p["side_um"])

@@ -29,7 +29,7 @@ The machine must have python3 with venv, make, Magic, Netgen, ngspice, the sky13
 | `make` | builds every GDS into build/gds and every extracted netlist into build/extracted |
 | `make test` | runs the unit tests and `signoff run signoff/cdac7.toml` |
 
-`make test` fails when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR. `make study` rewrites the thesis study and its plot from the behavioural model, with matplotlib from the registry, in about two minutes. CI runs `bash .ci/run`, which installs the Debian packages it needs, checks for the tools above, prints signoff/pending, and calls both commands.
+`make test` fails when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR. `make study` rewrites the thesis study and its plot from the behavioural model, with matplotlib from the registry, in about two minutes. `make sizing` runs the characterisation benches with `signoff sim` and rewrites cells/sizing.json and doc/sizing.md, in about three minutes. CI runs `bash .ci/run`, which installs the Debian packages it needs, checks for the tools above, prints signoff/pending, and calls both commands.
 
 ## Sign-off
 
@@ -52,12 +52,13 @@ rsync -rl --exclude pending ../shared/lock/ .
 | shimtile/cells/ | generators: unitcap, guardring, tgate, bpdrv, and cmos (columns of devices with their rings and wiring) |
 | shimtile/hand.py | hand figures that simulated figures are compared with |
 | shimtile/model.py | behavioural model of the DAC in its SAR loop: bit gains, transitions, DNL, INL and the MSB figure |
+| shimtile/sizing.py | unit, switch and driver sizing from the kit, the limits and the characterisation benches, and the hand energy count |
 | shimtile/pending.py | the check of the project's rows in signoff/pending |
 | shimtile/build.py | the list of signoff cells and the GDS writer |
 | cells/ | schematics, one SPICE subcircuit for each cell |
 | benches/ | ngspice benches run by signoff, and studies/ with their own runners |
 | signoff/ | cdac7.toml, the locked limits and the pending list |
 | tests/ | pytest cases |
-| doc/ | design review table, sampling switch, thesis study with its DNL and INL plot |
+| doc/ | design review table, sampling switch, thesis study with its DNL and INL plot, sizing |
 
 A generator stops with an error that names the broken rule, and writes no GDS, when it is given a size below a rule, off the grid, negative or not a number. For a transistor that covers a finger under 0.42 um, a length under 0.15 um and a finger count under 1.

@@ -2,24 +2,24 @@
 
 The findings DR1 to DR12 come from the design review of the cdac7 plan, and the cases of the second review from the review that followed it. Each row names the test or signoff item that covers the finding. A row that says "not covered yet" names the part that will cover it, and that part is listed in signoff/pending.
 
-Built so far: the unit capacitor, the guard rings, the drawn nfet_01v8 and pfet_01v8, the sampling switch (tgate) and the bottom-plate driver (bpdrv), with nine cells clean in signoff's drc, lvs and pex, the switch bench described in the sampling switch document (doc/switch.md), and the behavioural model with its thesis study (doc/thesis_study.md).
+Built so far: the unit capacitor, the guard rings, the drawn nfet_01v8 and pfet_01v8, the sampling switch (tgate) and the bottom-plate driver (bpdrv), with nine cells clean in signoff's drc, lvs and pex, the switch bench described in the sampling switch document (doc/switch.md), the behavioural model with its thesis study (doc/thesis_study.md), and the sizing code (doc/sizing.md).
 
 ## Findings of the design review
 
 | Finding | Subject | Covered by |
 | --- | --- | --- |
-| DR1 | the worst CI corner for the switch is tt_1v62, and ss at 0 C is worse still | partly: the switch bench on the extracted tgate_w10 shows the order (peaks of 5.3 kOhm at tt_1v62, 3.7 kOhm at ss_1v62 and 27 kOhm at ss, 1.62 V, 0 C). Not covered yet: the sizing tests with measured resistances (part:sizing), the tracking bench at tt_1v62 and ss_1v62 (cdac7:spec:tracking), the halved-gate fault (fault:halved_gate), and the slow and cold crossing (crossings:*) |
-| DR2 | tracking and pedestal conflict by a product that width cannot change | not covered yet: the sizing test of the product against 11.4 mV ns (part:sizing), tracking and pedestal at every CI corner (cdac7:spec:tracking, cdac7:spec:pedestal) |
-| DR3 | the drivers are in series with the array during tracking | not covered yet: the tracking bench with ideal sources and with the drivers (bench:tracking), and the joint budget in the sizing code (part:sizing) |
-| DR4 | each driver drives its whole bit | not covered yet: settling at ss_1v62 in both directions (cdac7:spec:settling) and the hand tau of each driver (part:sizing) |
+| DR1 | the worst CI corner for the switch is tt_1v62, and ss at 0 C is worse still | partly: the sizing code (shimtile/sizing.py) reads the peak on-resistance of the extracted tgate_w10 at every CI corner and finds tt_1v62 the worst (5.3 kOhm, against 3.7 kOhm at ss_1v62 and 27 kOhm at ss, 1.62 V, 0 C), and tests/test_sizing.py picks the worst of unequal resistances in both orders. Not covered yet: the tracking bench at tt_1v62 and ss_1v62 on the block (cdac7:spec:tracking), the halved-gate fault (fault:halved_gate) and the crossing run on the block (crossings:ss_1v62_0c) |
+| DR2 | tracking and pedestal conflict by a product that width cannot change | partly: the sizing prints the product of pedestal and time constant at every CI corner and at ss, 1.62 V, 0 C, with its reserve against 0.5 LSB times the switch's share of the budget, and tests/test_sizing.py flags a product just past 11.4 mV ns and passes one just under. Not covered yet: tracking and pedestal on the block at every CI corner (cdac7:spec:tracking, cdac7:spec:pedestal) |
+| DR3 | the drivers are in series with the array during tracking | partly: the sizing budgets the switch and driver time constants together against 1.80 ns and gives the drivers more of it where the switch would cost more area. Not covered yet: the tracking bench with ideal sources and with the drivers (bench:tracking) |
+| DR4 | each driver drives its whole bit | partly: the sizing sizes each driver on its whole bit capacitance with a bottom-plate allowance and one time constant for every bit, from the measured output resistance of bpdrv_large. Not covered yet: settling at ss_1v62 in both directions (cdac7:spec:settling) |
 | DR5 | the 63 to 64 step hides slow drivers | not covered yet: settle_error_lsb over six steps and a quarter-width driver case (bench:settling) |
 | DR6 | end codes and the top-plate parasitic break a naive DNL | partly: the behavioural model takes transitions from the scheme's own code mapping, DNL over codes 1 to 126 with LSB = (T127 - T1) / 126, INL against the line through T1 and T127, and the MSB figure from the worse of codes 63 and 64. tests/test_model.py holds the cases of the finding: ideal weights, alpha = 0.9 and 0.8, an MSB error of 0.50 LSB that passes and of 0.51 LSB that fails on code 64 and not 63, the dropped unit (-1 on codes 64 and 65), unequal errors in both orders, and garbled weight lists. Not covered yet: the transitions bench, which divides by the mean step of its own run (bench:transitions) |
 | DR7 | faults that change a device count or size fail LVS first | not covered yet: the dropped-unit and halved-gate patches, which edit generator and schematic together (fault:dropped_msb_unit, fault:halved_gate) |
 | DR8 | a swap of two mirrored units changes nothing | not covered yet: the swap of units at non-mirrored sites and its layoutcheck case (fault:swapped_units, part:layoutcheck) |
 | DR9 | shared met3 plates break the point symmetry | not covered yet: one uniform pitch in the placer and a compressed-pair case in layoutcheck (part:placer, part:layoutcheck) |
-| DR10 | the area row sets the unit size, and met3 straps would double the block | partly: tech.py carries capm.11 at Magic's 1.34 um and capm.2b at 1.2 um, which set the pitch. Not covered yet: the area sweep (part:sizing) and cap_area_ratio on the built GDS (cdac7:spec:cap_area) |
-| DR11 | the pedestal depends on the edge at the sample port | partly: the tgate buffers sample and drives both gates and both dummies from equal final stages, and the switch bench measures a hold skew of 10.9 ps at ss_1v62 and 5.4 ps at ff_1v98, under 20 ps. Still open: the ng edge is 124 ps at ss_1v62, above about 100 ps, and the hold skew is 38 ps at ss, 1.62 V, 0 C. Not covered yet: the pedestal bench at fall times of 20 ps and 1 ns (bench:pedestal) |
-| DR12 | the energy figure and its hand figure can differ by 2 | not covered yet: the hand count on a two-bit array (part:sizing) and energy_pj against hand_pj (bench:energy) |
+| DR10 | the area row sets the unit size, and met3 straps would double the block | partly: tech.py carries capm.11 at Magic's 1.34 um and capm.2b at 1.2 um, and the sizing sweep draws the array at one pitch of W + 1.48 um over one drawn strip of switch and drivers, resized at every point. The sweep finds no size that reaches 0.40: the strip, not the array, sets the block's width, and the best ratio is 0.339 (doc/sizing.md). Not covered yet: cap_area_ratio on the built GDS (cdac7:spec:cap_area) |
+| DR11 | the pedestal depends on the edge at the sample port | partly: the tgate buffers sample and drives both gates and both dummies from equal final stages, and the switch bench measures a hold skew of 10.6 ps at ss_1v62 and 4.8 ps at ff_1v98, under 20 ps. Still open: the ng edge is 118 ps at ss_1v62, above about 100 ps, and the hold skew is 36 ps at ss, 1.62 V, 0 C. Not covered yet: the pedestal bench at fall times of 20 ps and 1 ns (bench:pedestal) |
+| DR12 | the energy figure and its hand figure can differ by 2 | partly: the sizing's hand count is tested on a two-bit array worked by hand, and over 16 inputs on cdac7 it gives 36.86 Cu vref^2 with the return to the tracking state, beside the 36.8 of the finding. Not covered yet: energy_pj against hand_pj (bench:energy) |
 
 ## Cases of the second review
 

@@ -7,7 +7,7 @@ The sampling switch (cell tgate) is an nfet and a pfet of equal width and 0.15 u
 | tgate_w10 | 10 | 4 | 5 | 2.5 / 5 | 0.84 / 1.68 | 0.63 / 1.26 |
 | tgate_w40 | 40 | 16 | 20 | 10 / 20 | 2.5 / 5 | 1.9 / 3.8 |
 
-The pass gate is the narrower device because the ng path has less wiring. With equal first stages, ng crossed half supply 22 ps before pg at ss_1v62 after extraction, and 7 ps on the schematic.
+The pass gate is the narrower device because the ng path has less wiring. With equal first stages and an earlier routing of the cell, ng crossed half supply about 20 ps before pg at ss_1v62 after extraction, against 7 ps on the schematic.
 
 ## Characterisation
 
@@ -15,10 +15,10 @@ The bench `switch` (benches/switch.sp) runs on the extracted tgate_w10. It holds
 
 | Corner | Peak Ron (ohm) | At vin (V) | Ron at 0.1 V (ohm) | ng fall (ps) | pg rise (ps) | Hold skew (ps) | ng rise (ps) | pg fall (ps) | Track skew (ps) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v62 | 5320 | 0.885 | 94.7 | 108 | 80 | 19.1 | 110 | 62 | 20.8 |
-| ss_1v62 | 3665 | 0.870 | 124.8 | 124 | 93 | 10.9 | 132 | 74 | 13.0 |
-| ff_1v98 | 723 | 1.200 | 62.3 | 77 | 58 | 5.4 | 76 | 43 | 20.9 |
-| ss, 1.62 V, 0 C (crossing) | 27157 | 0.885 | 97.9 | 117 | 90 | 38.3 | 122 | 66 | 24.5 |
+| tt_1v62 | 5320 | 0.885 | 94.7 | 103 | 78 | 18.1 | 106 | 60 | 19.1 |
+| ss_1v62 | 3665 | 0.870 | 124.8 | 118 | 90 | 10.6 | 127 | 72 | 11.6 |
+| ff_1v98 | 723 | 1.200 | 62.3 | 73 | 56 | 4.8 | 73 | 42 | 19.5 |
+| ss, 1.62 V, 0 C (crossing) | 27157 | 0.885 | 97.9 | 112 | 87 | 35.9 | 118 | 64 | 22.4 |
 
 The corners come from signoff/cdac7.limits.toml. The crossing is ss_1v62 with the temperature set to 0 C. The peak is narrowest and highest there, and the corner order of the design review holds: tt_1v62 has a higher peak than ss_1v62, and ss at 0 C is seven times higher still.
 
@@ -30,7 +30,7 @@ The bench `switch_bodies` (benches/switch_bodies.sp) holds the schematic of tgat
 
 ## Findings
 
-The hold skew is under 20 ps at ss_1v62 and ff_1v98, as design review DR11 asks. The ng edges are 108 to 124 ps at the 1.62 V corners, slower than the "about 100 ps" that DR11 gives. Wider final inverters (3 / 6 um) changed them by less than 1 ps, so the edge is set by the slope at t1, after the pass gate. At the slow and cold crossing the hold skew is 38 ps. Both misses are recorded in the project's design review table.
+The hold skew is under 20 ps at ss_1v62 and ff_1v98, as design review DR11 asks. The ng edges are 103 to 118 ps at the 1.62 V corners, slower than the "about 100 ps" that DR11 gives. On the earlier routing, wider final inverters (3 / 6 um) changed them by less than 1 ps, so the edge is set by the slope at t1, after the pass gate. At the slow and cold crossing the hold skew is 36 ps. Both misses are recorded in the project's design review table.
 
 At ss, 1.62 V, 0 C the 10 um gate peaks at 27 kOhm, which is about 30 times the 900 ohm that the tracking budget allows on 2 pF. Tying the bodies to the input lowers the peak by a factor of 9.6, to 2.65 kOhm.
 
