@@ -1,6 +1,7 @@
 """Builds the GDS of every signoff cell into one folder."""
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -51,6 +52,39 @@ def ringcap(w, l, rings=("p",), ring_width=0.41, clearance=0.5):
     return build
 
 
+SIZING = Path(__file__).resolve().parent.parent / "cells" / "sizing.json"
+
+
+def sized(path=SIZING):
+    """The chosen point of the sizing, which the cdac7 cells are drawn with."""
+    if not Path(path).is_file():
+        raise FileNotFoundError(f"{path} is missing: make sizing writes it")
+    chosen = json.loads(Path(path).read_text()).get("chosen")
+    if not chosen:
+        raise ValueError(f"{path} holds no chosen size")
+    return chosen
+
+
+def sized_unit(layout, name):
+    side = sized()["side_um"]
+    return unitcap.draw(layout, side, side, name=name)
+
+
+def sized_switch(layout, name):
+    point = sized()
+    return tgate.draw(layout, name, w=point["switch_w_um"], nf=point["switch_nf"], finger=point["finger_um"],
+                      stage=point["stage_um"], pass_gate=point["pass_gate_um"])
+
+
+def sized_driver(bit):
+    def build(layout, name):
+        point = sized()
+        wn, wp, nf = point["drivers"][bit]
+        wn1, nf1, wp1, pf1 = point["first_stages"][bit]
+        return bpdrv.draw(layout, name, wn1=wn1, wp1=wp1, wn2=wn, wp2=wp, nf2=nf, nf1=nf1, pf1=pf1)
+    return build
+
+
 # every cell that signoff/cdac7.toml lists, by name
 CELLS = {
     "unitcap_1x1": unit(1.0, 1.0),
@@ -62,6 +96,10 @@ CELLS = {
     "tgate_w40": lambda layout, name: tgate.draw(layout, name, w=40.0, stage=2.5, pass_gate=1.9),
     "bpdrv_small": lambda layout, name: bpdrv.draw(layout, name, wn1=0.42, wp1=0.84, wn2=0.42, wp2=0.84),
     "bpdrv_large": lambda layout, name: bpdrv.draw(layout, name, wn1=0.84, wp1=1.68, wn2=8.0, wp2=16.0, nf2=4),
+    "unitcap_cdac7": sized_unit,
+    "tgate_cdac7": sized_switch,
+    "bpdrv_cdac7_b0": sized_driver(0),
+    "bpdrv_cdac7_b6": sized_driver(6),
 }
 
 

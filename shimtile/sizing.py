@@ -17,7 +17,7 @@ from pathlib import Path
 
 from shimtile import devices, kit, model, tech
 from shimtile.cells import bpdrv, cmos, tgate
-from shimtile.draw import new_layout
+from shimtile.draw import RuleError, new_layout
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "cdac7.limits.toml"
@@ -51,7 +51,8 @@ MARGIN = 0.8
 CORE = 9
 SITES = (CORE + 2) ** 2
 GUARD_MARGIN = 0.5 + 0.41 + tech.rule("psd.5a")
-FINGERS = (2.5, 5.0)
+# switch finger and driver finger pairs that the sweep tries
+FINGERS = ((2.5, 2.0), (5.0, 2.0), (10.0, 4.0), (10.0, 8.0))
 
 
 class SizingError(RuntimeError):
@@ -170,6 +171,13 @@ def driver_sizes(wn, wp, finger=2.0):
     if nfet / count < 0.42 or pfet / count < 0.42:
         raise SizingError(f"driver of {nfet} / {pfet} um does not split into {count} fingers")
     return nfet, pfet, count
+
+
+def first_stage(wn, finger):
+    """Input inverter of a driver: a fanout of four into its output nfet, pfet twice the nfet."""
+    nfet, count = devices.fingered(max(0.42, wn / 4), finger)
+    pfet, pcount = devices.fingered(2 * nfet, finger)
+    return nfet, count, pfet, pcount
 
 
 def split_time(settle, budget, needed_switch, margin=MARGIN):
@@ -348,18 +356,28 @@ def read_measured(path=MEASURED):
 
 # the sizing
 
+def buffer_sizes(switch_w, finger):
+    """First-stage and pass-gate nfet widths for a switch: a fanout of four into its final inverters.
+
+    The pass gate keeps the ratio to the first stages that matched the two gate
+    paths of tgate_w10 after extraction.
+    """
+    final, _ = devices.fingered(switch_w * tgate.DRIVER, finger)
+    stage, _ = devices.fingered(max(0.84, final / 4), finger)
+    pass_gate, _ = devices.fingered(max(0.63, stage * 0.75), finger)
+    return stage, pass_gate
+
+
 def strip(switch_w, nf, finger, drivers):
     """Width and height in um of one strip holding the switch and every driver."""
-    columns = tgate.columns(w=switch_w, nf=nf, finger=finger, stage=STAGE, pass_gate=PASS_GATE)
+    stage, pass_gate = buffer_sizes(switch_w, finger)
+    columns = tgate.columns(w=switch_w, nf=nf, finger=finger, stage=stage, pass_gate=pass_gate)
     for bit, (wn, wp, nf) in enumerate(drivers):
-        columns += bpdrv.columns(wn1=0.42, wp1=0.84, wn2=wn, wp2=wp, nf2=nf, suffix=str(bit))
+        wn1, nf1, wp1, pf1 = first_stage(wn, finger)
+        columns += bpdrv.columns(wn1=wn1, wp1=wp1, wn2=wn, wp2=wp, nf2=nf, nf1=nf1, pf1=pf1, suffix=str(bit))
     cell = cmos.build(new_layout(), "strip", columns, ())
     box = cell.drawing.cell.dbbox()
     return box.width(), box.height()
-
-
-STAGE = 0.84
-PASS_GATE = 0.63
 
 
 def size(measured, bounds, sides=None):
@@ -380,7 +398,7 @@ def size(measured, bounds, sides=None):
     least_driver, _ = split_time(settle, budget, needed_switch)
     total = MARGIN * budget
     # wider drivers leave the switch more of the budget, and the switch costs far more area
-    taus = sorted({round(t, 3) for t in (0.25, 0.4, 0.6, least_driver) if t <= least_driver})
+    taus = sorted({round(t, 3) for t in (0.15, 0.25, 0.4, 0.6, least_driver) if t <= least_driver})
 
     down = max(measured["corners"][n]["r_down_ohm"] for n in corners) * DRIVER_N_W
     up = max(measured["corners"][n]["r_up_ohm"] for n in corners) * DRIVER_P_W
@@ -398,12 +416,16 @@ def size(measured, bounds, sides=None):
             for bit in range(BITS):
                 c_bit = (0.5 if bit == 0 else 2 ** (bit - 1)) * cu * (1 + BOTTOM_PARASITIC)
                 r_bit = tau_driver * 1e-9 / c_bit
-                drivers.append(driver_sizes(down / r_bit, up / r_bit))
-            for finger in FINGERS:
+                drivers.append((down / r_bit, up / r_bit))
+            for finger, driver_finger in FINGERS:
+                sized = [driver_sizes(wn, wp, driver_finger) for wn, wp in drivers]
                 width, nf = devices.fingered(switch_w, finger)
-                strip_w, strip_h = strip(width, nf, finger, drivers)
+                strip_w, strip_h = strip(width, nf, finger, sized)
                 point = floorplan(side, strip_w, strip_h)
-                point.update({"switch_w_um": width, "switch_nf": nf, "finger_um": finger, "drivers": drivers,
+                stage, pass_gate = buffer_sizes(width, finger)
+                point.update({"switch_w_um": width, "switch_nf": nf, "finger_um": finger, "drivers": sized,
+                              "driver_finger_um": driver_finger, "stage_um": stage, "pass_gate_um": pass_gate,
+                              "first_stages": [first_stage(wn, finger) for wn, _, _ in sized],
                               "tau_driver_ns": tau_driver, "tau_switch_ns": tau_switch,
                               "strip_w_um": strip_w, "strip_h_um": strip_h,
                               "cu_f": kit.mim("nom").capacitance(side, side)})
@@ -450,6 +472,7 @@ def size(measured, bounds, sides=None):
         "driver_ohm_um": {"down": down, "up": up},
         "reserves": [dict(asdict(r), reserve_mv_ns=r.reserve_mv_ns, met=r.met) for r in reserves],
         "crossing": cold, "points": points, "chosen": chosen, "closest": closest, "energy": energy,
+        "taus_tried": taus, "fingers_tried": FINGERS,
         "allowances": {"top_parasitic": TOP_PARASITIC, "bottom_parasitic": BOTTOM_PARASITIC, "margin": MARGIN},
     }
 
@@ -463,10 +486,13 @@ def main(argv=None):
             measure()
             return 0
         result = size(read_measured(), limits())
-    except (SizingError, kit.KitError, model.ModelError) as error:
+    except (SizingError, kit.KitError, model.ModelError, RuleError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    RESULT.write_text(json.dumps(result, indent=1, sort_keys=True) + "\n")
+    # the generators need the chosen point; the sweep is kept as a summary
+    summary = ("side_um", "ratio", "area_um2", "switch_w_um", "tau_driver_ns")
+    stored = dict(result, points=[{key: point[key] for key in summary} for point in result["points"]])
+    RESULT.write_text(json.dumps(stored, indent=1, sort_keys=True) + "\n")
     from shimtile import sizing_doc
     DOC.write_text(sizing_doc.render(result))
     return 0

@@ -46,8 +46,9 @@ def render(result):
         "The area sweep draws the array as 11 x 11 plates at one pitch of W + 1.48 um (capm.2b and two "
         "capm.3 rims), inside a guard margin, over one strip that holds the switch, its buffer and every driver. "
         "The strip is drawn with the project's generators at the sizes that each point needs, with switch "
-        "fingers of 2.5 or 5 um and a driver time constant of 0.25 ns up to its settling bound, "
-        "whichever gives the higher ratio. Wider drivers leave the switch more of the tracking budget.",
+        "and driver fingers of " + ", ".join(f"{a:g} / {b:g}" for a, b in result["fingers_tried"]) + " um and "
+        "driver time constants of " + ", ".join(f"{t:g}" for t in result["taus_tried"]) + " ns, whichever "
+        "gives the higher ratio. Wider drivers leave the switch more of the tracking budget.",
         "",
         table(["W (um)", "Drivers tau (ns)", "Switch (um)", "Strip (um)", "Block (um)", "Area (um2)", "Ratio"],
               [[p["side_um"], p["tau_driver_ns"], f"{p['switch_w_um']:.1f} in {p['switch_nf']}", f"{p['strip_w_um']:.1f} x {p['strip_h_um']:.1f}",
@@ -58,7 +59,9 @@ def render(result):
     if meets:
         out.append(f"The least block that meets the row has W = {chosen['side_um']} um, "
                    f"{chosen['width_um']:.1f} x {chosen['height_um']:.1f} um, ratio {chosen['ratio']:.4f}, "
-                   f"and Cu = {chosen['cu_f'] * 1e15:.2f} fF at the typical corner.")
+                   f"and Cu = {chosen['cu_f'] * 1e15:.2f} fF at the typical corner. shimtile/build.py draws "
+                   "unitcap_cdac7, tgate_cdac7 and the drivers of bits 0 and 6 (bpdrv_cdac7_b0, bpdrv_cdac7_b6) "
+                   "from cells/sizing.json, and signoff/cdac7.toml lists them.")
     else:
         array = chosen["width_um"] if chosen["strip_w_um"] < chosen["width_um"] else None
         out.append(f"No size in the sweep meets the cap_area row. The highest ratio is {chosen['ratio']:.4f}, at "
@@ -67,7 +70,7 @@ def render(result):
                    + ("The array sets the width there." if array else
                       "The strip, not the array, sets the block's width at every size, because the switch grows "
                       "with the square of the plate side. ")
-                   + "The sections below give the sizes at that point, and the generators draw them.")
+                   + "The sections below give the sizes at that point.")
     out += [
         "",
         "## Time constants",
@@ -79,9 +82,10 @@ def render(result):
             ["switch", f"{result['tau_switch_ns']:.3f}"],
         ]),
         "",
-        "The figures are those of the point named above. Its drivers are the widest that the sweep tries, "
-        "because each ns they give up lets the switch shrink by far more area than they gain. Switch and "
-        "drivers together stay within the tracking budget, and the drivers within the settling bound.",
+        "The figures are those of the point named above. "
+        + ("Its drivers are the fastest that the sweep tries, because each ns that they give up lets the "
+           "switch shrink by far more area than the drivers gain. " if result["tau_driver_ns"] == min(result["taus_tried"]) else "")
+        + "Switch and drivers together stay within the tracking budget, and the drivers within the settling bound.",
         "",
         "## Sampling switch",
         "",
@@ -109,9 +113,11 @@ def render(result):
         out += ["", "## Bottom-plate drivers", "",
                 "Each output stage is sized on its whole bit, with the pull-down and pull-up resistance per um of "
                 f"the characterised driver at its worst corner ({result['driver_ohm_um']['down']:.0f} and "
-                f"{result['driver_ohm_um']['up']:.0f} ohm um). The first stage is 0.42 / 0.84 um.", "",
-                table(["Bit", "nfet (um)", "pfet (um)", "Fingers"],
-                      [[bit, wn, wp, nf] for bit, (wn, wp, nf) in enumerate(chosen["drivers"])])]
+                f"{result['driver_ohm_um']['up']:.0f} ohm um). Each first stage drives its output nfet at a fanout "
+                "of four, with a pfet twice its nfet.", "",
+                table(["Bit", "Output nfet (um)", "Output pfet (um)", "Fingers", "First stage n / p (um)"],
+                      [[bit, wn, wp, nf, f"{first[0]} / {first[2]}"]
+                       for bit, ((wn, wp, nf), first) in enumerate(zip(chosen["drivers"], chosen["first_stages"]))])]
     energy = result.get("energy")
     if energy:
         out += ["", "## Hand energy", "",

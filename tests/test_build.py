@@ -42,3 +42,19 @@ def test_config_lists_every_cell_with_a_schematic():
     for name in listed:
         text = (ROOT / "cells" / f"{name}.spice").read_text()
         assert f".subckt {name} " in text
+
+
+def test_sized_cells_need_the_sizing(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        build.sized(tmp_path / "sizing.json")
+    (tmp_path / "sizing.json").write_text('{"chosen": null}')
+    with pytest.raises(ValueError):
+        build.sized(tmp_path / "sizing.json")
+
+
+def test_sized_cells_follow_the_sizing():
+    point = build.sized()
+    text = (ROOT / "cells" / "unitcap_cdac7.spice").read_text()
+    assert f"w={point['side_um']:g} l={point['side_um']:g}" in text
+    text = (ROOT / "cells" / "tgate_cdac7.spice").read_text()
+    assert f"w={point['switch_w_um']:g} l=0.15 nf={point['switch_nf']}" in text

@@ -12,6 +12,7 @@ from shimtile.cells.cmos import Column, Device
 from shimtile.draw import RuleError, check_size
 
 PORTS = ("vin", "top", "sample", "vdd", "vss")
+DRIVER = 0.25
 PROBES = ("ng", "pg")
 
 
@@ -30,7 +31,7 @@ def draw(layout, name, **sizes):
     return cmos.build(layout, name, columns(**sizes), PORTS, probes=PROBES)
 
 
-def columns(w=10.0, dummy=0.5, driver=0.25, stage=0.84, pass_gate=0.63, nf=None, finger=2.5):
+def columns(w=10.0, dummy=0.5, driver=DRIVER, stage=0.84, pass_gate=0.63, nf=None, finger=2.5):
     """Switch of width w um per device and dummies of dummy * w.
 
     The final drivers have nfets of driver * w, the first inverter, the pass
@@ -50,15 +51,17 @@ def columns(w=10.0, dummy=0.5, driver=0.25, stage=0.84, pass_gate=0.63, nf=None,
 
     check_size(stage, "nfet_01v8.w", "stage width")
     check_size(pass_gate, "nfet_01v8.w", "pass gate width")
-    stage_p = round(2 * stage / 0.005) * 0.005
-    pass_p = round(2 * pass_gate / 0.005) * 0.005
+    stage, stage_nf = sized(stage, finger)
+    stage_p, stage_pf = sized(2 * stage, finger)
+    pass_gate, pass_nf = sized(pass_gate, finger)
+    pass_p, pass_pf = sized(2 * pass_gate, finger)
     return [
-        Column(n=Device("nfet", stage, gate="sample", drain="s1", source="vss", nf=fingers(stage)),
-               p=Device("pfet", stage_p, gate="sample", drain="s1", source="vdd", nf=fingers(stage_p))),
-        Column(n=Device("nfet", pass_gate, gate="vdd", drain="t1", source="s1", nf=fingers(pass_gate)),
-               p=Device("pfet", pass_p, gate="vss", drain="t1", source="s1", nf=fingers(pass_p))),
-        Column(n=Device("nfet", stage, gate="s1", drain="s2", source="vss", nf=fingers(stage)),
-               p=Device("pfet", stage_p, gate="s1", drain="s2", source="vdd", nf=fingers(stage_p))),
+        Column(n=Device("nfet", stage, gate="sample", drain="s1", source="vss", nf=stage_nf),
+               p=Device("pfet", stage_p, gate="sample", drain="s1", source="vdd", nf=stage_pf)),
+        Column(n=Device("nfet", pass_gate, gate="vdd", drain="t1", source="s1", nf=pass_nf),
+               p=Device("pfet", pass_p, gate="vss", drain="t1", source="s1", nf=pass_pf)),
+        Column(n=Device("nfet", stage, gate="s1", drain="s2", source="vss", nf=stage_nf),
+               p=Device("pfet", stage_p, gate="s1", drain="s2", source="vdd", nf=stage_pf)),
         Column(n=Device("nfet", drive_n, gate="t1", drain="ng", source="vss", nf=drive_nf),
                p=Device("pfet", drive_p, gate="t1", drain="ng", source="vdd", nf=drive_pf)),
         Column(n=Device("nfet", drive_n, gate="s2", drain="pg", source="vss", nf=drive_nf),

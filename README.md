@@ -17,8 +17,11 @@ Every layout is drawn by the project's own generators on the 5 nm grid. No kit P
 | tgate_w40 | the same switch at 40 um | vin, top, sample, vdd, vss |
 | bpdrv_small | bottom-plate driver, two inverters of least size, the second on vref | d, out, vref, vdd, vss |
 | bpdrv_large | bottom-plate driver with an 8 / 16 um output stage of four fingers | d, out, vref, vdd, vss |
+| unitcap_cdac7 | the unit at the size that the sizing chose (doc/sizing.md) | top, bot |
+| tgate_cdac7 | the sampling switch at the sized width | vin, top, sample, vdd, vss |
+| bpdrv_cdac7_b0, bpdrv_cdac7_b6 | the sized drivers of the split LSB and of the MSB | d, out, vref, vdd, vss |
 
-The top plate (capm, through a via3 array to met4) is the `top` port and the met3 bottom plate is `bot`. The p+ ring is tied to vss and the n+ ring to vdd, both on met1. In the transistor cells every pfet sits in an nwell inside an n+ ring, and the whole cell inside a p+ ring. `sample` = 1 tracks vin onto top, and `d` = 1 puts the driver's output at vref. The switch is characterised in doc/switch.md.
+The top plate (capm, through a via3 array to met4) is the `top` port and the met3 bottom plate is `bot`. The p+ ring is tied to vss and the n+ ring to vdd, both on met1. In the transistor cells every pfet sits in an nwell inside an n+ ring, and the whole cell inside a p+ ring. `sample` = 1 tracks vin onto top, and `d` = 1 puts the driver's output at vref. The switch is characterised in doc/switch.md. The cdac7 cells are drawn from cells/sizing.json, which `make sizing` writes, and their schematics follow it by hand, so LVS fails when the sizing moves and a schematic does not.
 
 ## Use on a fresh machine
 
@@ -29,7 +32,7 @@ The machine must have python3 with venv, make, Magic, Netgen, ngspice, the sky13
 | `make` | builds every GDS into build/gds and every extracted netlist into build/extracted |
 | `make test` | runs the unit tests and `signoff run signoff/cdac7.toml` |
 
-`make test` fails when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR. `make study` rewrites the thesis study and its plot from the behavioural model, with matplotlib from the registry, in about two minutes. `make sizing` runs the characterisation benches with `signoff sim` and rewrites cells/sizing.json and doc/sizing.md, in about three minutes. CI runs `bash .ci/run`, which installs the Debian packages it needs, checks for the tools above, prints signoff/pending, and calls both commands.
+`make test` fails when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR. `make study` rewrites the thesis study and its plot from the behavioural model, with matplotlib from the registry, in about two minutes. `make sizing` runs the characterisation benches with `signoff sim` and rewrites cells/sizing.json and doc/sizing.md, in about five minutes. CI runs `bash .ci/run`, which installs the Debian packages it needs, checks for the tools above, prints signoff/pending, and calls both commands.
 
 ## Sign-off
 

@@ -11,7 +11,7 @@ The sizing sets the unit capacitor, the sampling switch and the seven bottom-pla
 | kT/C | sqrt(kT / (64 Cu)) under 0.5 LSB at 1.62 V and 85 C, so Cu of at least 1.93 aF | none: every plate holds more |
 | matching | MSB figure within 0.5 LSB in 90% of 40 fixed-seed samples, kit MIM mismatch | 0.1 um |
 | drawing | capm.1 | 1.0 um |
-| area | cap_area of at least 0.4 | no size in the sweep |
+| area | cap_area of at least 0.4 | 5.5 um |
 
 MSB yield of the matching bound, by plate side:
 
@@ -24,28 +24,27 @@ MSB yield of the matching bound, by plate side:
 | 0.75 | 1.000 |
 | 1.0 | 1.000 |
 
-The area sweep draws the array as 11 x 11 plates at one pitch of W + 1.48 um (capm.2b and two capm.3 rims), inside a guard margin, over one strip that holds the switch, its buffer and every driver. The strip is drawn with the project's generators at the sizes that each point needs, with switch fingers of 2.5 or 5 um and a driver time constant of 0.25 ns up to its settling bound, whichever gives the higher ratio. Wider drivers leave the switch more of the tracking budget.
+The area sweep draws the array as 11 x 11 plates at one pitch of W + 1.48 um (capm.2b and two capm.3 rims), inside a guard margin, over one strip that holds the switch, its buffer and every driver. The strip is drawn with the project's generators at the sizes that each point needs, with switch and driver fingers of 2.5 / 2, 5 / 2, 10 / 4, 10 / 8 um and driver time constants of 0.15, 0.25, 0.4, 0.6, 0.824 ns, whichever gives the higher ratio. Wider drivers leave the switch more of the tracking budget.
 
 | W (um) | Drivers tau (ns) | Switch (um) | Strip (um) | Block (um) | Area (um2) | Ratio |
 | --- | --- | --- | --- | --- | --- | --- |
-| 1.0 | 0.25 | 10.9 in 4 | 56.4 x 12.8 | 56.4 x 40.9 | 2311 | 0.0524 |
-| 1.5 | 0.25 | 21.3 in 9 | 61.6 x 12.7 | 61.6 x 46.4 | 2855 | 0.0953 |
+| 1.0 | 0.15 | 10.0 in 4 | 56.9 x 12.4 | 56.9 x 40.5 | 2305 | 0.0525 |
+| 1.5 | 0.15 | 19.7 in 8 | 62.0 x 12.3 | 62.0 x 45.9 | 2849 | 0.0956 |
 | 2.0 | 0.4 | 40.4 in 8 | 61.2 x 17.5 | 61.2 x 56.6 | 3463 | 0.1398 |
-| 2.5 | 0.4 | 60.4 in 12 | 65.9 x 17.4 | 65.9 x 62.1 | 4091 | 0.1849 |
-| 3.0 | 0.25 | 73.8 in 15 | 71.5 x 17.9 | 71.5 x 68.1 | 4866 | 0.2238 |
-| 3.5 | 0.25 | 98.3 in 20 | 78.8 x 17.2 | 78.8 x 72.8 | 5740 | 0.2582 |
-| 4.0 | 0.25 | 126.2 in 25 | 86.5 x 17.9 | 86.5 x 79.0 | 6840 | 0.2830 |
-| 4.5 | 0.4 | 180.4 in 36 | 96.0 x 17.4 | 96.0 x 84.0 | 8067 | 0.3037 |
-| 5.0 | 0.25 | 192.7 in 39 | 105.5 x 17.5 | 105.5 x 89.7 | 9455 | 0.3199 |
-| 5.5 | 0.25 | 231.2 in 46 | 116.6 x 17.4 | 116.6 x 95.1 | 11089 | 0.3301 |
-| 6.0 | 0.25 | 273.4 in 55 | 129.1 x 17.5 | 129.1 x 100.6 | 12994 | 0.3352 |
-| 6.5 | 0.25 | 318.7 in 64 | 142.9 x 17.3 | 142.9 x 106.0 | 15140 | 0.3377 |
-| 7.0 | 0.25 | 367.8 in 74 | 157.1 x 17.4 | 157.1 x 111.6 | 17528 | 0.3383 |
-| 7.25 | 0.25 | 393.4 in 79 | 163.9 x 17.5 | 163.9 x 114.4 | 18748 | 0.3392 |
-| 7.5 | 0.25 | 420.4 in 84 | 172.1 x 17.4 | 172.1 x 117.0 | 20141 | 0.3379 |
-| 8.0 | 0.25 | 476.4 in 95 | 188.5 x 17.5 | 188.5 x 122.6 | 23114 | 0.3350 |
+| 2.5 | 0.25 | 52.8 in 11 | 65.5 x 19.2 | 65.5 x 63.9 | 4183 | 0.1808 |
+| 3.0 | 0.4 | 84.4 in 8 | 60.7 x 28.5 | 60.7 x 78.6 | 4775 | 0.2281 |
+| 3.5 | 0.15 | 90.6 in 9 | 63.8 x 30.0 | 63.8 x 85.7 | 5462 | 0.2714 |
+| 4.0 | 0.25 | 126.2 in 13 | 67.2 x 29.7 | 67.2 x 90.9 | 6106 | 0.3171 |
+| 4.5 | 0.15 | 145.5 in 15 | 71.5 x 31.4 | 71.5 x 98.1 | 7010 | 0.3495 |
+| 5.0 | 0.15 | 177.8 in 18 | 77.1 x 29.6 | 77.1 x 101.7 | 7842 | 0.3858 |
+| 5.5 | 0.15 | 213.3 in 21 | 82.2 x 31.4 | 82.2 x 109.0 | 8966 | 0.4083 |
+| 6.0 | 0.15 | 252.0 in 25 | 87.8 x 31.0 | 87.8 x 114.1 | 10025 | 0.4345 |
+| 6.5 | 0.25 | 318.7 in 32 | 94.3 x 32.3 | 94.3 x 120.9 | 11400 | 0.4484 |
+| 7.0 | 0.25 | 367.6 in 37 | 100.3 x 30.4 | 100.3 x 124.5 | 12488 | 0.4748 |
+| 7.5 | 0.25 | 420.2 in 42 | 108.0 x 27.9 | 108.0 x 127.5 | 13779 | 0.4940 |
+| 8.0 | 0.15 | 439.3 in 44 | 117.1 x 28.6 | 117.1 x 133.8 | 15665 | 0.4944 |
 
-No size in the sweep meets the cap_area row. The highest ratio is 0.3392, at W = 7.25 um, where the strip is 163.9 um wide against 96.9 um of array. The strip, not the array, sets the block's width at every size, because the switch grows with the square of the plate side. The sections below give the sizes at that point, and the generators draw them.
+The least block that meets the row has W = 5.5 um, 82.2 x 109.0 um, ratio 0.4083, and Cu = 63.85 fF at the typical corner. shimtile/build.py draws unitcap_cdac7, tgate_cdac7 and the drivers of bits 0 and 6 (bpdrv_cdac7_b0, bpdrv_cdac7_b6) from cells/sizing.json, and signoff/cdac7.toml lists them.
 
 ## Time constants
 
@@ -53,10 +52,10 @@ No size in the sweep meets the cap_area row. The highest ratio is 0.3392, at W =
 | --- | --- |
 | settling bound, 64 LSB to 0.5 LSB in 5 ns | 1.030 |
 | tracking budget, 128 LSB to 0.5 LSB in 10 ns | 1.803 |
-| drivers, every bit | 0.250 |
-| switch | 1.193 |
+| drivers, every bit | 0.150 |
+| switch | 1.293 |
 
-The figures are those of the point named above. Its drivers are the widest that the sweep tries, because each ns they give up lets the switch shrink by far more area than they gain. Switch and drivers together stay within the tracking budget, and the drivers within the settling bound.
+The figures are those of the point named above. Its drivers are the fastest that the sweep tries, because each ns that they give up lets the switch shrink by far more area than the drivers gain. Switch and drivers together stay within the tracking budget, and the drivers within the settling bound.
 
 ## Sampling switch
 
@@ -71,44 +70,44 @@ The figures are those of the point named above. Its drivers are the widest that 
 | ff_1v98 | 723 | 1.48 |
 
 The worst CI corner for tracking is tt_1v62.
-The switch is 393.4 um in 79 fingers of 5.0 um.
+The switch is 213.3 um in 21 fingers of 10.0 um.
 
 At the slow and cold crossing (ss, 1.62 V, 0 C) the width that the same time constant needs is:
 
 | Gate | Peak Ron at 10 um (ohm) | Width (um) |
 | --- | --- | --- |
-| bodies at the rails | 27157 | 2008 |
-| bodies at vin, schematic | 2652 | 196 |
+| bodies at the rails | 27157 | 1089 |
+| bodies at vin, schematic | 2652 | 106 |
 
 The product of pedestal and time constant does not depend on the width. Its limit is 0.5 LSB times the switch's share of the budget:
 
 | Corner | Product (mV ns) | Limit (mV ns) | Reserve (mV ns) |  |
 | --- | --- | --- | --- | --- |
-| tt | 2.09 | 8.39 | 6.30 | met |
-| tt_1v62 | 2.46 | 7.55 | 5.09 | met |
-| tt_1v98 | 1.60 | 9.22 | 7.62 | met |
-| ss_1v62 | 2.45 | 7.55 | 5.10 | met |
-| ss_1v98 | 1.50 | 9.22 | 7.73 | met |
-| ff_1v62 | 1.79 | 7.55 | 5.75 | met |
-| ff_1v98 | 1.48 | 9.22 | 7.74 | met |
-| ss_1v62_0c (crossing) | 7.26 | 7.55 | 0.29 | met |
+| tt | 2.09 | 9.09 | 7.00 | met |
+| tt_1v62 | 2.46 | 8.18 | 5.72 | met |
+| tt_1v98 | 1.60 | 10.00 | 8.39 | met |
+| ss_1v62 | 2.45 | 8.18 | 5.73 | met |
+| ss_1v98 | 1.50 | 10.00 | 8.50 | met |
+| ff_1v62 | 1.79 | 8.18 | 6.39 | met |
+| ff_1v98 | 1.48 | 10.00 | 8.52 | met |
+| ss_1v62_0c (crossing) | 7.26 | 8.18 | 0.92 | met |
 
 ## Bottom-plate drivers
 
-Each output stage is sized on its whole bit, with the pull-down and pull-up resistance per um of the characterised driver at its worst corner (1150 and 4238 ohm um). The first stage is 0.42 / 0.84 um.
+Each output stage is sized on its whole bit, with the pull-down and pull-up resistance per um of the characterised driver at its worst corner (1150 and 4238 ohm um). Each first stage drives its output nfet at a fanout of four, with a pfet twice its nfet.
 
-| Bit | nfet (um) | pfet (um) | Fingers |
-| --- | --- | --- | --- |
-| 0 | 0.42 | 1.115 | 1 |
-| 1 | 0.605 | 2.23 | 1 |
-| 2 | 1.21 | 4.46 | 2 |
-| 3 | 2.42 | 8.92 | 4 |
-| 4 | 4.86 | 17.865 | 9 |
-| 5 | 9.72 | 35.73 | 18 |
-| 6 | 19.44 | 71.46 | 36 |
+| Bit | Output nfet (um) | Output pfet (um) | Fingers | First stage n / p (um) |
+| --- | --- | --- | --- | --- |
+| 0 | 0.42 | 1.095 | 1 | 0.42 / 0.84 |
+| 1 | 0.595 | 2.185 | 1 | 0.42 / 0.84 |
+| 2 | 1.185 | 4.37 | 1 | 0.42 / 0.84 |
+| 3 | 2.37 | 8.735 | 1 | 0.595 / 1.19 |
+| 4 | 4.74 | 17.47 | 2 | 1.185 / 2.37 |
+| 5 | 9.48 | 34.94 | 4 | 2.37 / 4.74 |
+| 6 | 18.99 | 69.885 | 9 | 4.75 / 9.5 |
 
 ## Hand energy
 
 vref times the charge into the plates on vref, counted step by step from the start of one tracking phase to the next with the same input, for 16 inputs across the range. Equation 4.7 of the thesis is to be read with C = Cu / 2.
 
-The mean is 36.86 Cu vref^2, which is 13.078 pJ at vref = 1.8 V.
+The mean is 36.86 Cu vref^2, which is 7.624 pJ at vref = 1.8 V.
