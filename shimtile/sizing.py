@@ -322,6 +322,10 @@ def simulate(bench, corner, extra=()):
     return parse(result.stdout, BENCHES.get(bench, ("ron_peak_rails_ohm", "ron_peak_bodyin_ohm")))
 
 
+# fast and hot crossings, with the largest channel charge
+CROSSINGS = {"ff_1v62_85c": "ff_1v62", "ff_1v98_85c": "ff_1v98"}
+
+
 def measure():
     bounds = limits()
     measured = {"corners": {}, "crossing": {}}
@@ -337,6 +341,10 @@ def measure():
         **simulate("hold", "ss_1v62", cold),
         **simulate("switch_bodies", "ss_1v62", cold + ["--schematic"]),
     }
+    for name, corner in CROSSINGS.items():
+        hot = ["--at", "temp=85"]
+        measured["crossing"][name] = {**simulate("switch", corner, hot), **simulate("hold", corner, hot)}
+    print(measured["crossing"], flush=True)
     MEASURED.write_text(json.dumps(measured, indent=1, sort_keys=True) + "\n")
     return measured
 
@@ -446,9 +454,11 @@ def size(measured, bounds, sides=None):
             if key in crossing:
                 cold[label] = {"ron_ohm": crossing[key],
                                "width_um": SWITCH_W * crossing[key] * c_track / (tau_switch * 1e-9)}
-        if "pedestal_mv_max" in crossing:
-            reserves.append(Reserve("ss_1v62_0c (crossing)", product(crossing["pedestal_mv_max"], crossing["ron_peak_ohm"]),
-                                    product_limit(1.62, tau_switch, bounds["pedestal"])))
+    for name, figures in measured.get("crossing", {}).items():
+        if "pedestal_mv_max" in figures:
+            vdd = corners[CROSSINGS.get(name, "ss_1v62")]["vdd"]
+            reserves.append(Reserve(f"{name} (crossing)", product(figures["pedestal_mv_max"], figures["ron_peak_ohm"]),
+                                    product_limit(vdd, tau_switch, bounds["pedestal"])))
 
     energy = {}
     if closest:

@@ -129,7 +129,7 @@ def render(result):
     return "\n".join(out) + "\n"
 
 
-def _sample(points, chosen, every=2):
+def _sample(points, chosen, every=1):
     picked = [p for i, p in enumerate(points) if i % every == 0]
     if chosen and chosen not in picked:
         picked.append(chosen)

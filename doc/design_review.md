@@ -9,7 +9,7 @@ Built so far: the unit capacitor, the guard rings, the drawn nfet_01v8 and pfet_
 | Finding | Subject | Covered by |
 | --- | --- | --- |
 | DR1 | the worst CI corner for the switch is tt_1v62, and ss at 0 C is worse still | partly: the sizing code (shimtile/sizing.py) reads the peak on-resistance of the extracted tgate_w10 at every CI corner and finds tt_1v62 the worst (5.3 kOhm, against 3.7 kOhm at ss_1v62 and 27 kOhm at ss, 1.62 V, 0 C), and tests/test_sizing.py picks the worst of unequal resistances in both orders. Not covered yet: the tracking bench at tt_1v62 and ss_1v62 on the block (cdac7:spec:tracking), the halved-gate fault (fault:halved_gate) and the crossing run on the block (crossings:ss_1v62_0c) |
-| DR2 | tracking and pedestal conflict by a product that width cannot change | partly: the sizing prints the product of pedestal and time constant at every CI corner and at ss, 1.62 V, 0 C, with its reserve against 0.5 LSB times the switch's share of the budget, and tests/test_sizing.py flags a product just past 11.4 mV ns and passes one just under. Not covered yet: tracking and pedestal on the block at every CI corner (cdac7:spec:tracking, cdac7:spec:pedestal) |
+| DR2 | tracking and pedestal conflict by a product that width cannot change | partly: the sizing prints the product of pedestal and time constant of the extracted switch at every CI corner and at the crossings ss, 1.62 V, 0 C and ff at 85 C, with its reserve against 0.5 LSB times the switch's share of the budget, and tests/test_sizing.py flags a product just past 11.4 mV ns and passes one just under. Not covered yet: tracking and pedestal on the block at every CI corner (cdac7:spec:tracking, cdac7:spec:pedestal) |
 | DR3 | the drivers are in series with the array during tracking | partly: the sizing budgets the switch and driver time constants together against 1.80 ns and gives the drivers more of it where the switch would cost more area. Not covered yet: the tracking bench with ideal sources and with the drivers (bench:tracking) |
 | DR4 | each driver drives its whole bit | partly: the sizing sizes each driver on its whole bit capacitance with a bottom-plate allowance and one time constant for every bit, from the measured output resistance of bpdrv_large. Not covered yet: settling at ss_1v62 in both directions (cdac7:spec:settling) |
 | DR5 | the 63 to 64 step hides slow drivers | not covered yet: settle_error_lsb over six steps and a quarter-width driver case (bench:settling) |
@@ -27,6 +27,6 @@ The second review read the plan and raised three cases. Each was run as a short 
 
 | Case | Subject | Result | Status |
 | --- | --- | --- | --- |
-| 1 | neither planned switch meets tracking and pedestal at ss, 1.62 V, 0 C | Holds. With the bodies at the rails, tracking needs about 190 um on 2 pF and the pedestal at vin = 0.2 V allows about 150 um. Tying the bodies to vin needs an isolated pwell over a deep nwell under the nfet, which the plan does not draw. An lvt gate (nfet_01v8_lvt at 0.15 um, pfet_01v8_lvt at 0.35 um) of 18 um met both rows with margin in the study. | still open, listed as crossings:ss_1v62_0c; the switch of the block is chosen by the sizing code (part:sizing) |
+| 1 | neither planned switch meets tracking and pedestal at ss, 1.62 V, 0 C | Holds. With the bodies at the rails, tracking needs about 190 um on 2 pF and the pedestal at vin = 0.2 V allows about 150 um. Tying the bodies to vin needs an isolated pwell over a deep nwell under the nfet, which the plan does not draw. An lvt gate (nfet_01v8_lvt at 0.15 um, pfet_01v8_lvt at 0.35 um) of 18 um met both rows with margin in the study. The sizing's product of pedestal and time constant at the same crossing, from the drawn tgate_w10 with its own buffer on 0.5 pF, is 7.26 of 8.18 mV ns, which would leave a width that meets both. The two disagree in gate drive and load, and the case stays open until the block runs at the crossing. | still open, listed as crossings:ss_1v62_0c; the switch of the block is chosen by the sizing code (part:sizing) |
 | 2 | the tracking figure misses the charge still missing on the bottom plates | Holds. With 1 ns in the switch and 1 ns in the driver, top minus vin reads 0.43 LSB at 10 ns while the held sample is 0.86 LSB wrong. The tracking bench must open the switch after 10 ns and after long tracking at the same input, and report the larger of the held difference and top minus vin. | not built yet, the rule stands in bench:tracking |
 | 3 | sf and fs are never simulated | Holds for the plan, which names only tt, ss and ff. For the plain 40 um gate on an ideal array the skewed corners stay inside the span of ss and ff, with every pedestal under 0.19 LSB. Settling and tracking at sf and fs need the block. | not built yet, listed as crossings:sf_fs |
