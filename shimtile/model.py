@@ -237,17 +237,26 @@ class Converter:
         self.gains = gains
         self.bits = len(gains)
 
-    def word(self, x):
-        """Final code word for an input of x vref."""
-        bits = self.bits
-        sampled = [0] * bits
-        sampled[-1] = 1
+    def sampled(self):
+        """The word while the top plate tracks: the MSB alone."""
+        return [0] * (self.bits - 1) + [1]
+
+    def trials(self, x):
+        """Each bit's trial, MSB first: the word with the bit set and the word after its decision."""
+        sampled = self.sampled()
         word = list(sampled)
-        for k in range(bits - 1, -1, -1):
+        for k in range(self.bits - 1, -1, -1):
             word[k] = 1
+            tried = list(word)
             top = x + sum(g * (w - s) for g, w, s in zip(self.gains, word, sampled))
             if top > 0.5:
                 word[k] = 0
+            yield tried, list(word)
+
+    def word(self, x):
+        """Final code word for an input of x vref."""
+        for _, word in self.trials(x):
+            pass
         return sum(w << k for k, w in enumerate(word))
 
     def code(self, x):

@@ -15,8 +15,10 @@ import tomllib
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
+import numpy
+
 from shimtile import devices, kit, model, tech
-from shimtile.cells import bpdrv, cmos, tgate
+from shimtile.cells import bpdrv, cmos, guardring, tgate
 from shimtile.draw import RuleError, new_layout
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -50,7 +52,8 @@ MARGIN = 0.8
 # the array: a 9 x 9 core of 67 units and fill dummies, and a ring of dummies
 CORE = 9
 SITES = (CORE + 2) ** 2
-GUARD_MARGIN = 0.5 + 0.41 + tech.rule("psd.5a")
+CLEARANCE = 0.5
+GUARD_MARGIN = CLEARANCE + guardring.least_width() + tech.rule("psd.5a")
 # switch finger and driver finger pairs that the sweep tries
 FINGERS = ((2.5, 2.0), (5.0, 2.0), (10.0, 4.0), (10.0, 8.0))
 
@@ -103,7 +106,7 @@ def plate_for(capacitance, mim):
 
 def msb_yield(side, mim, samples=MATCHING_SAMPLES):
     """Share of fixed-seed samples whose MSB figure holds, for square units of side um."""
-    sigma = mim.mismatch / (side + mim.dw_um)
+    sigma = mim.sigma(side, side)
     passes = 0
     for seed in range(1, samples + 1):
         array = model.mismatched(model.cdac7, sigma, seed)
@@ -230,26 +233,20 @@ def hand_energy(array, vin, vref=1.0):
     tries every bit, and ends back in the tracking state for the same input.
     """
     converter = model.Converter(array.gains())
-    bits = array.bits
-    sampled = [0] * bits
-    sampled[-1] = 1
-    states = [(list(sampled), True)]
-    word = list(sampled)
-    for k in range(bits - 1, -1, -1):
-        word[k] = 1
-        states.append((list(word), False))
-        top = vin + sum(g * (w - s) for g, w, s in zip(converter.gains, word, sampled))
-        if top > 0.5:
-            word[k] = 0
-            states.append((list(word), False))
-    states.append((list(sampled), True))
+    sampled = converter.sampled()
+    states = [(sampled, True)]
+    for tried, decided in converter.trials(vin):
+        states.append((tried, False))
+        if decided != tried:
+            states.append((decided, False))
+    states.append((sampled, True))
 
     solver = Solver(array, vin)
     energy = 0.0
     before = solver.charges(*states[0])
     for state in states[1:]:
         after = solver.charges(*state)
-        on_vref = [k for k in range(bits) if state[0][k]]
+        on_vref = [k for k in range(array.bits) if state[0][k]]
         energy += vref * sum(after[k] - before[k] for k in on_vref)
         before = after
     return energy
@@ -259,9 +256,6 @@ class Solver:
     """Charges on the bottom-plate drivers of an array for a word and a top-plate mode."""
 
     def __init__(self, array, vin):
-        import numpy
-
-        self.numpy = numpy
         self.array = array
         self.vin = vin
         self.nodes, self.index, self.matrix = array.matrix()
@@ -270,7 +264,6 @@ class Solver:
 
     def charges(self, word, tracking):
         """Charge on each bottom plate; the top plate is driven to vin while tracking."""
-        numpy = self.numpy
         fixed = {model.GROUND: 0.0}
         fixed.update({f"b{k}": float(bit) for k, bit in enumerate(word)})
         if tracking:
@@ -311,12 +304,18 @@ def parse(output, names):
     missing = [name for name in names if name not in found]
     if missing:
         raise SizingError(f"signoff sim printed no {', '.join(missing)}: {lines[0][:200]!r}")
-    return {name: float(found[name]) for name in names}
+    try:
+        return {name: float(found[name]) for name in names}
+    except ValueError:
+        raise SizingError(f"signoff sim printed a figure that is no number: {lines[0][:200]!r}") from None
 
 
 def simulate(bench, corner, extra=()):
     command = ["signoff", "sim", "signoff/cdac7.toml", bench, "--corner", corner, *extra]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900)
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise SizingError(f"{' '.join(command)} did not finish: {error}") from error
     if result.returncode != 0:
         raise SizingError(f"{' '.join(command)} failed: {result.stdout[-400:]} {result.stderr[-400:]}")
     return parse(result.stdout, BENCHES.get(bench, ("ron_peak_rails_ohm", "ron_peak_bodyin_ohm")))

@@ -94,6 +94,8 @@ def test_parse_signoff_output():
         sizing.parse("ngspice: Error: no such vector\n", ("ron_peak_ohm",))
     with pytest.raises(sizing.SizingError):
         sizing.parse("", ("ron_peak_ohm",))
+    with pytest.raises(sizing.SizingError, match="no number"):
+        sizing.parse(line, ("tracked",))
 
 
 def test_missing_and_garbled_limits(tmp_path):
