@@ -18,7 +18,7 @@ Built so far: the unit capacitor, the guard rings, the drawn nfet_01v8 and pfet_
 | DR8 | a swap of two mirrored units changes nothing | not covered yet: the swap of units at non-mirrored sites and its layoutcheck case (fault:swapped_units, part:layoutcheck) |
 | DR9 | shared met3 plates break the point symmetry | not covered yet: one uniform pitch in the placer and a compressed-pair case in layoutcheck (part:placer, part:layoutcheck) |
 | DR10 | the area row sets the unit size, and met3 straps would double the block | partly: tech.py carries capm.11 at Magic's 1.34 um and capm.2b at 1.2 um, and the sizing sweep draws the array at one pitch of W + 1.48 um over one drawn strip of switch and drivers, resized at every point. The least block that meets 0.40 in the sweep has a 5.5 um unit, not the 3.75 um of the finding, because the drawn strip of switch and drivers is wider and taller than the finding assumed (doc/sizing.md). Not covered yet: cap_area_ratio on the built GDS (cdac7:spec:cap_area) |
-| DR11 | the pedestal depends on the edge at the sample port | partly: the tgate buffers sample and drives both gates and both dummies from equal final stages, and the switch bench measures a hold skew of 10.6 ps at ss_1v62 and 4.8 ps at ff_1v98, under 20 ps. Still open: the ng edge is 118 ps at ss_1v62, above about 100 ps, and the hold skew is 36 ps at ss, 1.62 V, 0 C. Not covered yet: the pedestal bench at fall times of 20 ps and 1 ns (bench:pedestal) |
+| DR11 | the pedestal depends on the edge at the sample port | partly: the tgate buffers sample and drives both gates and both dummies from equal final stages, and the switch bench measures a hold skew of 10.6 ps at ss_1v62 and 4.8 ps at ff_1v98 on tgate_w10, and on the sized tgate_cdac7 16.7 and 8.7 ps with ng edges of 87 and 50 ps, within both targets. Still open: on tgate_w10 the ng edge is 118 ps at ss_1v62, and the hold skew is 36 ps at ss, 1.62 V, 0 C; tgate_cdac7 is not run at that crossing. Not covered yet: the pedestal bench at fall times of 20 ps and 1 ns (bench:pedestal) |
 | DR12 | the energy figure and its hand figure can differ by 2 | partly: the sizing's hand count is tested on a two-bit array worked by hand, and over 16 inputs on cdac7 it gives 36.86 Cu vref^2 with the return to the tracking state, beside the 36.8 of the finding. Not covered yet: energy_pj against hand_pj (bench:energy) |
 
 ## Cases of the second review

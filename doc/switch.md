@@ -28,9 +28,19 @@ The bench `switch_bodies` (benches/switch_bodies.sp) holds the schematic of tgat
 | --- | --- | --- |
 | schematic, ss, 1.62 V, 0 C | 25348 | 2652 |
 
+The bench `switch_cdac7` (benches/switch_cdac7.sp) makes the same measurements on the extracted tgate_cdac7, the switch at the width that the sizing chose (doc/sizing.md), 213 um in 21 fingers with its buffer scaled at a fanout of four.
+
+| Corner | Peak Ron (ohm) | At vin (V) | ng fall (ps) | pg rise (ps) | Hold skew (ps) | ng rise (ps) | pg fall (ps) | Track skew (ps) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt_1v62 | 229 | 0.905 | 78 | 59 | 15.8 | 75 | 50 | 23.6 |
+| ss_1v62 | 162 | 0.890 | 87 | 67 | 16.7 | 87 | 58 | 23.6 |
+| ff_1v98 | 31.5 | 1.210 | 50 | 43 | 8.7 | 53 | 34 | 13.6 |
+
+The sizing takes the switch's resistance as that of tgate_w10 scaled inversely with width, which gives 5320 x 10 / 213 = 250 ohm at tt_1v62. The extracted tgate_cdac7 reads 229 ohm, 8% lower, so the scaling holds to within the sizing's margin.
+
 ## Findings
 
-The hold skew is under 20 ps at ss_1v62 and ff_1v98, as design review DR11 asks. The ng edges are 103 to 118 ps at the 1.62 V corners, slower than the "about 100 ps" that DR11 gives. On the earlier routing, wider final inverters (3 / 6 um) changed them by less than 1 ps, so the edge is set by the slope at t1, after the pass gate. At the slow and cold crossing the hold skew is 36 ps. Both misses are recorded in the project's design review table.
+The hold skew is under 20 ps at ss_1v62 and ff_1v98, as design review DR11 asks. The ng edges are 103 to 118 ps at the 1.62 V corners, slower than the "about 100 ps" that DR11 gives. On the earlier routing, wider final inverters (3 / 6 um) changed them by less than 1 ps, so the edge is set by the slope at t1, after the pass gate. At the slow and cold crossing the hold skew is 36 ps. Both misses are recorded in the project's design review table. The sized switch meets both figures at ss_1v62 and ff_1v98, with ng edges under 90 ps and a hold skew under 17 ps, because its first stages drive its final inverters at a fanout of four.
 
 At ss, 1.62 V, 0 C the 10 um gate peaks at 27 kOhm, which is about 30 times the 900 ohm that the tracking budget allows on 2 pF. Tying the bodies to the input lowers the peak by a factor of 9.6, to 2.65 kOhm.
 
@@ -48,6 +58,9 @@ signoff sim signoff/cdac7.toml switch --corner ss_1v62
 signoff sim signoff/cdac7.toml switch --corner ff_1v98
 signoff sim signoff/cdac7.toml switch --corner ss_1v62 --at temp=0
 signoff sim signoff/cdac7.toml switch_bodies --corner ss_1v62 --at temp=0 --schematic
+signoff sim signoff/cdac7.toml switch_cdac7 --corner tt_1v62
+signoff sim signoff/cdac7.toml switch_cdac7 --corner ss_1v62
+signoff sim signoff/cdac7.toml switch_cdac7 --corner ff_1v98
 ```
 
 The bench is not a specification row, and `signoff run` does not run it.
