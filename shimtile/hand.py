@@ -10,17 +10,18 @@ NFET = "sky130_fd_pr__nfet_01v8"
 PHI_S = 0.8
 
 # simulated over hand on-resistance that a correct netlist gives; the hand
-# figure leaves out mobility degradation and the diffusion resistance, so the
-# simulation reads about 1.4 times higher, and a factor of 2 either way
-# falls outside the band
-RON_BAND = (0.75, 1.5)
+# figure leaves out the diffusion resistance and the short-channel terms of
+# the model, so the simulation reads about 1.5 times higher, and a factor of
+# 2 either way falls outside the band
+RON_BAND = (1.0, 2.0)
 
 
 def ron_nfet(w, l, nf, vgs, vsb, device=NFET):
     """Triode resistance in ohm of an nfet of total width w um at small vds.
 
-    R = L / (u0 Cox W (vgs - vth)) + rdsw / W, with vth = vth0 plus the body
-    effect k1 (sqrt(phi + vsb) - sqrt(phi)), all from the kit's model bin.
+    R = Leff / (u0 Cox Weff (vgs - vth)) + rdsw / Weff, with vth = vth0 plus
+    the body effect k1 (sqrt(phi + vsb) - sqrt(phi)), and every parameter
+    binned from the kit's model at the finger size.
     """
     for value, what in ((w, "w"), (l, "l"), (vgs, "vgs"), (vsb, "vsb")):
         if not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -32,9 +33,9 @@ def ron_nfet(w, l, nf, vgs, vsb, device=NFET):
     overdrive = vgs - vth
     if overdrive <= 0:
         raise ValueError(f"vgs = {vgs} V is below the threshold {vth:.3f} V")
-    width, length = w * 1e-6, l * 1e-6
-    channel = length / (model.u0 * model.cox * width * overdrive)
-    return channel + model.rdsw / w
+    width = model.weff * nf
+    channel = model.leff / (model.u0 * model.cox * width * overdrive)
+    return channel + model.rdsw / (width * 1e6)
 
 
 def agrees(simulated, hand, band=RON_BAND):

@@ -113,13 +113,15 @@ def mim(passives="nom"):
 
 EPSILON_OX = 3.9 * 8.854e-12
 
-# nfet bin parameters that the hand figures use
-BIN_PARAMETERS = ("lmin", "lmax", "wmin", "wmax", "u0", "vth0", "toxe", "k1", "rdsw")
+# parameters that the hand figures use; each may carry l, w and p binning terms
+BINNED = ("u0", "vth0", "k1", "rdsw")
+# process offsets of lint and wint, zero at the typical corner
+TYPICAL = {"sw_polycd": 0.0, "sw_activecd": 0.0}
 
 
 @dataclass(frozen=True)
 class MosBin:
-    """One bin of a kit transistor model, in SI units."""
+    """One bin of a kit transistor model, its parameters binned at one size, in SI units."""
 
     name: str
     u0: float
@@ -127,14 +129,33 @@ class MosBin:
     toxe: float
     k1: float
     rdsw: float
+    leff: float
+    weff: float
 
     @property
     def cox(self):
         return EPSILON_OX / self.toxe
 
 
+def _model_value(model, name, default=None):
+    found = re.search(r"\b" + name + r"\s*=\s*(\{[^}]*\}|[-+0-9.eE]+)(?=\s|$)", model)
+    if not found:
+        if default is None:
+            raise KitError(f"{name} is missing from model {model.split()[0]}")
+        return default
+    text = found.group(1)
+    if text.startswith("{"):
+        return evaluate(text[1:-1], TYPICAL)
+    return float(text)
+
+
 def mos_bin(device, w_finger, l):
-    """The model bin of device for one finger of w_finger by l um."""
+    """The model bin of device for one finger of w_finger by l um, binned at that size.
+
+    Each parameter P is P0 + lP / Leff + wP / Weff + pP / (Leff Weff) with
+    Leff = l - 2 lint and Weff = w - 2 wint in metres (binunit = 2), at the
+    typical corner.
+    """
     text = read_model_file("models_fet.spice")
     match = re.search(r"^\.subckt\s+" + device + r"\s", text, re.MULTILINE)
     if not match:
@@ -143,15 +164,22 @@ def mos_bin(device, w_finger, l):
     if end < 0:
         raise KitError(f"{device} has no .ends in models_fet.spice")
     body = text[match.end():end]
-    w, length = w_finger * 1e-6, l * 1e-6
+    width_nm, length_nm = round(w_finger * 1000), round(l * 1000)
     for model in re.split(r"\n\.model\s+", body)[1:]:
+        limits = [round(_model_value(model, name) * 1e9) for name in ("lmin", "lmax", "wmin", "wmax")]
+        if not (limits[0] <= length_nm < limits[1] and limits[2] <= width_nm < limits[3]):
+            continue
+        if _model_value(model, "binunit", 1.0) != 2:
+            raise KitError(f"model {model.split()[0]} of {device} does not bin in metres")
+        leff = l * 1e-6 - 2 * _model_value(model, "lint", 0.0)
+        weff = w_finger * 1e-6 - 2 * _model_value(model, "wint", 0.0)
         values = {}
-        for name in BIN_PARAMETERS:
-            found = re.search(r"\b" + name + r"\s*=\s*([-+0-9.eE]+)(?=\s|$)", model)
-            if not found:
-                raise KitError(f"{name} is missing from model {model.split()[0]} of {device}")
-            values[name] = float(found.group(1))
-        if values["lmin"] <= length < values["lmax"] and values["wmin"] <= w < values["wmax"]:
-            return MosBin(model.split()[0], values["u0"], values["vth0"], values["toxe"],
-                          values["k1"], values["rdsw"])
+        for name in BINNED:
+            values[name] = (_model_value(model, name) + _model_value(model, "l" + name, 0.0) / leff
+                            + _model_value(model, "w" + name, 0.0) / weff
+                            + _model_value(model, "p" + name, 0.0) / (leff * weff))
+        if values["u0"] <= 0:
+            raise KitError(f"model {model.split()[0]} of {device} bins u0 to {values['u0']:.4g} at this size")
+        return MosBin(model.split()[0], values["u0"], values["vth0"], _model_value(model, "toxe"),
+                      values["k1"], values["rdsw"], leff, weff)
     raise KitError(f"no bin of {device} holds w = {w_finger} um, l = {l} um")

@@ -127,11 +127,13 @@ def linear_split_two(bits, parasitic=0.0, units=None):
         node = bottom
         for step in range(count):
             following = TOP if step == count - 1 else f"{name}_{step}"
-            array.add(node, following, next(values))
+            value = next(values)
+            array.add(node, following, value)
             if following != TOP:
-                array.add(following, GROUND, parasitic)
+                array.add(following, GROUND, parasitic * value)
+            else:
+                upper += value
             node = following
-        upper += 1
     array.add(TOP, GROUND, parasitic * upper)
     return array
 
@@ -146,26 +148,29 @@ def binary_split_two(bits, parasitic=0.0, units=None):
     values = _units(units, needed)
     array = Array(bits, unit_count=needed)
     upper = float(_upper_bits(array, values, 2))
-    array.add("lsb", TOP, next(values))
-    upper += 1
+    bridge = next(values)
+    array.add("lsb", TOP, bridge)
+    upper += bridge
     lower = 0.0
     for k in (1, 0):
         for _ in range(2 ** k):
-            array.add(f"b{k}", "lsb", next(values))
-            lower += 1
+            value = next(values)
+            array.add(f"b{k}", "lsb", value)
+            lower += value
     array.add(TOP, GROUND, parasitic * upper)
     array.add("lsb", GROUND, parasitic * lower)
     return array
 
 
 def _upper_bits(array, values, first):
-    """Bits from first up as groups of 2^(k - first) units to the top plate; returns the count."""
-    count = 0
+    """Bits from first up as groups of 2^(k - first) units to the top plate; returns their capacitance."""
+    total = 0.0
     for k in range(first, array.bits):
         for _ in range(2 ** (k - first)):
-            array.add(f"b{k}", TOP, next(values))
-            count += 1
-    return count
+            value = next(values)
+            array.add(f"b{k}", TOP, value)
+            total += value
+    return total
 
 
 def _units(units, needed):

@@ -80,12 +80,16 @@ def limits(path=LIMITS):
     rows = {row.get("name"): row for row in data.get("spec", [])}
     found = {}
     for name, key in (("tracking", "max"), ("settling", "max"), ("pedestal", "max"), ("cap_area", "min")):
-        if name not in rows or key not in rows[name]:
-            raise SizingError(f"{path} has no {key} for the {name} row")
-        found[name] = float(rows[name][key])
+        value = rows.get(name, {}).get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise SizingError(f"{path} has no number for {key} of the {name} row")
+        found[name] = float(value)
     corners = data.get("corner", [])
     if not corners:
         raise SizingError(f"{path} names no corner")
+    for corner in corners:
+        if not isinstance(corner.get("name"), str) or not isinstance(corner.get("vdd"), (int, float)):
+            raise SizingError(f"{path} has a corner without a name or a vdd: {corner}")
     found["corners"] = {c["name"]: c for c in corners}
     return found
 
@@ -169,8 +173,8 @@ class Reserve:
 def driver_sizes(wn, wp, finger=2.0):
     """Output stage widths and their common finger count, each on the grid."""
     count = max(1, round(max(wp, 2 * wn) / finger))
-    nfet, _ = devices.fingered(wn, max(wn, 0.42 * count) / count)
-    pfet, _ = devices.fingered(wp, max(wp, 0.42 * count) / count)
+    nfet, _ = devices.fingered(max(wn, 0.42 * count), max(wn, 0.42 * count) / count)
+    pfet, _ = devices.fingered(max(wp, 0.42 * count), max(wp, 0.42 * count) / count)
     if nfet / count < 0.42 or pfet / count < 0.42:
         raise SizingError(f"driver of {nfet} / {pfet} um does not split into {count} fingers")
     return nfet, pfet, count
@@ -226,7 +230,7 @@ def least_block(points, least_ratio):
 
 # energy
 
-def hand_energy(array, vin, vref=1.0):
+def hand_energy(array, vin):
     """vref times the charge into the plates on vref over one cycle, in units of Cu vref^2.
 
     The cycle starts with the top plate tracking vin with the MSB on vref,
@@ -247,7 +251,7 @@ def hand_energy(array, vin, vref=1.0):
     for state in states[1:]:
         after = solver.charges(*state)
         on_vref = [k for k in range(array.bits) if state[0][k]]
-        energy += vref * sum(after[k] - before[k] for k in on_vref)
+        energy += sum(after[k] - before[k] for k in on_vref)
         before = after
     return energy
 
@@ -348,16 +352,23 @@ def measure():
     return measured
 
 
-def read_measured(path=MEASURED):
+def read_measured(path=MEASURED, corners=None):
+    """The measurements, with every figure of every corner, or those of the corners named."""
     data = _read(path, json.loads, "measurement file (python3 -m shimtile.sizing measure writes it)")
+    if not isinstance(data, dict) or not isinstance(data.get("corners"), dict) or not data["corners"]:
+        raise SizingError(f"{path} holds no corner")
     needed = [name for names in BENCHES.values() for name in names]
-    for corner, figures in data.get("corners", {}).items():
+    for corner in corners or data["corners"]:
+        figures = data["corners"].get(corner)
+        if not isinstance(figures, dict):
+            raise SizingError(f"{path} has no figures for {corner}")
         for name in needed:
             value = figures.get(name)
-            if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0 and name != "ron_peak_vin_v":
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
                 raise SizingError(f"{path}: {corner} has no usable {name}")
-    if not data.get("corners"):
-        raise SizingError(f"{path} holds no corner")
+    for name, figures in data.get("crossing", {}).items():
+        if not isinstance(figures, dict) or not all(isinstance(v, (int, float)) and v > 0 for v in figures.values()):
+            raise SizingError(f"{path}: the crossing {name} has a figure that is no positive number")
     return data
 
 
@@ -494,7 +505,8 @@ def main(argv=None):
         if args.step == "measure":
             measure()
             return 0
-        result = size(read_measured(), limits())
+        bounds = limits()
+        result = size(read_measured(corners=bounds["corners"]), bounds)
     except (SizingError, kit.KitError, model.ModelError, RuleError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

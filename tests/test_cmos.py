@@ -41,3 +41,11 @@ def test_tgate_sizes(layout, kwargs, rule):
     with pytest.raises(RuleError) as error:
         tgate.draw(layout, "bad", **kwargs)
     assert error.value.rule == rule
+
+
+@pytest.mark.parametrize("gap", [0, 50, 295])
+def test_straps_of_two_nets_end_to_end(gap):
+    with pytest.raises(ValueError):
+        cmos._check_spans([(0, 0, 100, "a"), (0, 100 + gap, 200 + gap, "b")])
+    cmos._check_spans([(0, 0, 100, "a"), (0, 400, 500, "b")])
+    cmos._check_spans([(0, 0, 100, "a"), (0, 100, 200, "a")])

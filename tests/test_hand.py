@@ -36,7 +36,7 @@ def test_band_edges():
 
 def test_factor_of_two_is_caught():
     figure = hand.ron_nfet(10.0, 0.15, 4, vgs=VDD - VIN, vsb=VIN)
-    typical = 1.39 * figure
+    typical = 1.49 * figure
     assert hand.agrees(typical, figure)
     assert not hand.agrees(2 * typical, figure)
     assert not hand.agrees(typical / 2, figure)
@@ -73,11 +73,27 @@ def test_garbled_bin(monkeypatch, kit_copy):
     path = kit_copy / "sky130A/libs.tech/combined/continuous/models_fet.spice"
     path.write_text(".subckt sky130_fd_pr__nfet_01v8 d g s b\n"
                     ".model nshort_model.1 nmos\n+ lmin = 1.5e-7 lmax = 1e-6 wmin = 4e-7 wmax = 1e-5\n"
-                    "+ vth0 = 0.5 toxe = 4e-9 k1 = 0.9 rdsw = 60\n.ends\n")
+                    "+ vth0 = 0.5 toxe = 4e-9 k1 = 0.9 rdsw = 60 binunit = 2\n.ends\n")
     with pytest.raises(kit.KitError, match="u0"):
+        hand.ron_nfet(10.0, 0.15, 4, vgs=1.5, vsb=0.1)
+    path.write_text(path.read_text().replace("binunit = 2", "binunit = 1 u0 = 0.03"))
+    with pytest.raises(kit.KitError, match="metres"):
         hand.ron_nfet(10.0, 0.15, 4, vgs=1.5, vsb=0.1)
 
 
 def test_size_outside_every_bin():
     with pytest.raises(kit.KitError, match="no bin"):
         kit.mos_bin(hand.NFET, 0.1, 0.15)
+
+
+def test_binned_parameters_scale_with_width():
+    # a width that halves must double the resistance, bin by bin
+    narrow = hand.ron_nfet(2.0, 0.15, 1, vgs=1.8, vsb=0.0)
+    wide = hand.ron_nfet(4.0, 0.15, 2, vgs=1.8, vsb=0.0)
+    assert narrow == pytest.approx(2 * wide, rel=1e-9)
+    assert 0 < hand.ron_nfet(4.0, 0.18, 1, vgs=1.8, vsb=0.0)
+
+
+@pytest.mark.parametrize("width,name", [(0.42, "nshort_model.48"), (5.0, "nshort_model.16"), (4.995, "nshort_model.24")])
+def test_bin_edges_in_whole_nanometres(width, name):
+    assert kit.mos_bin(hand.NFET, width, 0.15).name == name

@@ -142,3 +142,11 @@ def test_bridge_gain_of_thesis():
     # equation 3.15: with Cb = Cu every step is 2^k / (2^n - 1) of vref
     gains = model.binary_split_two(6).gains()
     assert gains == pytest.approx([2 ** k / 63 for k in range(6)], rel=1e-9)
+
+
+@pytest.mark.parametrize("builder,count", [(model.linear_split_two, 25), (model.binary_split_two, 19)])
+def test_parasitics_follow_the_units(builder, count):
+    # every unit and its parasitic twice as large leaves every gain as it was
+    nominal = builder(6, 0.2).gains()
+    doubled = builder(6, 0.2, units=[2.0] * count).gains()
+    assert doubled == pytest.approx(nominal, rel=1e-12)

@@ -136,3 +136,31 @@ def test_missing_model_file(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(sizing.kit.KitError):
         sizing.size(sizing.read_measured(), sizing.limits(), sides=[3.75])
+
+
+def test_driver_nfet_widened_to_the_finger_count():
+    assert sizing.driver_sizes(0.5, 4.0, 2.0) == (0.84, 4.0, 2)
+
+
+def test_measurements_must_hold_every_corner(tmp_path):
+    measured = json.loads((ROOT / "cells" / "sizing_measured.json").read_text())
+    del measured["corners"]["ss_1v62"]
+    path = tmp_path / "measured.json"
+    path.write_text(json.dumps(measured))
+    with pytest.raises(sizing.SizingError, match="ss_1v62"):
+        sizing.read_measured(path, corners=sizing.limits()["corners"])
+    path.write_text("[1]")
+    with pytest.raises(sizing.SizingError):
+        sizing.read_measured(path)
+
+
+def test_garbled_limit_and_corner(tmp_path):
+    text = (ROOT / "signoff" / "cdac7.limits.toml").read_text()
+    path = tmp_path / "limits.toml"
+    path.write_text(text.replace('name = "tracking"\ncell = "cdac7"\nfigure = "tracking.track_error_lsb"\nmax = 0.5',
+                                 'name = "tracking"\ncell = "cdac7"\nfigure = "tracking.track_error_lsb"\nmax = "half"'))
+    with pytest.raises(sizing.SizingError, match="tracking"):
+        sizing.limits(path)
+    path.write_text(text.replace('vdd = 1.62\ntemp = 27', 'temp = 27', 1))
+    with pytest.raises(sizing.SizingError, match="vdd"):
+        sizing.limits(path)

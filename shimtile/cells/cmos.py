@@ -323,8 +323,10 @@ def _wire(cell, ports):
 
 
 def _check_spans(spans):
-    """Straps of two nets must not meet at one x."""
+    """Straps of two nets must keep met3 spacing, end to end as well as side by side."""
+    space = r("m3.2")
     for index, (x, low, high, net) in enumerate(spans):
         for other_x, other_low, other_high, other in spans[index + 1:]:
-            if net != other and abs(x - other_x) < STRAP + r("m3.2") and low < other_high and other_low < high:
+            if (net != other and abs(x - other_x) < STRAP + space
+                    and low < other_high + space and other_low < high + space):
                 raise ValueError(f"straps of {net} and {other} meet near x = {x / 1000} um")
