@@ -13,15 +13,12 @@ import klayout.db as db
 
 from shimtile import tech
 from shimtile.draw import Drawing, RuleError, check_number, check_size, to_dbu
+from shimtile.draw import rule_dbu as r
 
 KINDS = {
     "nfet": ("sky130_fd_pr__nfet_01v8", "nsdm", "nsd.5a"),
     "pfet": ("sky130_fd_pr__pfet_01v8", "psdm", "psd.5a"),
 }
-
-
-def r(name):
-    return to_dbu(tech.rule(name))
 
 
 def widen_to_area(box, area_rule):
@@ -151,7 +148,7 @@ def draw(layout, kind, w, l, nf=1, name=None, pins=True, well=True, shorted=Fals
 
     # contact columns
     strip = contact // 2
-    metal = contact // 2 + r("via.4a") + (to_dbu(tech.rule("via.1a")) - contact) // 2
+    metal = contact // 2 + r("via.4a") + (r("via.1a") - contact) // 2
     li_low, li_high = -r("li.5") + r("licon.5c"), finger + r("li.5") - r("licon.5c")
     source_top = -r("m1.2") + li_low
     source_bar = db.Box(0, source_top - (2 * metal), x, source_top)

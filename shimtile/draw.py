@@ -35,6 +35,11 @@ def to_dbu(value, what="coordinate"):
     return nearest * GRID
 
 
+def rule_dbu(name):
+    """A drawing rule's value in database units."""
+    return to_dbu(tech.rule(name))
+
+
 def to_um(dbu):
     return dbu * tech.DBU_UM
 

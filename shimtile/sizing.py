@@ -260,7 +260,6 @@ class Solver:
     """Charges on the bottom-plate drivers of an array for a word and a top-plate mode."""
 
     def __init__(self, array, vin):
-        self.array = array
         self.vin = vin
         self.nodes, self.index, self.matrix = array.matrix()
         self.drivers = [f"b{k}" for k in range(array.bits)]

@@ -14,12 +14,9 @@ import klayout.db as db
 from shimtile import devices, tech
 from shimtile.cells import guardring
 from shimtile.draw import Drawing, new_layout, to_dbu
+from shimtile.draw import rule_dbu as r
 
 RAILS = {"nfet": "vss", "pfet": "vdd"}
-
-
-def r(name):
-    return to_dbu(tech.rule(name))
 
 
 RING = 410
@@ -56,6 +53,7 @@ class Terminal:
     x: int
     y: int
     row: str
+    box: db.Box = None
 
 
 @dataclass
@@ -106,10 +104,10 @@ def build(layout, name, columns, ports, probes=()):
         raise ValueError(f"columns mix gate lengths {sorted(lengths)}")
     bar_reach, source_reach = devices.reach(lengths.pop())
 
-    # the band height follows from the tracked nets, so they come first
-    places = _places(columns)
-    tracked = [net for net, found in places.items() if len(found) > 1 and net not in RAILS.values()]
-    rows = _left_edge({net: span for net, span in _spans(columns).items() if net in tracked})
+    # a net whose terminals stand at more than one x needs a track, and the
+    # band height follows from the tracks, so they come first
+    rows = _left_edge({net: (low, high) for net, (low, high) in _spans(columns).items()
+                       if low != high and net not in RAILS.values()})
     band_bottom = n_tallest + bar_reach + GAP
     band_top = band_bottom + (max(rows.values()) + 1 if rows else 0) * TRACK_PITCH
     nring_inner_bottom = band_top + GAP + RING
@@ -164,22 +162,6 @@ def build(layout, name, columns, ports, probes=()):
 
 def _nwell_reach():
     return guardring.ring_extent("n", RING) + guardring.ring_gap("n", "p")
-
-
-def _places(columns):
-    """For each net, the distinct x slots of its terminals, as (column, role) pairs."""
-    places = {}
-    for number, column in enumerate(columns):
-        split = _split(column)
-        for device in (column.n, column.p):
-            if device is None:
-                continue
-            gate_role = "gate " + device.kind if split else "gate"
-            places.setdefault(device.gate, set()).add((number, gate_role))
-            places.setdefault(device.drain, set()).add((number, "drain"))
-            if not device.shorted:
-                places.setdefault(device.source, set()).add((number, "source"))
-    return places
 
 
 def _spans(columns):
@@ -255,8 +237,7 @@ def _place_column(cell, column, number, x, p_origin):
             sources[row] = (device.source, bar)
     for row, (net, bar) in sources.items():
         if net in ("vss", "vdd"):
-            cell.terminals.append(Terminal(net, bar.center().x, bar.center().y, row + "source"))
-            cell.terminals[-1].box = bar
+            cell.terminals.append(Terminal(net, bar.center().x, bar.center().y, row + "source", bar))
             continue
         slot = right + GAP + SLOT // 2
         drawing.box("met1", bar.right - 5, bar.bottom, slot + PAD1 // 2, bar.top)
