@@ -1,4 +1,4 @@
-hold: pedestal of the 10 um switch on a fixed load, at three inputs
+hold: pedestal of the 10 um switch on a fixed load, across the input range
 
 xdut vin top sample vdd vss tgate_w10
 
@@ -12,8 +12,9 @@ cload top 0 0.5p
 set num_threads=1
 let supply = @vsupply[dc]
 let worst = 0
-* inputs at 12, 50 and 88 % of vdd
-foreach percent 12 50 88
+let worst_percent = 0
+* thirteen inputs, denser near the rails where the pedestal turns
+foreach percent 2 5 12 20 30 40 50 60 70 80 88 95 98
   let level = $percent / 100 * supply
   alter vvin dc = $&level
   tran 5p 24n
@@ -23,10 +24,12 @@ foreach percent 12 50 88
   echo "pedestal_mv_at_$percent = $&step"
   if abs(step) > worst
     let worst = abs(step)
+    let worst_percent = $percent
   end
   destroy all
 end
 echo "pedestal_mv_max = $&worst"
+echo "pedestal_max_percent = $&worst_percent"
 echo "load_pf = 0.5"
 .endc
 

@@ -1,22 +1,22 @@
-* sampling switch of cdac7 at the size that doc/sizing.md chose, 213.255 um in 21 fingers
+* sampling switch of cdac7 at the size that doc/sizing.md chose, 166.6 um in 17 fingers
 .subckt tgate_cdac7 vin top sample vdd vss
 * first inverter
-xn1 s1 sample vss vss sky130_fd_pr__nfet_01v8 w=13.335 l=0.15 nf=1
-xp1 s1 sample vdd vdd sky130_fd_pr__pfet_01v8 w=26.67 l=0.15 nf=3
+xn1 s1 sample vss vss sky130_fd_pr__nfet_01v8 w=10.415 l=0.15 nf=1
+xp1 s1 sample vdd vdd sky130_fd_pr__pfet_01v8 w=20.83 l=0.15 nf=2
 * always-on pass gate, matched to the inverter of the other path
-xnt t1 vdd s1 vss sky130_fd_pr__nfet_01v8 w=10.005 l=0.15 nf=1
-xpt t1 vss s1 vdd sky130_fd_pr__pfet_01v8 w=20.01 l=0.15 nf=2
-xn2 s2 s1 vss vss sky130_fd_pr__nfet_01v8 w=13.335 l=0.15 nf=1
-xp2 s2 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=26.67 l=0.15 nf=3
+xnt t1 vdd s1 vss sky130_fd_pr__nfet_01v8 w=7.815 l=0.15 nf=1
+xpt t1 vss s1 vdd sky130_fd_pr__pfet_01v8 w=15.63 l=0.15 nf=2
+xn2 s2 s1 vss vss sky130_fd_pr__nfet_01v8 w=10.415 l=0.15 nf=1
+xp2 s2 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=20.83 l=0.15 nf=2
 * final drivers
-xna ng t1 vss vss sky130_fd_pr__nfet_01v8 w=53.325 l=0.15 nf=5
-xpa ng t1 vdd vdd sky130_fd_pr__pfet_01v8 w=106.7 l=0.15 nf=11
-xnb pg s2 vss vss sky130_fd_pr__nfet_01v8 w=53.325 l=0.15 nf=5
-xpb pg s2 vdd vdd sky130_fd_pr__pfet_01v8 w=106.7 l=0.15 nf=11
+xna ng t1 vss vss sky130_fd_pr__nfet_01v8 w=41.66 l=0.15 nf=4
+xpa ng t1 vdd vdd sky130_fd_pr__pfet_01v8 w=83.32 l=0.15 nf=8
+xnb pg s2 vss vss sky130_fd_pr__nfet_01v8 w=41.66 l=0.15 nf=4
+xpb pg s2 vdd vdd sky130_fd_pr__pfet_01v8 w=83.32 l=0.15 nf=8
 * half-size dummies on top
-xnd top pg top vss sky130_fd_pr__nfet_01v8 w=106.65 l=0.15 nf=10
-xpd top ng top vdd sky130_fd_pr__pfet_01v8 w=106.65 l=0.15 nf=10
+xnd top pg top vss sky130_fd_pr__nfet_01v8 w=83.28 l=0.15 nf=8
+xpd top ng top vdd sky130_fd_pr__pfet_01v8 w=83.28 l=0.15 nf=8
 * switch
-xns top ng vin vss sky130_fd_pr__nfet_01v8 w=213.255 l=0.15 nf=21
-xps top pg vin vdd sky130_fd_pr__pfet_01v8 w=213.255 l=0.15 nf=21
+xns top ng vin vss sky130_fd_pr__nfet_01v8 w=166.6 l=0.15 nf=17
+xps top pg vin vdd sky130_fd_pr__pfet_01v8 w=166.6 l=0.15 nf=17
 .ends tgate_cdac7

@@ -56,13 +56,13 @@ SIZING = Path(__file__).resolve().parent.parent / "cells" / "sizing.json"
 
 
 def sized(path=SIZING):
-    """The chosen point of the sizing, which the cdac7 cells are drawn with."""
+    """The point of the sizing that the cdac7 cells are drawn at."""
     if not Path(path).is_file():
         raise FileNotFoundError(f"{path} is missing: make sizing writes it")
-    chosen = json.loads(Path(path).read_text()).get("chosen")
-    if not chosen:
-        raise ValueError(f"{path} holds no chosen size")
-    return chosen
+    drawn = json.loads(Path(path).read_text()).get("drawn")
+    if not drawn:
+        raise ValueError(f"{path} holds no drawn point")
+    return drawn
 
 
 def sized_unit(layout, name):

@@ -1,10 +1,12 @@
 """Hand figures that simulated figures are compared with once."""
 
 import math
+from dataclasses import dataclass
 
 from shimtile import kit
 
 NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
 
 # surface potential for the body effect, a textbook value
 PHI_S = 0.8
@@ -15,6 +17,23 @@ PHI_S = 0.8
 # 2 either way falls outside the band
 RON_BAND = (1.0, 2.0)
 
+# simulated over hand pedestal; the pedestal is the small difference between
+# the charge that the switch leaves on top and the charge that its dummies
+# take back, so no direction of error is known and agreement is within a
+# factor of 2 either way
+PEDESTAL_BAND = (0.5, 2.0)
+
+
+def _numbers(**values):
+    for what, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{what} = {value!r} is not a number")
+
+
+def _threshold(model, vsb):
+    """Magnitude of vth0 plus the body effect k1 (sqrt(phi + vsb) - sqrt(phi))."""
+    return abs(model.vth0) + model.k1 * (math.sqrt(PHI_S + vsb) - math.sqrt(PHI_S))
+
 
 def ron_nfet(w, l, nf, vgs, vsb, device=NFET):
     """Triode resistance in ohm of an nfet of total width w um at small vds.
@@ -23,19 +42,100 @@ def ron_nfet(w, l, nf, vgs, vsb, device=NFET):
     the body effect k1 (sqrt(phi + vsb) - sqrt(phi)), and every parameter
     binned from the kit's model at the finger size.
     """
-    for value, what in ((w, "w"), (l, "l"), (vgs, "vgs"), (vsb, "vsb")):
-        if not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise ValueError(f"{what} = {value!r} is not a number")
+    _numbers(w=w, l=l, vgs=vgs, vsb=vsb)
     if w <= 0 or l <= 0 or nf < 1:
         raise ValueError(f"w = {w}, l = {l}, nf = {nf} is not a device")
     model = kit.mos_bin(device, w / nf, l)
-    vth = model.vth0 + model.k1 * (math.sqrt(PHI_S + vsb) - math.sqrt(PHI_S))
+    vth = _threshold(model, vsb)
     overdrive = vgs - vth
     if overdrive <= 0:
         raise ValueError(f"vgs = {vgs} V is below the threshold {vth:.3f} V")
     width = model.weff * nf
     channel = model.leff / (model.u0 * model.cox * width * overdrive)
     return channel + model.rdsw / (width * 1e6)
+
+
+@dataclass(frozen=True)
+class _Gate:
+    """Channel and one-side overlap capacitance in F, beta in A/V2 and vth in V, zero for no device."""
+
+    channel: float = 0.0
+    overlap: float = 0.0
+    beta: float = 0.0
+    vth: float = 0.0
+
+
+def _gate(device, w, nf, l, vsb):
+    if w == 0:
+        return _Gate()
+    if w < 0 or l <= 0 or nf < 1:
+        raise ValueError(f"w = {w}, l = {l}, nf = {nf} is not a device")
+    model = kit.mos_bin(device, w / nf, l)
+    width = model.weff * nf
+    return _Gate(channel=width * model.leff * model.cox, overlap=width * (model.cgdo + model.cf),
+                 beta=model.u0 * model.cox * width / model.leff, vth=_threshold(model, vsb))
+
+
+def pedestal(vin, vdd, ng_fall, pg_rise, skew, load, w=10.0, nf=4, dummy_w=5.0, dummy_nf=2,
+             l=0.15, steps=10000):
+    """Held minus tracked top voltage in V of a transmission gate with shorted dummies.
+
+    ng falls and pg rises as ramps with 10 to 90 % times of ng_fall and pg_rise
+    seconds, and ng crosses half supply skew seconds after pg. As in Sheu and
+    Hu (IEEE JSSC 19(4), 1984), top takes half the channel charge of each
+    switch device while it conducts, and its overlap throughout, and the two
+    devices' conductance g = beta (vgs - vth) pulls top back to vin:
+    load de/dt = i - g e, with e = top - vin. The nfet dummy on pg and the pfet
+    dummy on ng take their whole channel charge and both overlaps from top.
+    Each overlap is (cgdo + cf) Weff, as BSIM4 has it, each channel
+    Weff Leff Cox, and thresholds are as in ron_nfet with sources at vin. The
+    equation is stepped over the two ramps with i and g held through each
+    step. The coupling of ng and pg to top through the wiring is left out, and
+    with it most of the pedestal of an extracted cell at mid inputs.
+    """
+    _numbers(vin=vin, vdd=vdd, ng_fall=ng_fall, pg_rise=pg_rise, skew=skew, load=load,
+             w=w, dummy_w=dummy_w, l=l)
+    if vdd <= 0 or not 0 <= vin <= vdd:
+        raise ValueError(f"vin = {vin} V is outside the rails of vdd = {vdd} V")
+    if ng_fall <= 0 or pg_rise <= 0 or load <= 0:
+        raise ValueError(f"edges {ng_fall}, {pg_rise} s and load {load} F must be positive")
+    if w <= 0:
+        raise ValueError(f"switch width w = {w} is not a device")
+    nfet = _gate(NFET, w, nf, l, vin)
+    pfet = _gate(PFET, w, nf, l, vdd - vin)
+    nfet_dummy = _gate(NFET, dummy_w, dummy_nf, l, vin)
+    pfet_dummy = _gate(PFET, dummy_w, dummy_nf, l, vdd - vin)
+
+    ramp_n, ramp_p = ng_fall / 0.8, pg_rise / 0.8
+    start = min(-ramp_p / 2, skew - ramp_n / 2)
+    step = (max(ramp_p / 2, skew + ramp_n / 2) - start) / steps
+    error = 0.0
+    for index in range(steps):
+        time = start + (index + 0.5) * step
+        ng = vdd / 2 - vdd * (time - skew) / ramp_n
+        pg = vdd / 2 + vdd * time / ramp_p
+        ng_slope = -vdd / ramp_n if 0 < ng < vdd else 0.0
+        pg_slope = vdd / ramp_p if 0 < pg < vdd else 0.0
+
+        # current into top
+        current = ((nfet.overlap + 2 * pfet_dummy.overlap) * ng_slope
+                   + (pfet.overlap + 2 * nfet_dummy.overlap) * pg_slope)
+        if ng > vin + nfet.vth:
+            current += nfet.channel / 2 * ng_slope
+        if pg < vin - pfet.vth:
+            current += pfet.channel / 2 * pg_slope
+        if pg > vin + nfet_dummy.vth:
+            current += nfet_dummy.channel * pg_slope
+        if ng < vin - pfet_dummy.vth:
+            current += pfet_dummy.channel * ng_slope
+
+        conductance = nfet.beta * max(ng - vin - nfet.vth, 0.0) + pfet.beta * max(vin - pfet.vth - pg, 0.0)
+        if conductance > 0:
+            settled = current / conductance
+            error = settled + (error - settled) * math.exp(-conductance * step / load)
+        else:
+            error += current * step / load
+    return error
 
 
 def agrees(simulated, hand, band=RON_BAND):

@@ -115,8 +115,11 @@ EPSILON_OX = 3.9 * 8.854e-12
 
 # parameters that the hand figures use; each may carry l, w and p binning terms
 BINNED = ("u0", "vth0", "k1", "rdsw")
-# process offsets of lint and wint, zero at the typical corner
-TYPICAL = {"sw_polycd": 0.0, "sw_activecd": 0.0}
+# process offsets of lint and wint, zero at the typical corner, and the oxide
+# ratio that scales the overlaps, one there
+TYPICAL = {"sw_polycd": 0.0, "sw_activecd": 0.0, "sw_func_tox_lv_ratio": 1.0}
+# overlap and fringe capacitance per width, F/m, not binned
+OVERLAPS = ("cgso", "cgdo", "cf")
 
 
 @dataclass(frozen=True)
@@ -131,6 +134,9 @@ class MosBin:
     rdsw: float
     leff: float
     weff: float
+    cgso: float
+    cgdo: float
+    cf: float
 
     @property
     def cox(self):
@@ -181,5 +187,6 @@ def mos_bin(device, w_finger, l):
         if values["u0"] <= 0:
             raise KitError(f"model {model.split()[0]} of {device} bins u0 to {values['u0']:.4g} at this size")
         return MosBin(model.split()[0], values["u0"], values["vth0"], _model_value(model, "toxe"),
-                      values["k1"], values["rdsw"], leff, weff)
+                      values["k1"], values["rdsw"], leff, weff,
+                      *(_model_value(model, name) for name in OVERLAPS))
     raise KitError(f"no bin of {device} holds w = {w_finger} um, l = {l} um")

@@ -1,8 +1,8 @@
-"""The project rows of signoff/pending that signoff cannot judge.
+"""The part, bench and fault rows of signoff/pending against what is built.
 
 Each part of the architecture that is not built has a row, and a row whose
-part now exists must go. A part is a file, a [[bench]] or a [[fault]] of the
-signoff configuration.
+part now exists must go. A part is a file, a cell of the library, or a
+[[bench]] or a [[fault]] of the signoff configuration.
 """
 
 import sys
@@ -20,6 +20,8 @@ PARTS = {
     "part:sizing": ("file", "shimtile/sizing.py"),
     "part:model": ("file", "shimtile/model.py"),
     "part:layoutcheck": ("file", "shimtile/layoutcheck.py"),
+    "part:tgate_lvt": ("cell", "tgate_lvt_w10"),
+    "part:cdac7_strip": ("cell", "cdac7_strip"),
     "bench:linearity": ("bench", "linearity"),
     "bench:transitions": ("bench", "transitions"),
     "bench:settling": ("bench", "settling"),
@@ -63,6 +65,8 @@ def read(path):
 def built(root, config, kind, name):
     if kind == "file":
         return (Path(root) / name).is_file()
+    if kind == "cell":
+        return name in config.get("library", {}).get("cells", [])
     entries = config.get("bench" if kind == "bench" else "fault", [])
     return any(entry.get("name") == name for entry in entries)
 
@@ -76,8 +80,9 @@ def problems(root, rows, config):
             found.append(f"{key} is built, so its row must go")
         if not present and key not in rows:
             found.append(f"{key} is not built and has no row")
-        if key in rows and not rows[key].startswith("tool:"):
-            found.append(f"{key} must give its reason as tool:, because signoff cannot judge it")
+        # tool: is kept for faults of signoff itself, and a missing part is none
+        if key in rows and rows[key].startswith("tool:"):
+            found.append(f"{key} must say what is not built, not give a tool: reason")
     for key in rows:
         if key.split(":")[0] in ("part", "bench", "fault") and key not in PARTS:
             found.append(f"{key} names no part of the architecture")

@@ -35,6 +35,8 @@ STEP_NS = 5.0
 HOT_C = 85.0
 MATCHING_SAMPLES = 40
 MATCHING_YIELD = 0.9
+MATCHING_SIDES = (0.05, 0.1, 0.2, 0.3, 0.5, 0.75, 1.0)
+TYPICAL = "tt"
 
 # the characterised cells: the switch at 10 um, the hold load, the driver's output stage
 SWITCH_W = 10.0
@@ -118,11 +120,13 @@ def msb_yield(side, mim, samples=MATCHING_SAMPLES):
     return passes / samples
 
 
-def matching_bound(mim, sides):
-    """Least side of the list whose MSB yield reaches MATCHING_YIELD, and the yields."""
-    yields = [(side, msb_yield(side, mim)) for side in sides]
+def matching_bound(mim, sides, yield_of=msb_yield):
+    """Least side of the list whose MSB yield reaches MATCHING_YIELD, the yields, and
+    whether even the smallest side tried reaches it, so the bound lies below the list."""
+    yields = [(side, yield_of(side, mim)) for side in sorted(sides)]
     passing = [side for side, share in yields if share >= MATCHING_YIELD]
-    return (min(passing) if passing else None), yields
+    least = min(passing) if passing else None
+    return least, yields, least is not None and least == yields[0][0]
 
 
 # switch and drivers
@@ -155,6 +159,29 @@ def product_limit(vdd, tau_switch_ns, limit_lsb=0.5, bits=BITS):
     return limit_lsb * vdd / 2 ** bits * 1e3 * tau_switch_ns
 
 
+def passives(corner):
+    """The kit's passive corner that a limits corner names; typical when it names none."""
+    found = {corner.get("res"), corner.get("cap")} - {None}
+    if len(found) > 1:
+        raise SizingError(f"corner {corner.get('name')} mixes res and cap corners {sorted(found)}")
+    return found.pop() if found else "nom"
+
+
+def track_capacitance(side, corner):
+    """Top-plate capacitance in F that the switch charges while tracking, at the corner's passives."""
+    return UNITS * kit.mim(passives(corner)).capacitance(side, side) * (1 + TOP_PARASITIC)
+
+
+def corner_taus(ron, capacitances, width):
+    """Switch time constant in ns of each corner at one width, from its own Ron at 10 um and its own load."""
+    return {name: SWITCH_W * ron[name] / width * capacitances[name] * 1e9 for name in ron}
+
+
+def pedestals_lsb(products, taus, vdds):
+    """Pedestal in LSB of each corner: its product over its own time constant."""
+    return {name: products[name] / taus[name] / (vdds[name] / 2 ** BITS * 1e3) for name in products}
+
+
 @dataclass
 class Reserve:
     corner: str
@@ -185,22 +212,6 @@ def first_stage(wn, finger):
     nfet, count = devices.fingered(max(0.42, wn / 4), finger)
     pfet, pcount = devices.fingered(2 * nfet, finger)
     return nfet, count, pfet, pcount
-
-
-def split_time(settle, budget, needed_switch, margin=MARGIN):
-    """Driver and switch time constants in ns.
-
-    The drivers take the settling bound when the switch can still hold the
-    pedestal with the rest of the tracking budget; else they are widened
-    until it can. Fails when not even ideal drivers leave the switch enough.
-    """
-    tau_switch_least = needed_switch / margin
-    total = margin * budget
-    tau_driver = min(margin * settle, total - tau_switch_least)
-    if tau_driver <= 0:
-        raise SizingError(f"the switch needs {tau_switch_least:.3f} ns of the {total:.3f} ns budget "
-                          "to hold the pedestal, which leaves the drivers nothing")
-    return tau_driver, total - tau_driver
 
 
 # floor plan
@@ -324,8 +335,14 @@ def simulate(bench, corner, extra=()):
     return parse(result.stdout, BENCHES.get(bench, ("ron_peak_rails_ohm", "ron_peak_bodyin_ohm")))
 
 
-# fast and hot crossings, with the largest channel charge
-CROSSINGS = {"ff_1v62_85c": "ff_1v62", "ff_1v98_85c": "ff_1v98"}
+# crossings outside the CI corners: the limits corner whose supply and
+# passives they keep, the temperature, and the benches with their options
+CROSSINGS = {
+    "ss_1v62_0c": ("ss_1v62", 0, (("switch", ()), ("hold", ()), ("switch_bodies", ("--schematic",)))),
+    "ff_1v62_85c": ("ff_1v62", 85, (("switch", ()), ("hold", ()))),
+    "ff_1v98_85c": ("ff_1v98", 85, (("switch", ()), ("hold", ()))),
+}
+CROSSING_FIGURES = {"ss_1v62_0c": ("ron_peak_ohm", "pedestal_mv_max", "ron_peak_bodyin_ohm")}
 
 
 def measure():
@@ -337,18 +354,18 @@ def measure():
             figures.update(simulate(bench, corner))
         measured["corners"][corner] = figures
         print(corner, figures, flush=True)
-    cold = ["--at", "temp=0"]
-    measured["crossing"]["ss_1v62_0c"] = {
-        **simulate("switch", "ss_1v62", cold),
-        **simulate("hold", "ss_1v62", cold),
-        **simulate("switch_bodies", "ss_1v62", cold + ["--schematic"]),
-    }
-    for name, corner in CROSSINGS.items():
-        hot = ["--at", "temp=85"]
-        measured["crossing"][name] = {**simulate("switch", corner, hot), **simulate("hold", corner, hot)}
-    print(measured["crossing"], flush=True)
+    for name, (corner, temp, benches) in CROSSINGS.items():
+        figures = {}
+        for bench, options in benches:
+            figures.update(simulate(bench, corner, ["--at", f"temp={temp}", *options]))
+        measured["crossing"][name] = figures
+        print(name, figures, flush=True)
     MEASURED.write_text(json.dumps(measured, indent=1, sort_keys=True) + "\n")
     return measured
+
+
+def _usable(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value) and value > 0
 
 
 def read_measured(path=MEASURED, corners=None):
@@ -362,12 +379,18 @@ def read_measured(path=MEASURED, corners=None):
         if not isinstance(figures, dict):
             raise SizingError(f"{path} has no figures for {corner}")
         for name in needed:
-            value = figures.get(name)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            if not _usable(figures.get(name)):
                 raise SizingError(f"{path}: {corner} has no usable {name}")
-    for name, figures in data.get("crossing", {}).items():
-        if not isinstance(figures, dict) or not all(isinstance(v, (int, float)) and v > 0 for v in figures.values()):
-            raise SizingError(f"{path}: the crossing {name} has a figure that is no positive number")
+    crossings = data.get("crossing")
+    if not isinstance(crossings, dict):
+        raise SizingError(f"{path} has no crossing section")
+    for crossing in CROSSINGS:
+        figures = crossings.get(crossing)
+        if not isinstance(figures, dict):
+            raise SizingError(f"{path} has no figures for the crossing {crossing}")
+        for name in CROSSING_FIGURES.get(crossing, ("ron_peak_ohm", "pedestal_mv_max")):
+            if not _usable(figures.get(name)):
+                raise SizingError(f"{path}: the crossing {crossing} has no usable {name}")
     return data
 
 
@@ -400,38 +423,36 @@ def strip(switch_w, nf, finger, drivers):
 def size(measured, bounds, sides=None):
     """Every figure of the sizing, as one dictionary."""
     corners = bounds["corners"]
+    if TYPICAL not in corners:
+        raise SizingError(f"the limits name no typical corner {TYPICAL}, which the energy count uses")
     mim_nom = kit.mim("nom")
-    low = min(c["vdd"] for c in corners.values())
+    vdds = {name: corner["vdd"] for name, corner in corners.items()}
+    low = min(vdds.values())
 
     settle = settling_bound(limit_lsb=bounds["settling"])
     budget = tracking_budget(limit_lsb=bounds["tracking"])
-
-    ron = {name: measured["corners"][name]["ron_peak_ohm"] for name in corners}
-    ron_corner, ron_worst = worst(ron)
-    products = {name: product(measured["corners"][name]["pedestal_mv_max"], ron[name]) for name in corners}
-    # the switch must hold the pedestal at every corner with its share of the budget
-    needed_switch = max(products[name] / product_limit(corners[name]["vdd"], 1.0, bounds["pedestal"])
-                        for name in corners)
-    least_driver, _ = split_time(settle, budget, needed_switch)
     total = MARGIN * budget
     # wider drivers leave the switch more of the budget, and the switch costs far more area
-    taus = sorted({round(t, 3) for t in (0.15, 0.25, 0.4, 0.6, least_driver) if t <= least_driver})
+    taus = sorted({round(t, 3) for t in (0.15, 0.25, 0.4, 0.6, MARGIN * settle) if t <= MARGIN * settle})
 
+    ron = {name: measured["corners"][name]["ron_peak_ohm"] for name in corners}
+    products = {name: product(measured["corners"][name]["pedestal_mv_max"], ron[name]) for name in corners}
     down = max(measured["corners"][n]["r_down_ohm"] for n in corners) * DRIVER_N_W
     up = max(measured["corners"][n]["r_up_ohm"] for n in corners) * DRIVER_P_W
 
     sides = sides or [round(1.0 + 0.25 * i, 2) for i in range(29)]
     points = []
     for side in sides:
-        cu = kit.mim("high").capacitance(side, side)
-        c_track = UNITS * cu * (1 + TOP_PARASITIC)
+        loads = {name: track_capacitance(side, corner) for name, corner in corners.items()}
+        slowest = max(ron[name] * loads[name] for name in corners)
+        cu_high = kit.mim("high").capacitance(side, side)
         best = None
         for tau_driver in taus:
             tau_switch = total - tau_driver
-            switch_w = SWITCH_W * ron_worst * c_track / (tau_switch * 1e-9)
+            switch_w = SWITCH_W * slowest / (tau_switch * 1e-9)
             drivers = []
             for bit in range(BITS):
-                c_bit = (0.5 if bit == 0 else 2 ** (bit - 1)) * cu * (1 + BOTTOM_PARASITIC)
+                c_bit = (0.5 if bit == 0 else 2 ** (bit - 1)) * cu_high * (1 + BOTTOM_PARASITIC)
                 r_bit = tau_driver * 1e-9 / c_bit
                 drivers.append((down / r_bit, up / r_bit))
             for finger, driver_finger in FINGERS:
@@ -440,57 +461,72 @@ def size(measured, bounds, sides=None):
                 strip_w, strip_h = strip(width, nf, finger, sized)
                 point = floorplan(side, strip_w, strip_h)
                 stage, pass_gate = buffer_sizes(width, finger)
+                pedestals = pedestals_lsb(products, corner_taus(ron, loads, width), vdds)
                 point.update({"switch_w_um": width, "switch_nf": nf, "finger_um": finger, "drivers": sized,
                               "driver_finger_um": driver_finger, "stage_um": stage, "pass_gate_um": pass_gate,
                               "first_stages": [first_stage(wn, finger) for wn, _, _ in sized],
                               "tau_driver_ns": tau_driver, "tau_switch_ns": tau_switch,
                               "strip_w_um": strip_w, "strip_h_um": strip_h,
-                              "cu_f": kit.mim("nom").capacitance(side, side)})
-                if best is None or point["ratio"] > best["ratio"]:
+                              "cu_f": kit.mim("nom").capacitance(side, side),
+                              "pedestal_lsb": pedestals,
+                              "pedestal_met": all(v <= bounds["pedestal"] for v in pedestals.values())})
+                if best is None or (point["pedestal_met"], point["ratio"]) > (best["pedestal_met"], best["ratio"]):
                     best = point
         points.append(best)
-    chosen = least_block(points, bounds["cap_area"])
-    closest = chosen or max(points, key=lambda p: p["ratio"])
+    chosen = least_block([p for p in points if p["pedestal_met"]], bounds["cap_area"])
+    # no width holds tracking and the pedestal at every corner: the least block
+    # that tracks is drawn, and its pedestal misses are reported, never hidden
+    tracking_only = None if chosen else least_block(points, bounds["cap_area"])
+    closest = chosen or tracking_only or max(points, key=lambda p: p["ratio"])
     tau_driver, tau_switch = closest["tau_driver_ns"], closest["tau_switch_ns"]
+    side, width = closest["side_um"], closest["switch_w_um"]
 
-    reserves = [Reserve(name, products[name], product_limit(corners[name]["vdd"], tau_switch, bounds["pedestal"]))
+    loads = {name: track_capacitance(side, corner) for name, corner in corners.items()}
+    own_taus = corner_taus(ron, loads, width)
+    worst_corner, _ = worst({name: ron[name] * loads[name] for name in corners})
+    reserves = [Reserve(name, products[name], product_limit(vdds[name], own_taus[name], bounds["pedestal"]))
                 for name in corners]
-    crossing = measured.get("crossing", {}).get("ss_1v62_0c", {})
-    cold = {}
-    if crossing:
-        c_track = UNITS * kit.mim("high").capacitance(closest["side_um"], closest["side_um"]) * (1 + TOP_PARASITIC)
-        for label, key in (("bodies at the rails", "ron_peak_ohm"), ("bodies at vin, schematic", "ron_peak_bodyin_ohm")):
-            if key in crossing:
-                cold[label] = {"ron_ohm": crossing[key],
-                               "width_um": SWITCH_W * crossing[key] * c_track / (tau_switch * 1e-9)}
-    for name, figures in measured.get("crossing", {}).items():
-        if "pedestal_mv_max" in figures:
-            vdd = corners[CROSSINGS.get(name, "ss_1v62")]["vdd"]
-            reserves.append(Reserve(f"{name} (crossing)", product(figures["pedestal_mv_max"], figures["ron_peak_ohm"]),
-                                    product_limit(vdd, tau_switch, bounds["pedestal"])))
+    window = {name: SWITCH_W * ron[name] * loads[name] / (products[name] / product_limit(vdds[name], 1.0, bounds["pedestal"]) * 1e-9)
+              for name in corners}
 
-    energy = {}
-    if closest:
-        inputs = [(i + 0.5) / 16 for i in range(16)]
-        counts = [hand_energy(model.cdac7(), x) for x in inputs]
-        vref = corners["tt"]["vdd"] if "tt" in corners else low
-        unit = closest["cu_f"] * vref ** 2 * 1e12
-        energy = {"inputs": inputs, "cu_vref2": counts, "mean_cu_vref2": sum(counts) / len(counts),
-                  "vref": vref, "mean_pj": unit * sum(counts) / len(counts)}
+    crossing_rows = {}
+    for name, (base, _, _) in CROSSINGS.items():
+        figures = measured["crossing"][name]
+        load = track_capacitance(side, corners[base])
+        tau = SWITCH_W * figures["ron_peak_ohm"] / width * load * 1e9
+        crossing_rows[name] = {"ron_ohm": figures["ron_peak_ohm"], "tau_ns": tau,
+                               "tracking_width_um": SWITCH_W * figures["ron_peak_ohm"] * load / (tau_switch * 1e-9)}
+        reserves.append(Reserve(f"{name} (crossing)", product(figures["pedestal_mv_max"], figures["ron_peak_ohm"]),
+                                product_limit(vdds[base], tau, bounds["pedestal"])))
+    cold = measured["crossing"]["ss_1v62_0c"]
+    cold_load = track_capacitance(side, corners[CROSSINGS["ss_1v62_0c"][0]])
+    crossing_rows["ss_1v62_0c, bodies at vin, schematic"] = {
+        "ron_ohm": cold["ron_peak_bodyin_ohm"],
+        "tracking_width_um": SWITCH_W * cold["ron_peak_bodyin_ohm"] * cold_load / (tau_switch * 1e-9)}
+
+    inputs = [(i + 0.5) / 16 for i in range(16)]
+    counts = [hand_energy(model.cdac7(), x) for x in inputs]
+    vref = vdds[TYPICAL]
+    unit = closest["cu_f"] * vref ** 2 * 1e12
+    energy = {"inputs": inputs, "cu_vref2": counts, "mean_cu_vref2": sum(counts) / len(counts),
+              "vref": vref, "mean_pj": unit * sum(counts) / len(counts)}
 
     ktc = ktc_bound(low)
-    match_side, yields = matching_bound(mim_nom, [0.1, 0.2, 0.3, 0.5, 0.75, 1.0])
+    match_side, yields, below = matching_bound(mim_nom, MATCHING_SIDES)
     return {
         "limits": {k: v for k, v in bounds.items() if k != "corners"},
+        "lowest_vdd": low,
         "ktc_cu_f": ktc, "ktc_side_um": plate_for(ktc, mim_nom),
-        "matching_side_um": match_side, "matching_yields": yields,
+        "matching_side_um": match_side, "matching_yields": yields, "matching_below_tried": below,
         "drawing_side_um": tech.rule("capm.1"),
         "settling_bound_ns": settle, "tracking_budget_ns": budget,
         "tau_driver_ns": tau_driver, "tau_switch_ns": tau_switch,
-        "ron_ohm": ron, "worst_corner": ron_corner, "products_mv_ns": products,
+        "ron_ohm": ron, "worst_corner": worst_corner, "products_mv_ns": products,
+        "corner_tau_ns": own_taus, "pedestal_width_um": window,
         "driver_ohm_um": {"down": down, "up": up},
         "reserves": [dict(asdict(r), reserve_mv_ns=r.reserve_mv_ns, met=r.met) for r in reserves],
-        "crossing": cold, "points": points, "chosen": chosen, "closest": closest, "energy": energy,
+        "crossing": crossing_rows, "points": points, "chosen": chosen, "tracking_only": tracking_only,
+        "closest": closest, "drawn": closest, "energy": energy,
         "taus_tried": taus, "fingers_tried": FINGERS,
         "allowances": {"top_parasitic": TOP_PARASITIC, "bottom_parasitic": BOTTOM_PARASITIC, "margin": MARGIN},
     }
@@ -510,7 +546,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     # the generators need the chosen point; the sweep is kept as a summary
-    summary = ("side_um", "ratio", "area_um2", "switch_w_um", "tau_driver_ns")
+    summary = ("side_um", "ratio", "area_um2", "switch_w_um", "tau_driver_ns", "pedestal_lsb", "pedestal_met")
     stored = dict(result, points=[{key: point[key] for key in summary} for point in result["points"]])
     RESULT.write_text(json.dumps(stored, indent=1, sort_keys=True) + "\n")
     from shimtile import sizing_doc

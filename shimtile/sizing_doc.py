@@ -10,6 +10,8 @@ def table(header, rows):
 def render(result):
     chosen = result["chosen"] or result["closest"]
     meets = result["chosen"] is not None
+    tracks_only = result["tracking_only"] is not None
+    low = f"{result['lowest_vdd']:g}"
     allow = result["allowances"]
     out = [
         "# Sizing",
@@ -29,17 +31,19 @@ def render(result):
         "## Unit capacitor",
         "",
         table(["Bound", "Rule", "Least plate"], [
-            ["kT/C", f"sqrt(kT / (64 Cu)) under 0.5 LSB at {min(c for c in [1.62])} V and 85 C, so Cu of at least "
+            ["kT/C", f"sqrt(kT / (64 Cu)) under 0.5 LSB at {low} V and 85 C, so Cu of at least "
              f"{result['ktc_cu_f'] * 1e18:.2f} aF",
              "none: every plate holds more" if result["ktc_side_um"] <= 0 else f"{result['ktc_side_um']:.3f} um"],
             ["matching", "MSB figure within 0.5 LSB in 90% of 40 fixed-seed samples, kit MIM mismatch",
-             f"{result['matching_side_um']} um" if result["matching_side_um"] else "none of the sizes tried"],
+             _matching(result)],
             ["drawing", "capm.1", f"{result['drawing_side_um']} um"],
             ["area", f"cap_area of at least {result['limits']['cap_area']}",
              f"{chosen['side_um']} um" if meets else "no size in the sweep"],
         ]),
         "",
-        "MSB yield of the matching bound, by plate side:",
+        "The matching bound is a yield bound, not a 3 sigma bound. A side passes when at least 90% of 40 "
+        "fixed-seed mismatch samples of the behavioural model keep the larger |DNL| of codes 63 and 64 "
+        "within 0.5 LSB. MSB yield by plate side:",
         "",
         table(["Side (um)", "Yield"], [[side, f"{share:.3f}"] for side, share in result["matching_yields"]]),
         "",
@@ -48,20 +52,32 @@ def render(result):
         "The strip is drawn with the project's generators at the sizes that each point needs, with switch "
         "and driver fingers of " + ", ".join(f"{a:g} / {b:g}" for a, b in result["fingers_tried"]) + " um and "
         "driver time constants of " + ", ".join(f"{t:g}" for t in result["taus_tried"]) + " ns, whichever "
-        "gives the higher ratio. Wider drivers leave the switch more of the tracking budget.",
+        "gives the higher ratio among those that hold the pedestal at every corner. Wider drivers leave the "
+        "switch more of the tracking budget. The last column gives the largest pedestal over the CI corners "
+        "and its corner, and NOT MET where it is above the row.",
         "",
-        table(["W (um)", "Drivers tau (ns)", "Switch (um)", "Strip (um)", "Block (um)", "Area (um2)", "Ratio"],
+        table(["W (um)", "Drivers tau (ns)", "Switch (um)", "Strip (um)", "Block (um)", "Area (um2)", "Ratio",
+               "Worst pedestal (LSB)"],
               [[p["side_um"], p["tau_driver_ns"], f"{p['switch_w_um']:.1f} in {p['switch_nf']}", f"{p['strip_w_um']:.1f} x {p['strip_h_um']:.1f}",
-                f"{p['width_um']:.1f} x {p['height_um']:.1f}", f"{p['area_um2']:.0f}", f"{p['ratio']:.4f}"]
+                f"{p['width_um']:.1f} x {p['height_um']:.1f}", f"{p['area_um2']:.0f}", f"{p['ratio']:.4f}",
+                _worst_pedestal(p, result)]
                for p in _sample(result["points"], chosen)]),
         "",
     ]
     if meets:
-        out.append(f"The least block that meets the row has W = {chosen['side_um']} um, "
+        out.append(f"The least block that meets the row and holds the pedestal at every corner has W = {chosen['side_um']} um, "
                    f"{chosen['width_um']:.1f} x {chosen['height_um']:.1f} um, ratio {chosen['ratio']:.4f}, "
                    f"and Cu = {chosen['cu_f'] * 1e15:.2f} fF at the typical corner. shimtile/build.py draws "
                    "unitcap_cdac7, tgate_cdac7 and the drivers of bits 0 and 6 (bpdrv_cdac7_b0, bpdrv_cdac7_b6) "
                    "from cells/sizing.json, and signoff/cdac7.toml lists them.")
+    elif tracks_only:
+        out.append(f"No size in the sweep meets the cap_area row with a switch that holds the pedestal at every "
+                   f"corner. The least block that meets the row and tracks has W = {chosen['side_um']} um, "
+                   f"{chosen['width_um']:.1f} x {chosen['height_um']:.1f} um, ratio {chosen['ratio']:.4f}, and "
+                   f"Cu = {chosen['cu_f'] * 1e15:.2f} fF at the typical corner, and its pedestal misses at "
+                   + ", ".join(f"{name} ({value:.2f} LSB)" for name, value in _misses(chosen, result))
+                   + ". shimtile/build.py draws the cdac7 cells at this point until a switch that meets both "
+                   "is sized, and signoff/pending lists the miss.")
     else:
         array = chosen["width_um"] if chosen["strip_w_um"] < chosen["width_um"] else None
         out.append(f"No size in the sweep meets the cap_area row. The highest ratio is {chosen['ratio']:.4f}, at "
@@ -89,20 +105,27 @@ def render(result):
         "",
         "## Sampling switch",
         "",
-        table(["Corner", "Peak Ron at 10 um (ohm)", "Pedestal x tau (mV ns)"],
-              [[name, f"{value:.0f}", f"{result['products_mv_ns'][name]:.2f}"] for name, value in result["ron_ohm"].items()]),
+        "Each corner is judged at the drawn switch width with its own time constant, from its own peak "
+        "on-resistance and its own passives. The pedestal is the product of pedestal and time constant, "
+        "measured on tgate_w10, over that time constant. The widest switch that holds 0.5 LSB at a corner is "
+        "the product limit at that corner's time constant, solved for the width.",
         "",
-        f"The worst CI corner for tracking is {result['worst_corner']}.",
+        table(["Corner", "Peak Ron at 10 um (ohm)", "Pedestal x tau (mV ns)", "Tau at the drawn width (ns)",
+               "Pedestal (LSB)", "Widest switch for the pedestal (um)"],
+              [[name, f"{value:.0f}", f"{result['products_mv_ns'][name]:.2f}", f"{result['corner_tau_ns'][name]:.3f}",
+                f"{chosen['pedestal_lsb'][name]:.2f}", f"{result['pedestal_width_um'][name]:.0f}"]
+               for name, value in result["ron_ohm"].items()]),
+        "",
+        f"The slowest CI corner for tracking, with its own load, is {result['worst_corner']}.",
     ]
     if chosen:
         out.append(f"The switch is {chosen['switch_w_um']:.1f} um in {chosen['switch_nf']} fingers of "
                    f"{chosen['finger_um']} um.")
-    if result["crossing"]:
-        out += ["", "At the slow and cold crossing (ss, 1.62 V, 0 C) the width that the same time constant needs is:", "",
-                table(["Gate", "Peak Ron at 10 um (ohm)", "Width (um)"],
-                      [[label, f"{v['ron_ohm']:.0f}", f"{v['width_um']:.0f}"] for label, v in result["crossing"].items()])]
-    out += ["", "The product of pedestal and time constant does not depend on the width. Its limit is 0.5 LSB times "
-            "the switch's share of the budget:", "",
+    out += ["", "At the crossings the same switch has these time constants, and tracking would need these widths:", "",
+            table(["Crossing", "Peak Ron at 10 um (ohm)", "Tau at the drawn width (ns)", "Width for tracking (um)"],
+                  [[label, f"{v['ron_ohm']:.0f}", f"{v['tau_ns']:.3f}" if "tau_ns" in v else "",
+                    f"{v['tracking_width_um']:.0f}"] for label, v in result["crossing"].items()])]
+    out += ["", "The product limit is 0.5 LSB times the corner's own time constant at the drawn width:", "",
             table(["Corner", "Product (mV ns)", "Limit (mV ns)", "Reserve (mV ns)", ""],
                   [[r["corner"], f"{r['product_mv_ns']:.2f}", f"{r['limit_mv_ns']:.2f}", f"{r['reserve_mv_ns']:.2f}",
                     "met" if r["met"] else "NOT MET"] for r in result["reserves"]])]
@@ -134,3 +157,22 @@ def _sample(points, chosen, every=1):
     if chosen and chosen not in picked:
         picked.append(chosen)
     return sorted(picked, key=lambda p: p["side_um"])
+
+
+def _matching(result):
+    tried = result["matching_yields"][0][0]
+    if result["matching_below_tried"]:
+        return f"below {tried} um, the smallest side tried"
+    if result["matching_side_um"] is None:
+        return "none of the sizes tried"
+    return f"{result['matching_side_um']} um"
+
+
+def _misses(point, result):
+    return [(name, value) for name, value in point["pedestal_lsb"].items() if value > result["limits"]["pedestal"]]
+
+
+def _worst_pedestal(point, result):
+    name = max(point["pedestal_lsb"], key=point["pedestal_lsb"].get)
+    value = point["pedestal_lsb"][name]
+    return f"{value:.2f} at {name}" + ("" if value <= result["limits"]["pedestal"] else ", NOT MET")

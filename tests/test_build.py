@@ -47,7 +47,7 @@ def test_config_lists_every_cell_with_a_schematic():
 def test_sized_cells_need_the_sizing(tmp_path):
     with pytest.raises(FileNotFoundError):
         build.sized(tmp_path / "sizing.json")
-    (tmp_path / "sizing.json").write_text('{"chosen": null}')
+    (tmp_path / "sizing.json").write_text('{"drawn": null}')
     with pytest.raises(ValueError):
         build.sized(tmp_path / "sizing.json")
 

@@ -1,3 +1,4 @@
+import functools
 import re
 import subprocess
 
@@ -8,22 +9,103 @@ from shimtile import hand, kit
 
 VDD = 1.62
 VIN = 0.1
+# a folder of its own, since signoff empties the one it writes to
+OUT = "build/signoff/hand"
+LOAD = 0.5e-12
 
 
-def simulated_ron(corner):
-    result = subprocess.run(["signoff", "sim", "signoff/cdac7.toml", "switch", "--corner", corner],
-                            cwd=ROOT, capture_output=True, text=True, timeout=300)
+@functools.cache
+def simulate(corner, *benches):
+    """Each bench's summary line of one signoff sim run."""
+    result = subprocess.run(["signoff", "sim", "signoff/cdac7.toml", *benches, "--corner", corner,
+                             "--out", OUT], cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stdout + result.stderr
-    found = re.search(r"\bron_0v1_ohm=([-+0-9.eE]+)", result.stdout)
-    assert found, result.stdout
+    lines = {}
+    for bench in benches:
+        found = re.search(r"^" + bench + " " + corner + r": (.*)$", result.stdout, re.MULTILINE)
+        assert found, result.stdout
+        lines[bench] = found.group(1)
+    return lines
+
+
+def reported(line, name):
+    found = re.search(r"\b" + name + r"=([-+0-9.eE]+)(?:,|$)", line)
+    assert found, (name, line)
     return float(found.group(1))
+
+
+def pedestals(corner):
+    """Simulated pedestals in V by input in % of vdd, and the hand figure's edge inputs."""
+    lines = simulate(corner, "hold", "switch")
+    found = {int(percent): float(value) * 1e-3 for percent, value
+             in re.findall(r"\bpedestal_mv_at_(\d+)=([-+0-9.eE]+)(?:,|$)", lines["hold"])}
+    assert len(found) == 13, lines["hold"]
+    edges = {name: reported(lines["switch"], name) for name in ("ng_fall", "pg_rise", "hold_skew")}
+    return found, edges
+
+
+def hand_pedestal(vdd, percent, edges):
+    return hand.pedestal(percent / 100 * vdd, vdd, edges["ng_fall"], edges["pg_rise"],
+                         edges["hold_skew"], LOAD)
 
 
 def test_switch_against_hand_figure():
     # tgate_w10 at tt_1v62 with vin = 0.1 V, where the pfet is off
-    simulated = simulated_ron("tt_1v62")
-    figure = hand.ron_nfet(10.0, 0.15, 4, vgs=VDD - VIN, vsb=VIN)
-    assert hand.agrees(simulated, figure), (simulated, figure)
+    simulated = reported(simulate("tt_1v62", "switch")["switch"], "ron_0v1_ohm")
+    figure_ohm = hand.ron_nfet(10.0, 0.15, 4, vgs=VDD - VIN, vsb=VIN)
+    assert hand.agrees(simulated, figure_ohm), (simulated, figure_ohm)
+
+
+def test_driver_pull_down_against_hand_figure():
+    # bpdrv_large at tt, out 1 mV above vss, the 8 um output nfet in 4 fingers fully on
+    simulated = reported(simulate("tt", "driver")["driver"], "r_down_ohm")
+    figure_ohm = hand.ron_nfet(8.0, 0.15, 4, vgs=1.8, vsb=0.0)
+    assert hand.agrees(simulated, figure_ohm), (simulated, figure_ohm)
+
+
+@pytest.mark.parametrize("corner,vdd", [("tt_1v62", 1.62), ("tt_1v98", 1.98)])
+def test_pedestal_against_hand_figure(corner, vdd):
+    # at the input with the largest simulated pedestal, near vss, where the nfet and its dummy set it
+    simulated, edges = pedestals(corner)
+    worst = max(simulated, key=lambda percent: abs(simulated[percent]))
+    figure_v = hand_pedestal(vdd, worst, edges)
+    assert figure_v > 0 and hand.agrees(simulated[worst], figure_v, hand.PEDESTAL_BAND), \
+        (worst, simulated[worst], figure_v)
+
+
+@pytest.mark.xfail(strict=True, reason="at 98 % of vdd and tt_1v62 the hand figure is -0.06 mV against "
+                   "+0.28 mV simulated. It leaves out the extracted coupling of ng and pg to top (1.12 and "
+                   "1.30 fF, up to +0.6 mV together) and takes the pfet threshold from vth0 and k1 alone")
+def test_pedestal_near_vdd_against_hand_figure():
+    simulated, edges = pedestals("tt_1v62")
+    figure_v = hand_pedestal(VDD, 98, edges)
+    assert figure_v > 0 and hand.agrees(simulated[98], figure_v, hand.PEDESTAL_BAND), \
+        (simulated[98], figure_v)
+
+
+def test_pedestal_band_edges():
+    low, high = hand.PEDESTAL_BAND
+    assert hand.agrees(1e-3 * high, 1e-3, hand.PEDESTAL_BAND)
+    assert not hand.agrees(1.01e-3 * high, 1e-3, hand.PEDESTAL_BAND)
+    assert hand.agrees(1e-3 * low, 1e-3, hand.PEDESTAL_BAND)
+    assert not hand.agrees(0.99e-3 * low, 1e-3, hand.PEDESTAL_BAND)
+
+
+def test_dummies_take_back_most_of_the_charge():
+    bare = hand.pedestal(0.2, VDD, 100e-12, 80e-12, 0.0, LOAD, dummy_w=0.0)
+    dummied = hand.pedestal(0.2, VDD, 100e-12, 80e-12, 0.0, LOAD)
+    assert bare < -5e-3
+    assert abs(dummied) < abs(bare) / 2
+
+
+@pytest.mark.parametrize("field,value", [("vin", float("nan")), ("vin", -0.1), ("vin", 1.7), ("vin", "0.5"),
+                                         ("ng_fall", 0.0), ("pg_rise", -80e-12), ("skew", float("inf")),
+                                         ("load", 0.0), ("w", -10.0)])
+def test_garbled_pedestal_input_fails(field, value):
+    given = dict(vin=0.5, vdd=VDD, ng_fall=100e-12, pg_rise=80e-12, skew=0.0, load=LOAD)
+    given[field] = value
+    with pytest.raises(ValueError):
+        hand.pedestal(**given)
 
 
 def test_band_edges():

@@ -15,7 +15,7 @@ def write(tmp_path, text):
 
 
 def all_rows():
-    return {key: "tool: not built" for key in pending.PARTS}
+    return {key: "not built" for key in pending.PARTS}
 
 
 def test_missing_row_is_found(tmp_path):
@@ -27,10 +27,12 @@ def test_missing_row_is_found(tmp_path):
 def test_stale_rows_are_found(tmp_path):
     (tmp_path / "shimtile").mkdir()
     (tmp_path / "shimtile" / "place.py").write_text("")
-    config = {"bench": [{"name": "tracking"}], "fault": [{"name": "halved_gate"}]}
+    config = {"bench": [{"name": "tracking"}], "fault": [{"name": "halved_gate"}],
+              "library": {"cells": ["cdac7_strip"]}}
     found = pending.problems(tmp_path, all_rows(), config)
     assert sorted(found) == sorted([
         "part:placer is built, so its row must go",
+        "part:cdac7_strip is built, so its row must go",
         "bench:tracking is built, so its row must go",
         "fault:halved_gate is built, so its row must go",
     ])
@@ -38,10 +40,10 @@ def test_stale_rows_are_found(tmp_path):
 
 def test_reason_and_unknown_key(tmp_path):
     rows = all_rows()
-    rows["part:model"] = "not written"
-    rows["part:nokit_cell"] = "tool: x"
+    rows["part:model"] = "tool: signoff removes a row with no failing item under it"
+    rows["part:nokit_cell"] = "x"
     found = pending.problems(tmp_path, rows, {})
-    assert "part:model must give its reason as tool:, because signoff cannot judge it" in found
+    assert "part:model must say what is not built, not give a tool: reason" in found
     assert "part:nokit_cell names no part of the architecture" in found
 
 

@@ -67,16 +67,6 @@ def test_energy_of_a_two_bit_array_by_hand():
     assert sizing.hand_energy(array, 0.6) == pytest.approx(2.25, abs=1e-12)
 
 
-def test_split_time():
-    tau_driver, tau_switch = sizing.split_time(1.03, 1.80, 0.2)
-    assert tau_driver == pytest.approx(0.8 * 1.03)
-    assert tau_driver + tau_switch == pytest.approx(0.8 * 1.80)
-    tau_driver, tau_switch = sizing.split_time(1.03, 1.80, 0.8)
-    assert tau_switch == pytest.approx(1.0)
-    with pytest.raises(sizing.SizingError):
-        sizing.split_time(1.03, 1.80, 1.2)
-
-
 def test_driver_sizes_on_grid():
     for wn, wp in ((0.1, 0.2), (2.2, 9.6), (7.77, 15.1)):
         nfet, pfet, count = sizing.driver_sizes(wn, wp)
@@ -164,3 +154,114 @@ def test_garbled_limit_and_corner(tmp_path):
     path.write_text(text.replace('vdd = 1.62\ntemp = 27', 'temp = 27', 1))
     with pytest.raises(sizing.SizingError, match="vdd"):
         sizing.limits(path)
+
+
+def two_corners(fast_first):
+    # the slow corner sets the width; the fast one has a fifth of its time
+    # constant and about three times its product, so its pedestal binds
+    corners = {"slow": {"name": "slow", "vdd": 1.62}, "fast": {"name": "fast", "vdd": 1.98, "cap": "low", "res": "low"}}
+    ron = {"slow": 5000.0, "fast": 1000.0}
+    products = {"slow": 2.0, "fast": 6.0}
+    order = ["fast", "slow"] if fast_first else ["slow", "fast"]
+    return ({n: corners[n] for n in order}, {n: ron[n] for n in order}, {n: products[n] for n in order})
+
+
+@pytest.mark.parametrize("fast_first", [True, False])
+def test_fast_corner_binds_the_pedestal(fast_first):
+    corners, ron, products = two_corners(fast_first)
+    loads = {name: sizing.track_capacitance(4.0, corner) for name, corner in corners.items()}
+    vdds = {name: corner["vdd"] for name, corner in corners.items()}
+    # the width that gives the slow corner 1.44 ns
+    width = sizing.SWITCH_W * ron["slow"] * loads["slow"] / 1.44e-9
+    taus = sizing.corner_taus(ron, loads, width)
+    assert taus["slow"] == pytest.approx(1.44)
+    assert taus["fast"] < taus["slow"] / 5
+    pedestals = sizing.pedestals_lsb(products, taus, vdds)
+    # slow: 2.0 mV ns / 1.44 ns = 1.39 mV, 0.11 LSB at 1.62 V
+    assert pedestals["slow"] == pytest.approx(2.0 / 1.44 / (1.62 / 128 * 1e3))
+    assert pedestals["fast"] > 0.5 > pedestals["slow"]
+    assert sizing.worst(pedestals)[0] == "fast"
+    reserves = {name: sizing.Reserve(name, products[name], sizing.product_limit(vdds[name], taus[name]))
+                for name in corners}
+    assert reserves["slow"].met and not reserves["fast"].met
+
+
+def test_pedestal_just_past_the_limit_at_its_own_corner():
+    taus = {"tt": 1.0}
+    lsb_mv = 1.8 / 128 * 1e3
+    assert sizing.pedestals_lsb({"tt": 0.5 * lsb_mv * 1.001}, taus, {"tt": 1.8})["tt"] > 0.5
+    assert sizing.pedestals_lsb({"tt": 0.5 * lsb_mv * 0.999}, taus, {"tt": 1.8})["tt"] < 0.5
+
+
+def test_passives_of_a_corner():
+    assert sizing.passives({"name": "tt"}) == "nom"
+    assert sizing.passives({"name": "ss", "res": "high", "cap": "high"}) == "high"
+    with pytest.raises(sizing.SizingError, match="mixes"):
+        sizing.passives({"name": "odd", "res": "high", "cap": "low"})
+    assert (sizing.track_capacitance(4.0, {"cap": "low", "res": "low"})
+            < sizing.track_capacitance(4.0, {}) < sizing.track_capacitance(4.0, {"cap": "high", "res": "high"}))
+
+
+def write_measured(tmp_path, measured):
+    path = tmp_path / "measured.json"
+    path.write_text(json.dumps(measured))
+    return path
+
+
+@pytest.mark.parametrize("crossing", list(sizing.CROSSINGS))
+def test_missing_crossing_is_named(tmp_path, crossing):
+    measured = json.loads((ROOT / "cells" / "sizing_measured.json").read_text())
+    del measured["crossing"][crossing]
+    with pytest.raises(sizing.SizingError, match=crossing):
+        sizing.read_measured(write_measured(tmp_path, measured))
+
+
+@pytest.mark.parametrize("crossing, figure", [("ss_1v62_0c", "ron_peak_bodyin_ohm"), ("ss_1v62_0c", "pedestal_mv_max"),
+                                              ("ff_1v98_85c", "ron_peak_ohm")])
+def test_missing_crossing_figure_is_named(tmp_path, crossing, figure):
+    measured = json.loads((ROOT / "cells" / "sizing_measured.json").read_text())
+    del measured["crossing"][crossing][figure]
+    with pytest.raises(sizing.SizingError, match=f"{crossing} has no usable {figure}"):
+        sizing.read_measured(write_measured(tmp_path, measured))
+    measured["crossing"][crossing][figure] = "fast"
+    with pytest.raises(sizing.SizingError, match=figure):
+        sizing.read_measured(write_measured(tmp_path, measured))
+
+
+def test_missing_crossing_section(tmp_path):
+    measured = json.loads((ROOT / "cells" / "sizing_measured.json").read_text())
+    del measured["crossing"]
+    with pytest.raises(sizing.SizingError, match="crossing"):
+        sizing.read_measured(write_measured(tmp_path, measured))
+
+
+def test_typical_corner_is_required():
+    bounds = sizing.limits()
+    bounds["corners"] = {name: c for name, c in bounds["corners"].items() if name != "tt"}
+    with pytest.raises(sizing.SizingError, match="typical corner tt"):
+        sizing.size(sizing.read_measured(), bounds, sides=[4.0])
+
+
+def fake_yields(table):
+    return lambda side, mim: table[side]
+
+
+def test_matching_bound_below_the_sides_tried():
+    mim = sizing.kit.mim("nom")
+    side, yields, below = sizing.matching_bound(mim, [0.2, 0.1], fake_yields({0.1: 0.9, 0.2: 1.0}))
+    assert (side, below) == (0.1, True)
+    assert [s for s, _ in yields] == [0.1, 0.2]
+    side, _, below = sizing.matching_bound(mim, [0.1, 0.2], fake_yields({0.1: 0.875, 0.2: 0.9}))
+    assert (side, below) == (0.2, False)
+    side, _, below = sizing.matching_bound(mim, [0.1, 0.2], fake_yields({0.1: 0.5, 0.2: 0.875}))
+    assert (side, below) == (None, False)
+
+
+def test_sizing_doc_names_the_lowest_supply_and_the_bound():
+    from shimtile import sizing_doc
+    result = json.loads((ROOT / "cells" / "sizing.json").read_text())
+    result["points"] = [dict(result["closest"], **{k: v for k, v in p.items()}) for p in result["points"]]
+    result["lowest_vdd"] = 1.7
+    text = sizing_doc.render(result)
+    assert "at 1.7 V and 85 C" in text and "1.62 V and 85 C" not in text
+    assert "yield bound, not a 3 sigma bound" in text

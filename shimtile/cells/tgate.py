@@ -37,8 +37,7 @@ def columns(w=10.0, dummy=0.5, driver=DRIVER, stage=0.84, pass_gate=0.63, nf=Non
     The final drivers have nfets of driver * w, the first inverter, the pass
     gate and the second inverter nfets of stage um, and the pass gate an nfet of
     pass_gate um; every pfet is twice its nfet. The pass gate is the weaker
-    because its path to ng has the less wiring; at equal sizes ng led pg by
-    about 20 ps after extraction, on an earlier routing of the cell.
+    because its path to ng has the less wiring.
     """
     check_size(w, "nfet_01v8.w", "switch width")
     nf = nf or fingers(w, finger)

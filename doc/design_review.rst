@@ -1,0 +1,94 @@
+Design review table
+===================
+
+The findings DR1 to DR17 come from the design review of the cdac7 plan and from the review of the changed plan, and the cases of the second review from the review that followed the first. Each row names the test or signoff item that covers the finding. A row that says "not covered yet" names the part or row of signoff/pending that will cover it.
+
+Built so far: the unit capacitor, the guard rings, the drawn nfet_01v8 and pfet_01v8, the sampling switch (tgate) and the bottom-plate driver (bpdrv), with thirteen cells clean in signoff's drc, lvs and pex, the switch bench described in the sampling switch document (doc/switch.md), the behavioural model with its thesis study (doc/thesis_study.md), and the sizing code (doc/sizing.md).
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 62
+
+   * - Finding
+     - Subject
+     - Covered by
+   * - DR1
+     - the worst CI corner for the switch is tt_1v62, and ss at 0 C is worse still
+     - Partly. The sizing code (shimtile/sizing.py) reads the peak on-resistance of the extracted tgate_w10 at every CI corner, multiplies it by the corner's own load, and finds tt_1v62 the slowest (5.3 kOhm, against 3.7 kOhm at ss_1v62 and 27 kOhm at ss, 1.62 V, 0 C). tests/test_sizing.py picks the worst of unequal figures in both orders. Not covered yet: the tracking bench at tt_1v62 and ss_1v62 on the block (cdac7:spec:tracking), the halved-gate fault (fault:halved_gate) and the crossing run on the block (crossings:ss_1v62_0c).
+   * - DR2
+     - tracking and pedestal conflict by a product that width cannot change
+     - Partly. The sizing judges every corner at the drawn switch width with its own time constant, from its own on-resistance and passives, and prints the pedestal in LSB and the product's reserve at every CI corner and at the crossings. tests/test_sizing.py holds a product just past the limit, a pedestal just past 0.5 LSB at its own corner, and two corners in which the fast one binds, in both orders. With the plain gate no width tracks at tt_1v62 and holds the pedestal at tt_1v98 and ff_1v98, which is listed in cdac7:spec:pedestal. Not covered yet: tracking and pedestal on the block at every CI corner (cdac7:spec:tracking, cdac7:spec:pedestal).
+   * - DR3
+     - the drivers are in series with the array during tracking
+     - Partly. The sizing budgets the switch and driver time constants together against 1.80 ns and gives the drivers more of it where the switch would cost more area. Not covered yet: the tracking bench with ideal sources and with the drivers (bench:tracking).
+   * - DR4
+     - each driver drives its whole bit
+     - Partly. The sizing sizes each driver on its whole bit capacitance with a bottom-plate allowance and one time constant for every bit, from the measured output resistance of bpdrv_large, whose pull-down tests/test_hand.py compares with a hand figure. Not covered yet: settling at ss_1v62 in both directions (cdac7:spec:settling).
+   * - DR5
+     - the 63 to 64 step hides slow drivers
+     - Not covered yet: settle_error_lsb over six steps and a quarter-width driver case (bench:settling).
+   * - DR6
+     - end codes and the top-plate parasitic break a naive DNL
+     - Partly. The behavioural model takes transitions from the scheme's own code mapping, DNL over codes 1 to 126 with LSB = (T127 - T1) / 126, INL against the line through T1 and T127, and the MSB figure from the worse of codes 63 and 64. tests/test_model.py holds the cases of the finding: ideal weights, alpha = 0.9 and 0.8, an MSB error of 0.50 LSB that passes and of 0.51 LSB that fails on code 64 and not 63, the dropped unit (-1 on codes 64 and 65), unequal errors in both orders, and garbled weight lists. Not covered yet: the transitions bench, which divides by the mean step of its own run (bench:transitions).
+   * - DR7
+     - faults that change a device count or size fail LVS first
+     - Not covered yet: the dropped-unit and halved-gate patches, which edit generator and schematic together (fault:dropped_msb_unit, fault:halved_gate).
+   * - DR8
+     - a swap of two mirrored units changes nothing
+     - Not covered yet: the swap of units at non-mirrored sites and its layoutcheck case (fault:swapped_units, part:layoutcheck).
+   * - DR9
+     - shared met3 plates break the point symmetry
+     - Not covered yet: one uniform pitch in the placer and a compressed-pair case in layoutcheck (part:placer, part:layoutcheck).
+   * - DR10
+     - the area row sets the unit size, and met3 straps would double the block
+     - Partly. tech.py carries capm.11 at Magic's 1.34 um and capm.2b at 1.2 um, and the sizing sweep draws the array at one pitch of W + 1.48 um over one drawn strip of switch and drivers, resized at every point. The least block that meets 0.40 in the sweep has a 5.0 um unit, not the 3.75 um of the finding, because the drawn strip of switch and drivers is wider and taller than the finding assumed (doc/sizing.md). Not covered yet: cap_area_ratio on the built GDS (cdac7:spec:cap_area).
+   * - DR11
+     - the pedestal depends on the edge at the sample port
+     - Partly. The tgate buffers sample and drives both gates and both dummies from equal final stages, and the switch bench measures a hold skew of 10.6 ps at ss_1v62 and 4.8 ps at ff_1v98 on tgate_w10, and on the sized tgate_cdac7 17.5 and 8.4 ps with ng edges of 87 and 50 ps, within both targets (doc/switch.md). Still open: on tgate_w10 the ng edge is 118 ps at ss_1v62, and the hold skew is 36 ps at ss, 1.62 V, 0 C. tgate_cdac7 is not run at that crossing. Not covered yet: the pedestal bench at fall times of 20 ps and 1 ns (bench:pedestal).
+   * - DR12
+     - the energy figure and its hand figure can differ by 2
+     - Partly. The sizing's hand count is tested on a two-bit array worked by hand, and over 16 inputs on cdac7 it gives 36.86 Cu vref^2 with the return to the tracking state, beside the 36.8 of the finding. Not covered yet: energy_pj against hand_pj (bench:energy).
+   * - DR13
+     - bit wiring over a met3 top-node sheet breaks the MSB transition after extraction
+     - The sheet is not drawn. Not covered yet: the characterisation bench on the extracted carray7, which reports each bit's weight against its drawn capacitance and each bit's coupling to the top node (part:carray7).
+   * - DR14
+     - series units on met3 islands cannot sit at mirror sites of each other
+     - Withdrawn with the sheet. Not covered yet: layoutcheck's centroid figure on every built array (part:layoutcheck, cdac7:spec:centroid).
+   * - DR15
+     - the unit-size estimate of the sheet plan did not meet the area row
+     - Partly. The sweep draws the strip of switch and drivers with the project's generators at every point (doc/sizing.md). Not covered yet: the sizing test of the swept strip against the built strip cell within 1% (part:cdac7_strip) and cap_area on the built block (cdac7:spec:cap_area).
+   * - DR16
+     - the low-threshold pfet is 0.35 um long, so the gate loads of the buffer are unequal
+     - Not covered yet: the low-threshold switch with final stages sized for equal delay, and its edges and skew at ss_1v62, ff_1v98 and ss, 1.62 V, 0 C (part:tgate_lvt).
+   * - DR17
+     - a schematic with the top plate on c1 fails LVS
+     - Partly. Every unit cell's schematic puts the capm plate on c0, and signoff's lvs passes on unitcap_1x1, unitcap_3p75x3p75, unitcap_4x4, ringcap_4x4, wellcap_4x4 and unitcap_cdac7. Not covered yet: the array cells (part:carray7).
+
+Cases of the second review
+--------------------------
+
+The second review read the plan and raised three cases. Each was run as a short study on ideal arrays with the kit's models (benches/studies/review2, ``python3 benches/studies/review2/run.py``), and each held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 50 20
+
+   * - Case
+     - Subject
+     - Result
+     - Status
+   * - 1
+     - neither planned switch meets tracking and pedestal at ss, 1.62 V, 0 C
+     - Holds. With the bodies at the rails, tracking needs about 190 um on 2 pF and the pedestal at vin = 0.2 V allows about 150 um. Tying the bodies to vin needs an isolated pwell over a deep nwell under the nfet, which the plan does not draw. An lvt gate (nfet_01v8_lvt at 0.15 um, pfet_01v8_lvt at 0.35 um) of 18 um met both rows with margin in the study.
+     - still open, listed as crossings:ss_1v62_0c; the low-threshold switch is listed as part:tgate_lvt
+   * - 2
+     - the tracking figure misses the charge still missing on the bottom plates
+     - Holds. With 1 ns in the switch and 1 ns in the driver, top minus vin reads 0.43 LSB at 10 ns while the held sample is 0.86 LSB wrong. The tracking bench must open the switch after 10 ns and after long tracking at the same input, and report the larger of the held difference and top minus vin.
+     - not built yet, the rule stands in bench:tracking
+   * - 3
+     - sf and fs are never simulated
+     - Holds for the plan, which names only tt, ss and ff. For the plain 40 um gate on an ideal array the skewed corners stay inside the span of ss and ff, with every pedestal under 0.19 LSB. Settling and tracking at sf and fs need the block.
+     - not built yet, listed as crossings:sf_fs

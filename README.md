@@ -32,11 +32,11 @@ The machine must have python3 with venv, make, Magic, Netgen, ngspice, the sky13
 | `make` | builds every GDS into build/gds and every extracted netlist into build/extracted |
 | `make test` | runs the unit tests and `signoff run signoff/cdac7.toml` |
 
-`make test` fails when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR. `make study` rewrites the thesis study and its plot from the behavioural model, with matplotlib from the registry, in about two minutes. `make sizing` runs the characterisation benches with `signoff sim` and rewrites cells/sizing.json and doc/sizing.md, in about five minutes. CI runs `bash .ci/run`, which installs the Debian packages it needs, checks for the tools above, prints signoff/pending, and calls both commands.
+`make test` fails when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR. `make study` rewrites the thesis study and its plot from the behavioural model, with matplotlib from the registry, in about two minutes. `make sizing` runs the characterisation benches with `signoff sim` and rewrites cells/sizing.json and doc/sizing.md, in about eight minutes. CI runs `bash .ci/run`, which installs the Debian packages it needs, checks for the tools above, prints signoff/pending, and calls both commands.
 
 ## Sign-off
 
-`signoff` is a required tool and is installed with the machine. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every specification row not met yet and every part of the architecture not built yet. Rows whose reason starts with `tool:` are items that signoff itself cannot judge, and a unit test (shimtile/pending.py) checks them against what is built.
+`signoff` is a required tool and is installed with the machine. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every specification row not met yet and every part of the architecture not built yet. Rows keyed part:, bench: and fault: name the cells, benches and planted faults of the architecture that are not built yet, each in plain words, and a unit test (shimtile/pending.py) checks them against what is built. A reason starts with `tool:` only where signoff itself is wrong or cannot serve the design, and no row does so now.
 
 The specification signoff/cdac7.limits.toml is a copy of the locked file and must not be edited. It is refreshed from the lock, from the project's root, with
 
@@ -62,6 +62,6 @@ rsync -rl --exclude pending ../shared/lock/ .
 | benches/ | ngspice benches run by signoff, and studies/ with their own runners |
 | signoff/ | cdac7.toml, the locked limits and the pending list |
 | tests/ | pytest cases |
-| doc/ | design review table, sampling switch, thesis study with its DNL and INL plot, sizing |
+| doc/ | design review table (design_review.rst), sampling switch, thesis study with its DNL and INL plot, sizing |
 
 A generator stops with an error that names the broken rule, and writes no GDS, when it is given a size below a rule, off the grid, negative or not a number. For a transistor that covers a finger under 0.42 um, a length under 0.15 um and a finger count under 1.

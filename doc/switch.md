@@ -7,7 +7,7 @@ The sampling switch (cell tgate) is an nfet and a pfet of equal width and 0.15 u
 | tgate_w10 | 10 | 4 | 5 | 2.5 / 5 | 0.84 / 1.68 | 0.63 / 1.26 |
 | tgate_w40 | 40 | 16 | 20 | 10 / 20 | 2.5 / 5 | 1.9 / 3.8 |
 
-The pass gate is the narrower device because the ng path has less wiring. With equal first stages and an earlier routing of the cell, ng crossed half supply about 20 ps before pg at ss_1v62 after extraction, against 7 ps on the schematic.
+The pass gate is the narrower device because the ng path has less wiring, and the weaker pass gate slows the ng path towards the pg path.
 
 ## Characterisation
 
@@ -28,25 +28,36 @@ The bench `switch_bodies` (benches/switch_bodies.sp) holds the schematic of tgat
 | --- | --- | --- |
 | schematic, ss, 1.62 V, 0 C | 25348 | 2652 |
 
-The bench `switch_cdac7` (benches/switch_cdac7.sp) makes the same measurements on the extracted tgate_cdac7, the switch at the width that the sizing chose (doc/sizing.md), 213 um in 21 fingers with its buffer scaled at a fanout of four.
+The bench `switch_cdac7` (benches/switch_cdac7.sp) makes the same measurements on the extracted tgate_cdac7, the switch at the width that the sizing chose (doc/sizing.md), 166.6 um in 17 fingers with its buffer scaled at a fanout of four.
 
 | Corner | Peak Ron (ohm) | At vin (V) | ng fall (ps) | pg rise (ps) | Hold skew (ps) | ng rise (ps) | pg fall (ps) | Track skew (ps) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v62 | 229 | 0.905 | 78 | 59 | 15.8 | 75 | 50 | 23.6 |
-| ss_1v62 | 162 | 0.890 | 87 | 67 | 16.7 | 87 | 58 | 23.6 |
-| ff_1v98 | 31.5 | 1.210 | 50 | 43 | 8.7 | 53 | 34 | 13.6 |
+| tt_1v62 | 293 | 0.905 | 78 | 59 | 16.4 | 75 | 49 | 22.8 |
+| ss_1v62 | 208 | 0.890 | 87 | 66 | 17.5 | 86 | 57 | 22.4 |
+| ff_1v98 | 40.3 | 1.210 | 50 | 42 | 8.4 | 53 | 33 | 13.2 |
 
-The sizing takes the switch's resistance as that of tgate_w10 scaled inversely with width, which gives 5320 x 10 / 213 = 250 ohm at tt_1v62. The extracted tgate_cdac7 reads 229 ohm, 8% lower, so the scaling holds to within the sizing's margin.
+The sizing takes the switch's resistance as that of tgate_w10 scaled inversely with width, which gives 5320 x 10 / 166.6 = 319 ohm at tt_1v62. The extracted tgate_cdac7 reads 293 ohm, 8% lower, so the scaling holds to within the sizing's margin.
 
 ## Findings
 
-The hold skew is under 20 ps at ss_1v62 and ff_1v98, as design review DR11 asks. The ng edges are 103 to 118 ps at the 1.62 V corners, slower than the "about 100 ps" that DR11 gives. On the earlier routing, wider final inverters (3 / 6 um) changed them by less than 1 ps, so the edge is set by the slope at t1, after the pass gate. At the slow and cold crossing the hold skew is 36 ps. Both misses are recorded in the project's design review table. The sized switch meets both figures at ss_1v62 and ff_1v98, with ng edges under 90 ps and a hold skew under 17 ps, because its first stages drive its final inverters at a fanout of four.
+The hold skew is under 20 ps at ss_1v62 and ff_1v98, as design review DR11 asks. The ng edges are 103 to 118 ps at the 1.62 V corners, slower than the "about 100 ps" that DR11 gives. At the slow and cold crossing the hold skew is 36 ps. Both misses are recorded in the project's design review table. The sized switch meets both figures at ss_1v62 and ff_1v98, with ng edges under 90 ps and a hold skew under 18 ps, because its first stages drive its final inverters at a fanout of four.
 
 At ss, 1.62 V, 0 C the 10 um gate peaks at 27 kOhm, which is about 30 times the 900 ohm that the tracking budget allows on 2 pF. Tying the bodies to the input lowers the peak by a factor of 9.6, to 2.65 kOhm.
 
 ## Hand check
 
 At tt_1v62 with `vin` = 0.1 V the pfet is off, and the nfet alone sets the resistance. The hand figure is R = Leff / (u0 Cox Weff (vgs - vth)) + rdsw / Weff. Its u0, vth0, k1 and rdsw are binned from the kit's model (nshort_model.32) at one 2.5 um by 0.15 um finger, with Leff = L - 2 lint and Weff = W - 2 wint. The other inputs are vgs = 1.52 V and the body effect of vsb = 0.1 V with a surface potential of 0.8 V. It gives 63.7 ohm, against 94.7 ohm simulated, a ratio of 1.49. The hand figure leaves out the diffusion resistance and the model's short-channel terms. tests/test_hand.py repeats this comparison on every test run and accepts a ratio from 1.0 to 2.0, so a factor of 2 in either direction fails.
+
+The pull-down of the driver's output stage is compared the same way. For the 8 um nfet of bpdrv_large in four fingers at vgs = 1.8 V the hand figure is 62.8 ohm, against 97.5 ohm simulated by the bench `driver` at tt, a ratio of 1.55 inside the same band. The pull-up has no hand figure, because the first-order pfet figure from the binned vth0 and u0 reads 624 ohm against 209 ohm simulated, and a usable one needs the model's field-dependent mobility.
+
+The pedestal of tgate_w10 (bench `hold`, 13 inputs from 2 to 98 % of vdd on 0.5 pF) is compared with a hand figure from the channel and overlap charge of the switch and its dummies (shimtile/hand.py). The top-plate error follows C dV/dt = i - g V over the two gate ramps, with the measured ng fall, pg rise and hold skew of the same run. Each main device gives half its channel charge and its overlap to the top plate while it conducts, each dummy takes its whole channel charge and both overlaps, and g is the conductance of the two devices still on. The dummies cancel about 93 % of the error of the bare switch, so the residual is sensitive to the skew, and the band is 0.5 to 2 at the worst input.
+
+| Corner | Worst input | Simulated (mV) | Hand (mV) | Ratio |
+| --- | --- | --- | --- | --- |
+| tt_1v62 | 12 % | 0.925 | 1.517 | 0.61 |
+| tt_1v98 | 2 % | 4.059 | 5.00 | 0.81 |
+
+Near vdd the hand figure misses. At tt_1v62 and 98 % it gives -0.06 mV against +0.28 mV simulated, and at mid range about 0 against +0.5 mV. The extracted cell couples ng to top with 1.12 fF and pg to top with 1.30 fF, and that difference alone gives about +0.6 mV once the switch is off, while the schematic reads -0.04 mV at 50 %. The case stays in tests/test_hand.py as an expected failure.
 
 ## Commands
 
@@ -61,6 +72,9 @@ signoff sim signoff/cdac7.toml switch_bodies --corner ss_1v62 --at temp=0 --sche
 signoff sim signoff/cdac7.toml switch_cdac7 --corner tt_1v62
 signoff sim signoff/cdac7.toml switch_cdac7 --corner ss_1v62
 signoff sim signoff/cdac7.toml switch_cdac7 --corner ff_1v98
+signoff sim signoff/cdac7.toml hold --corner tt_1v62
+signoff sim signoff/cdac7.toml hold --corner tt_1v98
+signoff sim signoff/cdac7.toml driver --corner tt
 ```
 
-The bench is not a specification row, and `signoff run` does not run it.
+These benches are not specification rows, and `signoff run` does not run them. tests/test_hand.py runs switch, hold and driver again on every test run.
