@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from shimtile import tech
-from shimtile.cells import bpdrv, guardring, tgate, unitcap
+from shimtile.cells import bpdrv, carray7, guardring, tgate, unitcap
 from shimtile.draw import Drawing, RuleError, new_layout, to_dbu
 
 
@@ -100,6 +100,8 @@ CELLS = {
     "tgate_cdac7": sized_switch,
     "bpdrv_cdac7_b0": sized_driver(0),
     "bpdrv_cdac7_b6": sized_driver(6),
+    "carray7_4p3": lambda layout, name: carray7.draw(layout, 4.3, name),
+    "carray7_2p5": lambda layout, name: carray7.draw(layout, 2.5, name),
 }
 
 

@@ -51,6 +51,7 @@ _RULES = [
     Rule("capm.4", 0.14, "capm enclosure of via3"),
     Rule("capm.5", 0.14, "capm spacing to via3"),
     Rule("capm.6", 20.0, "capm aspect ratio, length over width"),
+    # magic measures capm.8 from the via2 cut grown by via2.4
     Rule("capm.8", 0.1, "via2 spacing to capm"),
     # the kit deck asks 0.5 um, magic's full rules 1.34 um
     Rule("capm.11", 1.34, "capm spacing to unrelated met3"),
@@ -67,6 +68,7 @@ _RULES = [
     Rule("m4.2", 0.3, "met4 spacing"),
     Rule("m4.3", 0.065, "met4 enclosure of via3"),
     Rule("m4.4a", 0.24, "met4 area, um2"),
+    Rule("m4.5b", 0.4, "met4 spacing to met4 wider than 3 um"),
 
     # wells, taps and implants
     Rule("nwell.1", 0.84, "nwell width"),

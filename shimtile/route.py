@@ -1,0 +1,371 @@
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from shimtile import place, tech
+from shimtile.cells import unitcap
+from shimtile.draw import RuleError
+from shimtile.draw import rule_dbu as r
+
+BITS = ("b6", "b5", "b4", "b3", "b2", "b1", "b0")
+TOP, VSS, MID, MID_T = "top", "vss", "mid", "mid_t"
+
+# bit tracks keep this far from under the top-plate arms, so no bit wire runs beside the top node
+ARM_CLEARANCE = r("m4.5b")
+
+
+class RouteError(ValueError):
+    """A net that the router cannot connect; no partial layout is drawn."""
+
+    def __init__(self, net, message):
+        self.net = net
+        super().__init__(f"{net}: {message}")
+
+
+def snap(value):
+    return value // 5 * 5
+
+
+@dataclass(frozen=True)
+class Grid:
+    """One site of the array in dbu, capm at the origin of site (0, 0)."""
+
+    w: int
+    capm: db.Box
+    plate: db.Box
+    cover: db.Box
+    tie: db.Box
+    pitch_x: int
+    pitch_y: int
+    arm: int
+    lane: tuple
+    centre_y: int
+    tips: dict
+    tracks: tuple
+    track_step: int
+
+    @property
+    def capacity(self):
+        first, last = self.tracks
+        return max(0, (last - first) // self.track_step + 1)
+
+    def origin(self, site):
+        return site[0] * self.pitch_x, site[1] * self.pitch_y
+
+
+def grid(w):
+    """The geometry of a w um unit: plate, cover, pitches, arms and the track span under a plate."""
+    w_dbu, _ = unitcap.check(w, w)
+    x1 = -snap(w_dbu // 2)
+    capm = db.Box(x1, x1, x1 + w_dbu, x1 + w_dbu)
+
+    # the plate is widened below for the via2 landing, clear of capm
+    rim = r("capm.3")
+    landing = r("capm.8") + r("via2.4") + r("via2.1a") + r("m3.4")
+    plate = db.Box(capm.left - rim, capm.bottom - landing, capm.right + rim, capm.top + rim)
+    space = max(r("capm.2b"), r("capm.11") - min(rim, landing))
+    pitch_x, pitch_y = plate.width() + space, plate.height() + space
+
+    # the landing also holds the via3 that ties a dummy's or a series unit's met4 to its plate
+    tie_top = capm.bottom - r("capm.5")
+    if tie_top - r("via3.1") - plate.bottom < r("via3.4"):
+        raise RuleError("via3.4", "the via2 landing is too narrow to hold a via3")
+    tab_top = tie_top + r("m4.3")
+
+    # the cover stops short of capm's lower edge, so a tab that is not linked to it keeps m4.5b
+    inset = r("capm.4") - r("m4.3")
+    cover = db.Box(capm.left + inset, tab_top + r("m4.5b"), capm.right - inset, capm.top - inset)
+    if cover.height() < r("via3.1") + 2 * r("m4.3"):
+        raise RuleError("capm.1", f"a {w} um plate leaves no room for a via3 under its cover")
+
+    arm = max(r("m4.1"), r("via3.1") + 2 * r("m4.3"))
+    lane = (cover.right - arm, cover.right)
+    middle = (lane[0] + lane[1]) // 2
+    tie = db.Box(middle - r("via3.1") // 2, tie_top - r("via3.1"), middle + r("via3.1") // 2, tie_top)
+    centre_y = capm.bottom + snap(w_dbu // 2)
+
+    gap = r("m4.5b")
+    right = plate.right + snap((space - gap) // 2)
+    up = plate.top + snap((space - gap) // 2)
+    tips = {"right": right, "left": right + gap - pitch_x, "up": up, "down": up + gap - pitch_y}
+
+    # bit tracks under the plate, left of the arm lane
+    pad = r("via2.1a") // 2 + r("via2.4")
+    first = plate.left + r("via2.1a") // 2 + r("m3.4")
+    last = lane[0] - ARM_CLEARANCE - pad
+    step = pad + r("m2.2") + r("m2.1") // 2
+    return Grid(w_dbu, capm, plate, cover, tie, pitch_x, pitch_y, arm, lane, centre_y, tips, (first, last), step)
+
+
+@dataclass(frozen=True)
+class Unit:
+    """Nets of one site: capm (the device's c0) and its met3 plate (c1)."""
+
+    group: str
+    capm: str
+    plate: str
+    linked: bool = True
+    tie: bool = False
+    drop: bool = False
+
+    @property
+    def tab(self):
+        """Net of the met4 tab over the plate's landing."""
+        return self.capm if self.linked else self.plate
+
+
+@dataclass
+class Shape:
+    layer: str
+    box: db.Box
+    net: str
+
+
+@dataclass
+class Plan:
+    grid: Grid
+    units: dict
+    shapes: list = field(default_factory=list)
+    tracks: dict = field(default_factory=dict)
+    ports: dict = field(default_factory=dict)
+    top: db.Box = None
+    edge: int = 0
+
+    def add(self, layer, net, x1, y1, x2, y2):
+        self.shapes.append(Shape(layer, db.Box(x1, y1, x2, y2), net))
+
+    def site_box(self, site, box):
+        x, y = self.grid.origin(site)
+        return box.moved(x, y)
+
+
+def _pair(placed, group):
+    """The two sites of a series pair, upper first, both in column 0."""
+    upper, lower = sorted((site for site in placed if placed[site] == group), key=lambda site: -site[1])
+    return upper, lower
+
+
+def units(placed):
+    """Every site's nets, as capm | plate.
+
+    The split LSB is top | mid above and mid | b0 below, so its middle node is a met4 path. The
+    termination is top | mid_t and vss | mid_t, so its middle node is two plates on one track.
+    """
+    found = {}
+    for site, group in placed.items():
+        if group in place.DUMMIES:
+            found[site] = Unit(group, VSS, VSS, tie=True)
+        elif group in BITS and group != "b0":
+            found[site] = Unit(group, TOP, group, drop=True)
+
+    upper, lower = _pair(placed, "b0")
+    if upper[0] != 0 or lower[0] != 0:
+        raise RouteError(MID, f"the split LSB at {upper} and {lower} is not in column 0, so its middle node has no path")
+    found[upper] = Unit("b0", TOP, MID, linked=False, tie=True)
+    found[lower] = Unit("b0", MID, "b0", drop=True)
+
+    upper, lower = _pair(placed, "termination")
+    if upper[0] != lower[0]:
+        raise RouteError(MID_T, f"the termination at {upper} and {lower} has its plates in two columns")
+    found[upper] = Unit("termination", TOP, MID_T, drop=True)
+    found[lower] = Unit("termination", VSS, MID_T, drop=True)
+    return found
+
+
+def _tracks(plan, column):
+    """One met2 track for each net with a plate in the column, by interval colouring of the rows.
+
+    A bit's track runs down to the buses, a middle node's only between its own plates.
+    """
+    g = plan.grid
+    rows = {}
+    for site, unit in plan.units.items():
+        if site[0] == column and unit.drop:
+            rows.setdefault(unit.plate, []).append(site[1])
+    spans = {net: (-place.RING - 1 if net in BITS else min(found), max(found)) for net, found in rows.items()}
+
+    order = sorted(net for net in spans if net not in BITS) + [net for net in BITS if net in spans]
+    lanes = {}
+    for net in order:
+        low, high = spans[net]
+        lane = 0
+        while any(lanes[other] == lane and low <= spans[other][1] and spans[other][0] <= high for other in lanes):
+            lane += 1
+        if lane >= g.capacity:
+            raise RouteError(net, f"column {column} needs more than the {g.capacity} met2 tracks "
+                             f"that fit under a {tech.DBU_UM * g.w:g} um plate")
+        lanes[net] = lane
+
+    # spread the tracks over the plate to keep their coupling low
+    used = max(lanes.values(), default=-1) + 1
+    first, last = g.tracks
+    step = g.track_step if used < 2 else max(g.track_step, snap((last - first) // (used - 1)))
+    for net, lane in lanes.items():
+        plan.tracks[(column, net)] = column * g.pitch_x + first + lane * step
+
+
+def _via2(plan, site, net, x):
+    """A drop from the plate's landing to the track at x; returns the top and bottom of its met2 pad."""
+    g = plan.grid
+    _, y0 = g.origin(site)
+    half, pad = r("via2.1a") // 2, r("via2.1a") // 2 + r("via2.4")
+    # the drops share the row of the landing that holds the ties
+    top = y0 + g.tie.top
+    plan.add("via2", net, x - half, top - r("via2.1a"), x + half, top)
+    plan.add("met2", net, x - pad, top - r("via2.1a") - r("via2.5"), x + pad, top + r("via2.5"))
+    return top + r("via2.5"), top - r("via2.1a") - r("via2.5")
+
+
+def _via1(plan, net, x, y, width=None):
+    """A via from met2 down to met1 centred on (x, y), with its met2 pad."""
+    half = r("via.1a") // 2
+    plan.add("via", net, x - half, y - half, x + half, y + half)
+    pad_x = max(half + r("m2.4"), (width or 0) // 2)
+    pad_y = half + r("m2.5")
+    plan.add("met2", net, x - pad_x, y - pad_y, x + pad_x, y + pad_y)
+
+
+def _bottom_plates(plan):
+    """Via2 drops, met2 tracks, one met1 bus for each bit under the bottom ring row, and the port stubs."""
+    g = plan.grid
+    for column in range(-place.RING, place.RING + 1):
+        _tracks(plan, column)
+
+    bus_width = r("via.1a") + 2 * r("via.5a")
+    bus_pitch = bus_width + r("m1.2")
+    bus_top = -place.RING * g.pitch_y + g.plate.top
+    buses = {net: bus_top - index * bus_pitch - bus_width // 2 for index, net in enumerate(BITS)}
+    plan.edge = min(bus_top - len(BITS) * bus_pitch, -place.RING * g.pitch_y + g.plate.bottom - r("m1.2"))
+
+    ends = {net: [] for net in BITS}
+    for (column, net), x in sorted(plan.tracks.items()):
+        tops, bottoms = [], []
+        for site, unit in plan.units.items():
+            if site[0] == column and unit.drop and unit.plate == net:
+                top, bottom = _via2(plan, site, net, x)
+                tops.append(top)
+                bottoms.append(bottom)
+        if net in BITS:
+            _via1(plan, net, x, buses[net])
+            bottom = buses[net] - r("via.1a") // 2 - r("m2.5")
+            ends[net].append(x)
+        else:
+            bottom = min(bottoms)
+        half = r("m2.1") // 2
+        plan.add("met2", net, x - half, bottom, x + half, max(tops))
+
+    # ports in the column gaps right of columns -4 to 2, bit order from the left
+    stub = r("via.1a") + 2 * r("m2.4")
+    gap_centre = g.plate.right + (g.pitch_x - g.plate.width()) // 2
+    for index, net in enumerate(BITS):
+        if not ends[net]:
+            raise RouteError(net, "no plate of this bit drops to a track")
+        x = (index - place.CORE) * g.pitch_x + gap_centre
+        _via1(plan, net, x, buses[net], stub)
+        y = buses[net] + r("via.1a") // 2 + r("m2.5")
+        plan.add("met2", net, x - stub // 2, plan.edge, x + stub // 2, y)
+        plan.ports[net] = plan.shapes[-1].box
+
+        reach = r("via.1a") // 2 + r("via.5a")
+        low, high = min(ends[net] + [x]) - reach, max(ends[net] + [x]) + reach
+        plan.add("met1", net, low, buses[net] - bus_width // 2, high, buses[net] + bus_width // 2)
+
+
+def _neighbour(site, side):
+    step = {"left": (-1, 0), "right": (1, 0), "up": (0, 1), "down": (0, -1)}[side]
+    other = (site[0] + step[0], site[1] + step[1])
+    return other if max(abs(other[0]), abs(other[1])) <= place.RING else None
+
+
+def _joined(plan, lower_left, side, blocked):
+    """Whether the met4 of a site and its right or upper neighbour carry one net."""
+    other = _neighbour(lower_left, side)
+    if other is None or (lower_left, side) in blocked:
+        return False
+    one, two = plan.units[lower_left], plan.units[other]
+    if side == "right":
+        return one.capm == two.capm
+    return one.capm == two.tab
+
+
+def _top_plates(plan):
+    """Arms from every cover toward its four neighbours, joined where both carry one net."""
+    g = plan.grid
+    half = g.arm // 2
+    gap = r("m4.5b")
+    upper, lower = _pair({site: unit.group for site, unit in plan.units.items()}, "b0")
+
+    # the split's middle node runs beside column 0, from the upper unit's tab to the lower unit's right arm
+    between = [(0, row) for row in range(lower[1] + 1, upper[1])]
+    blocked = {(site, "right") for site in between}
+    segment = (g.cover.right + r("m4.5b"), g.cover.right + r("m4.5b") + r("m4.1"))
+    if g.pitch_x + g.tips["left"] - segment[1] < r("m4.2"):
+        raise RouteError(MID, "no room for the split middle node in the gap right of column 0")
+
+    for site, unit in sorted(plan.units.items()):
+        x0, y0 = g.origin(site)
+        net = unit.capm
+        ring_side = {side for side in ("left", "right", "up", "down") if _neighbour(site, side) is None}
+        if "left" not in ring_side:
+            plan.add("met4", net, x0 + g.tips["left"], y0 + g.centre_y - half, x0 + g.cover.left, y0 + g.centre_y + half)
+        if "right" not in ring_side and site not in between:
+            plan.add("met4", net, x0 + g.cover.right, y0 + g.centre_y - half, x0 + g.tips["right"], y0 + g.centre_y + half)
+        if "up" not in ring_side:
+            plan.add("met4", net, x0 + g.lane[0], y0 + g.cover.top, x0 + g.lane[1], y0 + g.tips["up"])
+        tab_bottom = g.plate.bottom if "down" in ring_side else g.tips["down"]
+        tab_top = g.tie.top + r("m4.3")
+        plan.add("met4", unit.tab, x0 + g.lane[0], y0 + tab_bottom, x0 + g.lane[1], y0 + tab_top)
+        if unit.linked:
+            plan.add("met4", net, x0 + g.lane[0], y0 + tab_top, x0 + g.lane[1], y0 + g.cover.bottom)
+        if unit.tie:
+            plan.add("via3", unit.plate, x0 + g.tie.left, y0 + g.tie.bottom, x0 + g.tie.right, y0 + g.tie.top)
+
+        if _joined(plan, site, "right", blocked):
+            plan.add("met4", net, x0 + g.tips["right"], y0 + g.centre_y - half,
+                     x0 + g.tips["right"] + gap, y0 + g.centre_y + half)
+        if _joined(plan, site, "up", blocked):
+            plan.add("met4", net, x0 + g.lane[0], y0 + g.tips["up"], x0 + g.lane[1], y0 + g.tips["up"] + gap)
+
+    x0, y0 = g.origin(upper)
+    low = y0 + g.tips["down"]
+    plan.add("met4", MID, x0 + g.lane[0], low, x0 + segment[1], low + g.arm)
+    bottom = lower[1] * g.pitch_y + g.centre_y - half
+    plan.add("met4", MID, segment[0], bottom, segment[1], low + g.arm)
+    return blocked
+
+
+def _connected(plan, blocked):
+    """Every top cover on one met4 mesh, and every vss cover joined to the dummy ring."""
+    parent = {site: site for site in plan.units}
+
+    def root(site):
+        while parent[site] != site:
+            parent[site] = parent[parent[site]]
+            site = parent[site]
+        return site
+
+    for site in plan.units:
+        for side in ("right", "up"):
+            if _joined(plan, site, side, blocked):
+                parent[root(site)] = root(_neighbour(site, side))
+
+    tops = {root(site) for site, unit in plan.units.items() if unit.capm == TOP}
+    if len(tops) > 1:
+        raise RouteError(TOP, f"the top-plate mesh falls apart into {len(tops)} pieces")
+    rings = {root(site) for site, unit in plan.units.items() if unit.group == "ring"}
+    for site, unit in sorted(plan.units.items()):
+        if unit.capm == VSS and root(site) not in rings:
+            raise RouteError(VSS, f"the cover at {site} has no met4 path to the dummy ring")
+
+
+def route(placed, w):
+    """The bottom-plate tracks, buses and ports, and the top-plate mesh, for a placement of w um units."""
+    plan = Plan(grid(w), units(placed))
+    _bottom_plates(plan)
+    blocked = _top_plates(plan)
+    _connected(plan, blocked)
+
+    # the top pin sits on the lowest top cover nearest column 0
+    site = min((site for site, unit in plan.units.items() if unit.capm == TOP), key=lambda site: (site[1], abs(site[0]), site[0]))
+    plan.top = plan.site_box(site, plan.grid.cover)
+    return plan
