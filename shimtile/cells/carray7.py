@@ -65,6 +65,7 @@ def draw(layout, w, name=None):
     # ports
     drawing.pin("met4", "top", plan.top)
     for net, stub in plan.ports.items():
-        drawing.box("met2", stub.left, bottom, stub.right, stub.bottom)
-        drawing.pin("met2", net, db.Box(stub.left, bottom, stub.right, plan.edge))
+        end = db.Box(stub.left, bottom, stub.right, bottom + stub.width())
+        drawing.box("met2", stub.left, bottom, stub.right, stub.top)
+        drawing.pin("met2", net, end)
     return drawing
