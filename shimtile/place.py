@@ -28,7 +28,8 @@ def is_ring(site):
 
 
 def _column_zero(j):
-    # the series pairs sit next to bit 1, so the split middle node stays short
+    # the split LSB beside bit 1 keeps its middle node short, and the termination's lower unit
+    # reaches vss through the fill dummy below it
     return {0: "b1", 1: "b0", 2: "b2", 3: "termination", 4: "fill"}[abs(j)]
 
 
