@@ -1,0 +1,118 @@
+"""Synthetic unit-capacitor arrays, wired through met1 to met4, for layoutcheck's tests."""
+
+import json
+
+import klayout.db as db
+
+from conftest import ROOT
+from shimtile import tech
+from shimtile.cells import guardring, unitcap
+from shimtile.draw import Drawing, new_layout, to_dbu
+
+CASES = ROOT / "tests" / "cases"
+
+# placement code: (net of the capm plate, net of the met3 plate); None is an unlabelled node
+CODES = {"d": ("vss", "vss"), "s": ("top", None), "0": (None, "b0"), "t": (None, "vss")}
+CODES.update({str(bit): ("top", f"b{bit}") for bit in range(1, 7)})
+
+# met3 nets in the order of their met2 tracks and met1 buses
+BOTTOM_NETS = ["b0", "b1", "b2", "b3", "b4", "b5", "b6", "vss"]
+
+# capm edge to capm edge between neighbouring sites
+SPACE = 1.48
+
+
+def case(name):
+    return json.loads((CASES / name).read_text())
+
+
+def sites(rows):
+    """{(i, j): code} with the centre site at (0, 0) and the first row on top; "." is empty."""
+    half_i, half_j = len(rows[0]) // 2, len(rows) // 2
+    return {(i - half_i, half_j - j): code
+            for j, row in enumerate(rows) for i, code in enumerate(row) if code != "."}
+
+
+def pitch(w):
+    return w + SPACE
+
+
+def draw(path, rows, w=4.0, shifts=None, shared=(), ring="vss", name="array"):
+    """Writes an array to path; shifts moves units off their site by (dx, dy) um.
+
+    ring is "vss", "open" (no label), "cut" (tap opened once), "ntap" (n+ on vss) or None.
+    """
+    shifts = shifts or {}
+    layout = new_layout()
+    unit = unitcap.draw(layout, w, w)
+    drawing = Drawing(layout, name)
+    placed = sites(rows)
+    step, half = to_dbu(pitch(w)), to_dbu(w) // 2
+    columns = sorted({i for i, _ in placed})
+    lines = sorted({j for _, j in placed})
+    left, right = columns[0] * step - half, columns[-1] * step + half
+    bottom, top = lines[0] * step - half, lines[-1] * step + half
+
+    def moved(site):
+        dx, dy = shifts.get(site, (0, 0))
+        return site[0] * step + round(dx * 1000), site[1] * step + round(dy * 1000)
+
+    for site in placed:
+        drawing.place(unit.cell, *moved(site))
+
+    # capm nets: met4 lanes above (top) and below (vss) each row, joined by spines
+    for j in lines:
+        y = j * step
+        drawing.box("met4", left - 1100, y + half + 300, right, y + half + 600)
+        drawing.box("met4", left, y - half - 600, right + 1100, y - half - 300)
+    drawing.box("met4", left - 1300, bottom, left - 1000, top + 600)
+    drawing.box("met4", right + 1000, bottom - 600, right + 1300, top)
+    drawing.label("met4", "top", left - 1150, top)
+    drawing.label("met4", "vss", right + 1150, bottom)
+    for (i, j), code in placed.items():
+        x, y = i * step, j * step
+        capm_net = CODES[code][0]
+        if capm_net == "top":
+            drawing.box("met4", x - 150, y + half - 200, x + 150, y + half + 600)
+        elif capm_net == "vss":
+            drawing.box("met4", x - 150, y - half - 600, x + 150, y - half + 200)
+
+    # met3 nets: via2 to a met2 track under each column, via to a met1 bus below
+    def track(net):
+        return round((BOTTOM_NETS.index(net) - 3.5) * 300)
+
+    for i in columns:
+        nets = {CODES[code][1] for (column, _), code in placed.items() if column == i} - {None}
+        for net in nets:
+            x = i * step + track(net)
+            bus = bottom - 1000 - 500 * BOTTOM_NETS.index(net)
+            drawing.box("met2", x - 70, bus - 100, x + 70, top)
+            drawing.shapes("via").insert(db.Box(x - 75, bus - 75, x + 75, bus + 75))
+    for (i, j), code in placed.items():
+        net = CODES[code][1]
+        if net is not None:
+            x, y = i * step + track(net), j * step
+            drawing.shapes("via2").insert(db.Box(x - 100, y - 100, x + 100, y + 100))
+    for index, net in enumerate(BOTTOM_NETS):
+        bus = bottom - 1000 - 500 * index
+        drawing.box("met1", left - 500, bus - 100, right, bus + 100)
+        drawing.label("met1", net, left - 400, bus)
+
+    # one met3 plate under a pair of units
+    rim = to_dbu(tech.rule("capm.3"))
+    for first, second in shared:
+        y = first[1] * step
+        drawing.box("met3", moved(first)[0] + half, y - half - rim, moved(second)[0] - half, y + half + rim)
+
+    if ring:
+        inner = db.Box(left - 2000, bottom - 5000, right + 2000, top + 1500)
+        kind = "n" if ring == "ntap" else "p"
+        guardring.draw_ring(drawing, inner, 410, kind, "vss", pin=ring != "open")
+        if ring == "cut":
+            tap = drawing.shapes("tap")
+            kept = db.Region(tap) - db.Region(db.Box(inner.left - 500, 0, inner.left, 500))
+            tap.clear()
+            tap.insert(kept)
+
+    layout.write(str(path))
+    return layout
