@@ -3,7 +3,7 @@ Design review table
 
 The findings DR1 to DR17 come from the design review of the cdac7 plan and from the review of the changed plan, and the cases of the second review from the review that followed the first. Each row names the test or signoff item that covers the finding. A row that says "not covered yet" names the part or row of signoff/pending that will cover it.
 
-Built so far: the unit capacitor, the guard rings, the drawn nfet_01v8 and pfet_01v8, the sampling switch (tgate) and the bottom-plate driver (bpdrv), with thirteen cells clean in signoff's drc, lvs and pex, the switch bench described in the sampling switch document (doc/switch.md), the behavioural model with its thesis study (doc/thesis_study.md), and the sizing code (doc/sizing.md).
+Built so far: the unit capacitor, the guard rings, the drawn nfet_01v8 and pfet_01v8, the sampling switch (tgate) and the bottom-plate driver (bpdrv), the common-centroid placer, the grid router and the capacitor array carray7 at two unit sizes with its layout check (doc/array.md), with fifteen cells clean in signoff's drc, lvs and pex, the switch bench described in the sampling switch document (doc/switch.md), the behavioural model with its thesis study (doc/thesis_study.md), and the sizing code (doc/sizing.md).
 
 Findings of the design review
 -----------------------------
@@ -38,13 +38,13 @@ Findings of the design review
      - Not covered yet: the dropped-unit and halved-gate patches, which edit generator and schematic together (fault:dropped_msb_unit, fault:halved_gate).
    * - DR8
      - a swap of two mirrored units changes nothing
-     - Not covered yet: the swap of units at non-mirrored sites and its layoutcheck case (fault:swapped_units, part:layoutcheck).
+     - Covered on the array. tests/test_layoutcheck.py swaps a bit-2 unit at p with a bit-6 unit at q, q not -p, and reads the hand figure (q - p) / 2. The planted fault swapped_units (tests/faults/swapped_units.patch) does the same on carray7 after the placer's checks, and spec:carray7_4p3_centroid catches it at 4.18 um. Not covered yet: spec:centroid on the block (cdac7:spec:centroid).
    * - DR9
      - shared met3 plates break the point symmetry
-     - Not covered yet: one uniform pitch in the placer and a compressed-pair case in layoutcheck (part:placer, part:layoutcheck).
+     - Covered on the array. Every site of carray7 has one pitch, and tests/test_layoutcheck.py reads about 0.32 um for one shared pair at W = 4 um. carray7_4p3 and carray7_2p5 read 0 um (spec:carray7_4p3_centroid, spec:carray7_2p5_centroid). Not covered yet: the block (cdac7:spec:centroid).
    * - DR10
      - the area row sets the unit size, and met3 straps would double the block
-     - Partly. tech.py carries capm.11 at Magic's 1.34 um and capm.2b at 1.2 um, and the sizing sweep draws the array at one pitch of W + 1.48 um over one drawn strip of switch and drivers, resized at every point. The least block that meets 0.40 in the sweep has a 5.0 um unit, not the 3.75 um of the finding, because the drawn strip of switch and drivers is wider and taller than the finding assumed (doc/sizing.md). Not covered yet: cap_area_ratio on the built GDS (cdac7:spec:cap_area).
+     - Partly. tech.py carries capm.11 at Magic's 1.34 um and capm.2b at 1.2 um, and the sizing sweep draws the array at one pitch of W + 1.48 um over one drawn strip of switch and drivers, resized at every point. The least block that meets 0.40 in the sweep has a 5.0 um unit, not the 3.75 um of the finding, because the drawn strip of switch and drivers is wider and taller than the finding assumed (doc/sizing.md). The arrays carray7_4p3 and carray7_2p5 have no met3 straps, and their area ratios equal the hand count (doc/array.md), but the drawn pitch is W + 1.745 um up where the sweep assumes W + 1.48 um. Not covered yet: cap_area_ratio on the built block against the sizing's prediction (cdac7:spec:cap_area).
    * - DR11
      - the pedestal depends on the edge at the sample port
      - Partly. The tgate buffers sample and drives both gates and both dummies from equal final stages, and the switch bench measures a hold skew of 10.6 ps at ss_1v62 and 4.8 ps at ff_1v98 on tgate_w10, and on the sized tgate_cdac7 17.5 and 8.4 ps with ng edges of 87 and 50 ps, within both targets (doc/switch.md). Still open: on tgate_w10 the ng edge is 118 ps at ss_1v62, and the hold skew is 36 ps at ss, 1.62 V, 0 C. tgate_cdac7 is not run at that crossing. Not covered yet: the pedestal bench at fall times of 20 ps and 1 ns (bench:pedestal).
@@ -53,10 +53,10 @@ Findings of the design review
      - Partly. The sizing's hand count is tested on a two-bit array worked by hand, and over 16 inputs on cdac7 it gives 36.86 Cu vref^2 with the return to the tracking state, beside the 36.8 of the finding. Not covered yet: energy_pj against hand_pj (bench:energy).
    * - DR13
      - bit wiring over a met3 top-node sheet breaks the MSB transition after extraction
-     - The sheet is not drawn. Not covered yet: the characterisation bench on the extracted carray7, which reports each bit's weight against its drawn capacitance and each bit's coupling to the top node (part:carray7).
+     - The sheet is not drawn. The bench array on the extracted carray7_4p3 reads every bit 3.9 to 5.7% above its drawn capacitance, bits 6 to 3 within 0.2% of each other (doc/array.md), and tests/test_array.py holds each bit within 1.0 to 1.1 times its drawn capacitance. Not covered yet: the linearity rows on the block (cdac7:spec:dnl, cdac7:spec:inl).
    * - DR14
      - series units on met3 islands cannot sit at mirror sites of each other
-     - Withdrawn with the sheet. Not covered yet: layoutcheck's centroid figure on every built array (part:layoutcheck, cdac7:spec:centroid).
+     - Withdrawn with the sheet. Every site has its own plate, and layoutcheck's centroid figure reads 0 um on both built arrays (spec:carray7_4p3_centroid, spec:carray7_2p5_centroid). Not covered yet: the block (cdac7:spec:centroid).
    * - DR15
      - the unit-size estimate of the sheet plan did not meet the area row
      - Partly. The sweep draws the strip of switch and drivers with the project's generators at every point (doc/sizing.md). Not covered yet: the sizing test of the swept strip against the built strip cell within 1% (part:cdac7_strip) and cap_area on the built block (cdac7:spec:cap_area).
@@ -65,7 +65,7 @@ Findings of the design review
      - Not covered yet: the low-threshold switch with final stages sized for equal delay, and its edges and skew at ss_1v62, ff_1v98 and ss, 1.62 V, 0 C (part:tgate_lvt).
    * - DR17
      - a schematic with the top plate on c1 fails LVS
-     - Partly. Every unit cell's schematic puts the capm plate on c0, and signoff's lvs passes on unitcap_1x1, unitcap_3p75x3p75, unitcap_4x4, ringcap_4x4, wellcap_4x4 and unitcap_cdac7. Not covered yet: the array cells (part:carray7).
+     - Partly. Every unit cell's schematic puts the capm plate on c0, and signoff's lvs passes on unitcap_1x1, unitcap_3p75x3p75, unitcap_4x4, ringcap_4x4, wellcap_4x4 and unitcap_cdac7, and on the arrays carray7_4p3 and carray7_2p5, whose schematics put the capm plate on c0 for every unit, the series units included.
 
 Cases of the second review
 --------------------------

@@ -37,7 +37,9 @@ labels of the checked cell itself on li1 to met4 (datatypes 20, 5 and 16).
 Every readable GDS gets every figure. With no functional unit the centroid
 error is inf and dummy_ring is 0. The exit status is 2, with no figures, for
 a file that is missing, unreadable or not a GDS, for an unknown --cell, and
-for a GDS with no top cell or, without --cell, several.
+for a GDS with no top cell or, without --cell, several. With --netlist the
+cell is the first subcircuit of that netlist, and a netlist that is missing
+or holds no subcircuit is an error too.
 """
 
 
@@ -61,6 +63,19 @@ class Figures:
     worst_group: str
     groups: dict = field(default_factory=dict)
     dummies: int = 0
+
+
+def subcircuit(path):
+    """Name of the first subcircuit of a SPICE netlist."""
+    path = Path(path)
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise LayoutError(f"{path}: {error.strerror or error}") from None
+    found = re.search(r"^\s*\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)
+    if not found:
+        raise LayoutError(f"{path}: no .subckt line")
+    return found.group(1)
 
 
 def load(path, cell_name=None):
@@ -283,9 +298,13 @@ def main(argv=None):
                                      epilog=USAGE, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("gds")
     parser.add_argument("--cell", help="cell to check, by default the only top cell")
+    parser.add_argument("--netlist", help="extracted netlist whose first subcircuit names the cell to check")
     args = parser.parse_args(argv)
     try:
-        layout, cell = load(args.gds, args.cell)
+        cell_name = subcircuit(args.netlist) if args.netlist else args.cell
+        if args.netlist and args.cell and args.cell != cell_name:
+            raise LayoutError(f"{args.netlist} holds {cell_name}, not the cell {args.cell}")
+        layout, cell = load(args.gds, cell_name)
     except LayoutError as error:
         print(f"layoutcheck: {error}", file=sys.stderr)
         return 2

@@ -224,3 +224,21 @@ def test_command(tmp_path):
         assert result.returncode != 0 and result.stdout == "", name
     result = subprocess.run(command + ["--help"], cwd=ROOT, capture_output=True, text=True)
     assert "worst_group" in result.stdout
+
+
+def test_netlist_names_the_cell(tmp_path, capsys):
+    layout = new_layout()
+    unitcap.draw(layout, 2.0, 2.0, name="first")
+    unitcap.draw(layout, 2.0, 2.0, name="second")
+    path = tmp_path / "two.gds"
+    layout.write(str(path))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* extracted\n.subckt second top bot\nxc1 top bot sky130_fd_pr__cap_mim_m3_1 w=2 l=2\n.ends\n")
+    assert run(path, capsys, "--netlist", str(netlist))[0] == 0
+    assert layoutcheck.main([str(path), "--netlist", str(netlist), "--cell", "first"]) != 0
+    netlist.write_text(".subckt absent top bot\n.ends\n")
+    assert layoutcheck.main([str(path), "--netlist", str(netlist)]) != 0
+    netlist.write_text("xc1 top bot cap\n")
+    assert layoutcheck.main([str(path), "--netlist", str(netlist)]) != 0
+    assert layoutcheck.main([str(path), "--netlist", str(tmp_path / "none.spice")]) != 0
+    assert capsys.readouterr().out == ""

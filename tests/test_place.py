@@ -91,3 +91,9 @@ def test_missing_site():
     del placed[(2, 2)]
     with pytest.raises(PlacementError):
         place.check(placed)
+
+
+def test_array_document_shows_the_placement():
+    from conftest import ROOT
+    text = (ROOT / "doc" / "array.md").read_text()
+    assert "```\n" + place.table(place.placement()) + "\n```" in text

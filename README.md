@@ -20,6 +20,8 @@ Every layout is drawn by the project's own generators on the 5 nm grid. No kit P
 | unitcap_cdac7 | the unit at the size that the sizing chose (doc/sizing.md) | top, bot |
 | tgate_cdac7 | the sampling switch at the sized width | vin, top, sample, vdd, vss |
 | bpdrv_cdac7_b0, bpdrv_cdac7_b6 | the sized drivers of the split LSB and of the MSB | d, out, vref, vdd, vss |
+| carray7_4p3 | the 7-bit common-centroid array of 4.3 um units, 9 x 9 core in a ring of dummies, inside a p+ guard ring (doc/array.md) | top, b6 to b0, vss |
+| carray7_2p5 | the same array of 2.5 um units | top, b6 to b0, vss |
 
 The top plate (capm, through a via3 array to met4) is the `top` port and the met3 bottom plate is `bot`. The p+ ring is tied to vss and the n+ ring to vdd, both on met1. In the transistor cells every pfet sits in an nwell inside an n+ ring, and the whole cell inside a p+ ring. `sample` = 1 tracks vin onto top, and `d` = 1 puts the driver's output at vref. The switch is characterised in doc/switch.md. The cdac7 cells are drawn from cells/sizing.json, which `make sizing` writes, and their schematics follow it by hand, so LVS fails when the sizing moves and a schematic does not.
 
@@ -52,16 +54,19 @@ rsync -rl --exclude pending ../shared/lock/ .
 | shimtile/draw.py | boxes, rings, cut arrays, labels and pins on the grid |
 | shimtile/kit.py | MIM constants and transistor model bins read from the kit's model files |
 | shimtile/devices.py | nfet_01v8 and pfet_01v8 drawn from diffusion up |
-| shimtile/cells/ | generators: unitcap, guardring, tgate, bpdrv, and cmos (columns of devices with their rings and wiring) |
+| shimtile/cells/ | generators: unitcap, guardring, tgate, bpdrv, carray7, and cmos (columns of devices with their rings and wiring) |
+| shimtile/place.py | common-centroid placer of the array |
+| shimtile/route.py | grid router of the array: plates, bit tracks, top-plate mesh |
+| shimtile/layoutcheck.py | area ratio, centroid error, dummy ring and guard ring of a GDS, from its own connectivity (`python -m shimtile.layoutcheck GDS`) |
 | shimtile/hand.py | hand figures that simulated figures are compared with |
 | shimtile/model.py | behavioural model of the DAC in its SAR loop: bit gains, transitions, DNL, INL and the MSB figure |
 | shimtile/sizing.py | unit, switch and driver sizing from the kit, the limits and the characterisation benches, and the hand energy count |
 | shimtile/pending.py | the check of the project's rows in signoff/pending |
 | shimtile/build.py | the list of signoff cells and the GDS writer |
-| cells/ | schematics, one SPICE subcircuit for each cell |
+| cells/ | schematics, one SPICE subcircuit for each cell; the array schematics are written by cells/carray7_spice.py from the unit counts |
 | benches/ | ngspice benches run by signoff, and studies/ with their own runners |
 | signoff/ | cdac7.toml, the locked limits and the pending list |
-| tests/ | pytest cases |
-| doc/ | design review table (design_review.rst), sampling switch, thesis study with its DNL and INL plot, sizing |
+| tests/ | pytest cases, tests/cases (the project's own test inputs) and tests/faults (planted faults that signoff applies to a copy) |
+| doc/ | design review table (design_review.rst), sampling switch, capacitor array, thesis study with its DNL and INL plot, sizing |
 
 A generator stops with an error that names the broken rule, and writes no GDS, when it is given a size below a rule, off the grid, negative or not a number. For a transistor that covers a finger under 0.42 um, a length under 0.15 um and a finger count under 1.

@@ -1,0 +1,72 @@
+# Capacitor array
+
+carray7 is the capacitor array of cdac7: 121 unit MIM capacitors (sky130_fd_pr__cap_mim_m3_1) on an 11 x 11 grid of sites, a 9 x 9 core inside a ring of dummy units, all inside a p+ guard ring tied to vss. The core holds the 67 functional units and 14 fill dummies. Every dummy has both plates on vss. The array is built at two unit sizes, carray7_4p3 (W = 4.3 um) and carray7_2p5 (W = 2.5 um), each listed in signoff/cdac7.toml and clean in signoff's drc, lvs and pex.
+
+| Port | Description |
+| --- | --- |
+| top | top node, on the capm plate of every functional unit and the met4 mesh over them |
+| b6 to b1 | bottom plates of bits 6 to 1, one met2 port each on the bottom edge |
+| b0 | driven plate of the split LSB |
+| vss | dummies, the termination and the guard ring |
+
+## Placement
+
+The placement comes from shimtile/place.py and is the same on every run. Site (0, 0) is the centre and holds bit 1. Every other group sits in point-symmetric pairs, (i, j) and (-i, -j), so every group's centroid lies on the centre. The MSB takes every site with i + j even off column 0 as a checkerboard, and bits 5 to 3 share the remaining core sites. Column 0 holds the series units: the split LSB (b0) beside bit 1 keeps its middle node short, and the termination (t) reaches vss through the fill dummy (f) below it. The ring dummies are marked r. The top row of the table is the top of the layout.
+
+```
+ r  r  r  r  r  r  r  r  r  r  r
+ r  f  f b6 b5  f b5 b6  f  f  r
+ r  f b6 b5 b6  t b6 b5 b6  f  r
+ r b6 b4 b6 b4 b2 b4 b6 b4 b6  r
+ r b5 b6 b3 b6 b0 b6 b3 b6 b5  r
+ r b6 b5 b6 b5 b1 b5 b6 b5 b6  r
+ r b5 b6 b3 b6 b0 b6 b3 b6 b5  r
+ r b6 b4 b6 b4 b2 b4 b6 b4 b6  r
+ r  f b6 b5 b6  t b6 b5 b6  f  r
+ r  f  f b6 b5  f b5 b6  f  f  r
+ r  r  r  r  r  r  r  r  r  r  r
+```
+
+## Drawing and routing
+
+Every site has one pitch, W + 1.48 um across (the 1.2 um plate gap that capm.2b and Magic's capm.11 set, and two capm.3 rims) and W + 1.745 um up, because each met3 plate is widened on its lower side to land a via2 outside its capm (capm.8). The plate drops by that via2 to a met2 track under its own column. The tracks run under the plates, cross the gaps between rows at right angles, and reach one met1 bus per bit under the bottom ring row, from which each bit leaves by one met2 port in a column gap. There are no met3 straps between plates. Off column 0 a column carries at most three bit tracks, and column 0 carries four.
+
+The top node is the capm plate of each unit, joined by a via3 array to a met4 cover, and the covers are joined into a mesh by arms drawn alike at every site, dummies included. The split LSB is drawn as top, capm of the upper unit, its plate (mid), a short met4 path in the gap beside bit 1 into the capm of the lower unit, and that unit's plate on b0. The termination is top, the upper unit's plate (mid_t) on one met2 track, and the lower unit's capm on vss.
+
+| Cell | Pitch x / y (um) | Bounding box (um) | cap_area_ratio | centroid_error_um | dummy_ring | guard_ring |
+| --- | --- | --- | --- | --- | --- | --- |
+| carray7_4p3 | 5.78 / 6.045 | 63.73 x 66.645 | 0.5268 | 0 | 1 | 1 |
+| carray7_2p5 | 3.98 / 4.245 | 43.93 x 46.88 | 0.3672 | 0 | 1 | 1 |
+
+The layout figures are read by shimtile/layoutcheck.py from each GDS's own connectivity, and the project's rows in signoff/cdac7.toml (benches layout_array and layout_array_2p5) hold the centroid to 5 nm and the dummy and guard rings to 1. The area ratio of carray7_4p3 equals the hand count of 121 x 4.3^2 um2 over the drawn box, which tests/test_array.py checks. The planted faults swapped_units (a bit-2 unit at (0, 2) traded with an MSB unit at (1, 3)) and deleted_guard_ring are caught by those rows. The swap reads 4.182 um, which is the hand figure (q - p) / 2, half a pitch in x and in y, sqrt(2.89^2 + 3.0225^2) um.
+
+The sizing's floor plan (doc/sizing.md) still assumes a pitch of W + 1.48 um in both directions, while the drawn array is W + 1.745 um up and adds the bit buses below the bottom ring row.
+
+## Weights after extraction
+
+The bench `array` (benches/array.sp) runs on the extracted carray7_4p3 with the top plate floating. It first drives 1 pC into the top plate with every bottom plate held at 0 V and reads the total top-plate capacitance from the step. It then steps each bottom plate by 1 V on its own and reads each bit's capacitance to the top plate as its share of that total. The rest of the total is the top plate's capacitance to vss. The drawn capacitance of a bit is Ca (W + dw)^2 times its unit count, with Ca and dw from the kit's typical MIM parameters, so Cu = 39.61 fF. The split LSB counts as half a unit.
+
+| Bit | Units | Drawn (fF) | Extracted (fF) | Coupling beyond its units (fF) | Extracted / drawn |
+| --- | --- | --- | --- | --- | --- |
+| 6 | 32 | 1267.4 | 1317.0 | 49.64 | 1.0392 |
+| 5 | 16 | 633.7 | 658.3 | 24.64 | 1.0389 |
+| 4 | 8 | 316.8 | 329.6 | 12.78 | 1.0403 |
+| 3 | 4 | 158.4 | 164.7 | 6.23 | 1.0393 |
+| 2 | 2 | 79.2 | 83.7 | 4.50 | 1.0568 |
+| 1 | 1 | 39.6 | 41.5 | 1.92 | 1.0484 |
+| 0 | 0.5 | 19.8 | 20.8 | 0.96 | 1.0485 |
+
+Every bit reads 3.9 to 5.7% above its drawn capacitance. Bits 6 to 3 agree with each other within 0.2%, because the met4 cover of every unit couples alike to the unit's own met3 rim and only scales the weights (design review DR13). Bit 2 reads 1.7% more than the MSB. Its plates share column 0 with the termination's middle node, and the extracted netlist couples mid_t to b2 by about 2.5 fF. Bits 1 and 0 read about 1% more, and the split LSB's middle-node path runs in the gap beside bit 1, where bit 1's cover has no arm. The total top-plate capacitance is 2655.1 fF and its capacitance to vss is 39.6 fF, 1.56% of 64 Cu, of which the termination is 19.8 fF drawn. tests/test_array.py runs the bench on every test run and holds each bit within 1.0 to 1.1 times its drawn capacitance. The band catches a factor of 2, not one missing MSB unit (3% of the bit), which the linearity rows of the block are for.
+
+## Commands
+
+Every figure above was made from the project's root after `make`:
+
+```
+signoff sim signoff/cdac7.toml array --corner tt
+build/venv/bin/python -m shimtile.layoutcheck build/gds/carray7_4p3.gds
+build/venv/bin/python -m shimtile.layoutcheck build/gds/carray7_2p5.gds
+build/venv/bin/python -c "from shimtile import place; print(place.table(place.placement()))"
+```
+
+The pitches and boxes are those of the GDS that `make gds` writes. The bench `array` is not a specification row, and `signoff run` does not run it.
