@@ -94,6 +94,8 @@ CELLS = {
     "wellcap_4x4": ringcap(4.0, 4.0, rings=("n", "p")),
     "tgate_w10": lambda layout, name: tgate.draw(layout, name, w=10.0),
     "tgate_w40": lambda layout, name: tgate.draw(layout, name, w=40.0, stage=2.5, pass_gate=1.9),
+    "tgate_lvt_w10": lambda layout, name: tgate.draw(layout, name, w=10.0, flavour="lvt", stage=2.5, pass_gate=2.5),
+    "tgate_lvt_w40": lambda layout, name: tgate.draw(layout, name, w=40.0, flavour="lvt", stage=10.0, pass_gate=10.0),
     "bpdrv_small": lambda layout, name: bpdrv.draw(layout, name, wn1=0.42, wp1=0.84, wn2=0.42, wp2=0.84),
     "bpdrv_large": lambda layout, name: bpdrv.draw(layout, name, wn1=0.84, wp1=1.68, wn2=8.0, wp2=16.0, nf2=4),
     "unitcap_cdac7": sized_unit,

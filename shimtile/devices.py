@@ -1,4 +1,4 @@
-"""nfet_01v8 and pfet_01v8 drawn from diffusion up.
+"""nfet_01v8, pfet_01v8 and their low-threshold forms drawn from diffusion up.
 
 Gates run vertically and share diffusion. Even diffusion strips are sources,
 odd ones drains. The gates are strapped by a poly bar above the diffusion
@@ -18,7 +18,26 @@ from shimtile.draw import rule_dbu as r
 KINDS = {
     "nfet": ("sky130_fd_pr__nfet_01v8", "nsdm", "nsd.5a"),
     "pfet": ("sky130_fd_pr__pfet_01v8", "psdm", "psd.5a"),
+    "nfet_lvt": ("sky130_fd_pr__nfet_01v8_lvt", "nsdm", "nsd.5a"),
+    "pfet_lvt": ("sky130_fd_pr__pfet_01v8_lvt", "psdm", "psd.5a"),
 }
+
+# shortest model bin where it is longer than poly.1a
+LENGTH_RULES = {"pfet_lvt": "pfet_01v8_lvt.l"}
+
+
+def polarity(kind):
+    """nfet or pfet, whatever the threshold."""
+    return kind.split("_")[0]
+
+
+def low_threshold(kind):
+    return kind.endswith("_lvt")
+
+
+def width_rule(kind):
+    """The rule of the least finger width that the kind's model bins cover."""
+    return KINDS[kind][0].split("__")[1] + ".w"
 
 
 def widen_to_area(box, area_rule):
@@ -58,18 +77,19 @@ class Mos:
 def check(kind, w, l, nf):
     """Finger width, length and count in dbu, or a RuleError naming the rule."""
     if kind not in KINDS:
-        raise ValueError(f"device kind {kind!r} is neither nfet nor pfet")
+        raise ValueError(f"device kind {kind!r} is none of {', '.join(KINDS)}")
     if isinstance(nf, bool) or not isinstance(nf, int):
         raise RuleError("device.nf", f"finger count {nf!r} is not a whole number")
     if nf < tech.rule("device.nf"):
         raise RuleError("device.nf", f"finger count {nf} is below 1")
     check_number(w, "w")
-    width_rule = f"{kind}_01v8.w"
     finger = w / nf
-    finger_dbu = check_size(round(finger, 9), width_rule, f"finger width w / nf = {w} / {nf}")
+    finger_dbu = check_size(round(finger, 9), width_rule(kind), f"finger width w / nf = {w} / {nf}")
     if finger_dbu * nf != to_dbu(w, "w"):
         raise RuleError("x.1b", f"w = {w} um does not split into {nf} fingers on the grid")
     l_dbu = check_size(l, "poly.1a", "l")
+    if kind in LENGTH_RULES:
+        check_size(l, LENGTH_RULES[kind], f"l of {KINDS[kind][0]}")
     return finger_dbu, l_dbu
 
 
@@ -109,13 +129,16 @@ def draw(layout, kind, w, l, nf=1, name=None, pins=True, well=True, shorted=Fals
     model, implant, enclosure_rule = KINDS[kind]
     grown = diff.enlarged(r(enclosure_rule), r(enclosure_rule))
     drawing.box(implant, grown.left, grown.bottom, grown.right, grown.top)
-    if kind == "pfet" and well:
+    if polarity(kind) == "pfet" and well:
         grown = diff.enlarged(r("difftap.8"), r("difftap.8"))
         least = r("nwell.1")
         grow_x = max(0, least - grown.width() + 9) // 10 * 5
         grow_y = max(0, least - grown.height() + 9) // 10 * 5
         grown = grown.enlarged(grow_x, grow_y)
         drawing.box("nwell", grown.left, grown.bottom, grown.right, grown.top)
+    if low_threshold(kind):
+        grown = diff.enlarged(r("lvtn.4b"), r("lvtn.4b"))
+        drawing.box("lvtn", grown.left, grown.bottom, grown.right, grown.top)
 
     # gates and their poly bar
     poly_contact_gap = max(r("licon.14"), r("licon.9"))

@@ -25,6 +25,7 @@ LAYERS = {
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
+    "lvtn": (125, 44),
 }
 
 # label and pin purposes of the routing layers
@@ -87,6 +88,9 @@ _RULES = [
     # transistors
     Rule("nfet_01v8.w", 0.42, "least finger width with a model bin"),
     Rule("pfet_01v8.w", 0.42, "least finger width with a model bin"),
+    Rule("nfet_01v8_lvt.w", 0.42, "least finger width with a model bin"),
+    Rule("pfet_01v8_lvt.w", 0.42, "least finger width with a model bin"),
+    Rule("pfet_01v8_lvt.l", 0.35, "shortest model bin, also poly.1b"),
     Rule("poly.1a", 0.15, "poly width, the least gate length"),
     Rule("poly.2", 0.21, "poly spacing"),
     Rule("poly.4", 0.075, "poly spacing to diff"),
@@ -118,6 +122,14 @@ _RULES = [
     Rule("via2.5", 0.085, "met2 enclosure of via2 on two adjacent edges"),
     Rule("m3.4", 0.065, "met3 enclosure of via2"),
     Rule("device.nf", 1, "finger count"),
+
+    # low threshold: width and spacing from the kit's sky130A_mr.drc, the rest
+    # from sky130A.lydrc; magic asks 0.36 um from an lvt gate to any other gate
+    Rule("lvtn.1a", 0.38, "lvtn width"),
+    Rule("lvtn.2", 0.38, "lvtn spacing"),
+    Rule("lvtn.3a", 0.18, "lvtn spacing to a gate outside it"),
+    Rule("lvtn.4b", 0.18, "lvtn enclosure of a gate"),
+    Rule("lvtn.13", 0.265, "lvtn area, um2"),
 
     # contacts and lower metals
     Rule("licon.1", 0.17, "licon size"),
@@ -153,6 +165,7 @@ MIN_WIDTH = {
     "nwell": "nwell.1",
     "psdm": "psdm.2",
     "nsdm": "nsdm.2",
+    "lvtn": "lvtn.1a",
 }
 
 # cut layers: (size rule, spacing rule)

@@ -1,6 +1,7 @@
 import pytest
 
-from conftest import region
+from conftest import region, um
+from shimtile import devices
 from shimtile.cells import bpdrv, cmos, tgate
 from shimtile.cells.cmos import Column, Device
 from shimtile.draw import RuleError
@@ -12,11 +13,12 @@ def test_inverter_pair_draws(layout):
     assert set(cmos.RAILS.values()) == {"vss", "vdd"}
 
 
-def test_mixed_lengths_fail(layout):
+def test_mixed_lengths(layout):
     columns = [Column(n=Device("nfet", 1.0, gate="a", drain="b", source="vss")),
                Column(n=Device("nfet", 1.0, gate="b", drain="c", source="vss", l=0.5))]
-    with pytest.raises(ValueError, match="lengths"):
-        cmos.build(layout, "mixed", columns, ())
+    cell = cmos.build(layout, "mixed", columns, ()).drawing.cell
+    gates = region(layout, cell, "poly") & region(layout, cell, "diff")
+    assert gates.area() == um(1.0) * (um(0.15) + um(0.5))
 
 
 def test_two_nets_on_one_strap_fail(layout):
@@ -36,11 +38,47 @@ def test_tracks_only_for_nets_between_columns(layout):
 
 
 @pytest.mark.parametrize("kwargs,rule", [({"w": 0.415}, "nfet_01v8.w"), ({"stage": 0.4}, "nfet_01v8.w"),
-                                         ({"pass_gate": 0.41}, "nfet_01v8.w"), ({"w": 0.8, "nf": 2}, "nfet_01v8.w")])
+                                         ({"pass_gate": 0.41}, "nfet_01v8.w"), ({"w": 0.8, "nf": 2}, "nfet_01v8.w"),
+                                         ({"w": 0.415, "flavour": "lvt"}, "nfet_01v8_lvt.w"),
+                                         ({"w": 0.8, "nf": 2, "flavour": "lvt"}, "nfet_01v8_lvt.w")])
 def test_tgate_sizes(layout, kwargs, rule):
     with pytest.raises(RuleError) as error:
         tgate.draw(layout, "bad", **kwargs)
     assert error.value.rule == rule
+
+
+@pytest.mark.parametrize("w,nf", [(10.0, None), (40.0, None), (166.6, 17)])
+def test_lvt_flavour_only_on_the_switch_and_dummies(layout, w, nf):
+    columns = tgate.columns(w=w, nf=nf, flavour="lvt", stage=2.5, pass_gate=2.5)
+    lvt = [d for c in columns for d in (c.n, c.p) if devices.low_threshold(d.kind)]
+    assert sorted((d.kind, d.l, d.gate, d.shorted) for d in lvt) == [
+        ("nfet_lvt", 0.15, "ng", False), ("nfet_lvt", 0.15, "pg", True),
+        ("pfet_lvt", 0.35, "ng", True), ("pfet_lvt", 0.35, "pg", False)]
+    switch = [d for d in lvt if not d.shorted]
+    dummies = [d for d in lvt if d.shorted]
+    assert {d.w for d in switch} == {w}
+    assert all(abs(d.w - w / 2) <= 0.005 * d.nf for d in dummies)
+    plain = [d for c in columns for d in (c.n, c.p) if not devices.low_threshold(d.kind)]
+    assert {d.kind for d in plain} == {"nfet", "pfet"} and {d.l for d in plain} == {0.15}
+
+    cell = cmos.build(layout, "switch", columns, tgate.PORTS).drawing.cell
+    gates = region(layout, cell, "poly") & region(layout, cell, "diff")
+    covered = gates & region(layout, cell, "lvtn")
+    assert covered.area() == um(w) * um(0.15 + 0.35) + sum(um(d.w) * um(d.l) for d in dummies)
+
+
+def test_pg_stage_follows_the_load_ratio():
+    assert tgate.load_ratio("plain") == 1.0
+    assert tgate.load_ratio("lvt") == pytest.approx(0.425 / 0.325)
+    columns = tgate.columns(w=40.0, flavour="lvt", stage=10.0, pass_gate=10.0)
+    final = {c.n.drain: c.n.w for c in columns if c.n.drain in ("ng", "pg") and c.n.source == "vss"}
+    assert final["ng"] == pytest.approx(40.0 * tgate.DRIVERS["lvt"])
+    assert final["pg"] / final["ng"] == pytest.approx(tgate.load_ratio("lvt"), rel=0.01)
+
+
+def test_unknown_flavour(layout):
+    with pytest.raises(ValueError):
+        tgate.columns(w=10.0, flavour="nokit")
 
 
 @pytest.mark.parametrize("gap", [0, 50, 295])

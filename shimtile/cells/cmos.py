@@ -99,10 +99,9 @@ def build(layout, name, columns, ports, probes=()):
     n_tallest = max((to_dbu(d.w) // d.nf for d in n_devices), default=0)
     p_tallest = max((to_dbu(d.w) // d.nf for d in p_devices), default=0)
 
-    lengths = {d.l for d in n_devices + p_devices}
-    if len(lengths) != 1:
-        raise ValueError(f"columns mix gate lengths {sorted(lengths)}")
-    bar_reach, source_reach = devices.reach(lengths.pop())
+    reaches = [devices.reach(length) for length in {d.l for d in n_devices + p_devices}]
+    bar_reach = max(reach for reach, _ in reaches)
+    source_reach = max(reach for _, reach in reaches)
 
     # a net whose terminals stand at more than one x needs a track, and the
     # band height follows from the tracks, so they come first
@@ -217,15 +216,16 @@ def _place_column(cell, column, number, x, p_origin):
         y = p_origin if mirror else 0
         mos, trans = place_device(drawing, device, f"{drawing.cell.name}_c{number}{device.kind[0]}",
                                   device_x, y, mirror)
+        polarity = devices.polarity(device.kind)
         right = max(right, device_x + mos.diff.right)
         row = "p" if mirror else "n"
 
         gate_bar = trans * mos.gate_bar
-        slot = gate_slots[device.kind]
+        slot = gate_slots[polarity]
         drawing.box("met1", slot - PAD1 // 2, gate_bar.bottom, gate_bar.left + 5, gate_bar.top)
         cell.terminals.append(Terminal(device.gate, slot, gate_bar.center().y, row + "gate"))
         if device.gate in ("vss", "vdd"):
-            cell.terminals.append(Terminal(device.gate, slot, cell.rails[(device.kind, device.gate)], "ring"))
+            cell.terminals.append(Terminal(device.gate, slot, cell.rails[(polarity, device.gate)], "ring"))
 
         plate = trans * mos.drain_plate
         drain_x = plate.left + 130
@@ -279,8 +279,9 @@ def _wire(cell, ports):
                 low, high = sorted((terminal.y, y))
                 spans.append((terminal.x, low - half, high + half, net))
                 drawing.box("met3", terminal.x - half, low - half, terminal.x + half, high + half)
-                drawing.cuts("via2", db.Box(terminal.x - PAD2 // 2, y - TRACK // 2,
-                                            terminal.x + PAD2 // 2, y + TRACK // 2), "via2.4")
+            # drops less than a cut pitch apart share one array, so their cuts never touch
+            for low, high in _clusters(sorted({t.x for t in terminals}), PAD2 + r("via2.2")):
+                drawing.cuts("via2", db.Box(low - PAD2 // 2, y - TRACK // 2, high + PAD2 // 2, y + TRACK // 2), "via2.4")
             cell.straps[net] = track
             if net in ports:
                 drawing.pin("met2", net, track)
@@ -301,6 +302,17 @@ def _wire(cell, ports):
             if net in ports and net not in ("vss", "vdd"):
                 drawing.pin("met3", net, strap)
     _check_spans(spans)
+
+
+def _clusters(xs, reach):
+    """Runs of sorted x places whose neighbours stand closer than reach, as (first, last)."""
+    runs = []
+    for x in xs:
+        if runs and x - runs[-1][1] < reach:
+            runs[-1][1] = x
+        else:
+            runs.append([x, x])
+    return [tuple(run) for run in runs]
 
 
 def _check_spans(spans):

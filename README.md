@@ -15,6 +15,8 @@ Every layout is drawn by the project's own generators on the 5 nm grid. No kit P
 | wellcap_4x4 | a 4 x 4 um unit over an nwell with its n+ ring, inside a p+ substrate ring | top, bot, vdd, vss |
 | tgate_w10 | sampling switch of 10 um nfet and pfet with half-size dummies and its sample buffer | vin, top, sample, vdd, vss |
 | tgate_w40 | the same switch at 40 um | vin, top, sample, vdd, vss |
+| tgate_lvt_w10 | the sampling switch of 10 um nfet_01v8_lvt and pfet_01v8_lvt (0.35 um long), with half-size dummies and its sample buffer | vin, top, sample, vdd, vss |
+| tgate_lvt_w40 | the same low-threshold switch at 40 um | vin, top, sample, vdd, vss |
 | bpdrv_small | bottom-plate driver, two inverters of least size, the second on vref | d, out, vref, vdd, vss |
 | bpdrv_large | bottom-plate driver with an 8 / 16 um output stage of four fingers | d, out, vref, vdd, vss |
 | unitcap_cdac7 | the unit at the size that the sizing chose (doc/sizing.md) | top, bot |
@@ -53,7 +55,7 @@ rsync -rl --exclude pending ../shared/lock/ .
 | shimtile/tech.py | sky130A layers and the drawing rules that the generators use, under the kit's rule names |
 | shimtile/draw.py | boxes, rings, cut arrays, labels and pins on the grid |
 | shimtile/kit.py | MIM constants and transistor model bins read from the kit's model files |
-| shimtile/devices.py | nfet_01v8 and pfet_01v8 drawn from diffusion up |
+| shimtile/devices.py | nfet_01v8, pfet_01v8 and their low-threshold forms drawn from diffusion up |
 | shimtile/cells/ | generators: unitcap, guardring, tgate, bpdrv, carray7, and cmos (columns of devices with their rings and wiring) |
 | shimtile/place.py | common-centroid placer of the array |
 | shimtile/route.py | grid router of the array: plates, bit tracks, top-plate mesh |
@@ -69,4 +71,4 @@ rsync -rl --exclude pending ../shared/lock/ .
 | tests/ | pytest cases, tests/cases (the project's own test inputs) and tests/faults (planted faults that signoff applies to a copy) |
 | doc/ | design review table (design_review.rst), sampling switch, capacitor array, thesis study with its DNL and INL plot, sizing |
 
-A generator stops with an error that names the broken rule, and writes no GDS, when it is given a size below a rule, off the grid, negative or not a number. For a transistor that covers a finger under 0.42 um, a length under 0.15 um and a finger count under 1.
+A generator stops with an error that names the broken rule, and writes no GDS, when it is given a size below a rule, off the grid, negative or not a number. For a transistor that covers a finger under 0.42 um, a length under 0.15 um (0.35 um for pfet_01v8_lvt) and a finger count under 1.

@@ -9,6 +9,15 @@ The sampling switch (cell tgate) is an nfet and a pfet of equal width and 0.15 u
 
 The pass gate is the narrower device because the ng path has less wiring, and the weaker pass gate slows the ng path towards the pg path.
 
+## Low-threshold switch
+
+The block's switch (tgate with flavour "lvt") uses sky130_fd_pr__nfet_01v8_lvt at 0.15 um and sky130_fd_pr__pfet_01v8_lvt at 0.35 um, the shortest bin of that model, for the switch and its two dummies. Every device of the buffer stays nfet_01v8 or pfet_01v8. The ng line drives W x 0.15 of nfet gate and W/2 x 0.35 of pfet dummy, 0.325 W um2, and the pg line W x 0.35 and W/2 x 0.15, 0.425 W um2. The second inverter and the final inverter of the pg path are therefore drawn 0.425 / 0.325 = 1.31 times those of the ng path (design review DR16). The final ng inverter has an nfet of 0.6 W, and the first inverter and the pass gate nfets of 0.25 W, because the gate edges must stay near 100 ps at ss_1v62 with the heavier lvt gates.
+
+| Cell | Switch W (um) | Fingers | Dummies (um) | ng final, n / p (um) | pg final, n / p (um) | First inverter and pass gate, n / p (um) | Second inverter, n / p (um) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tgate_lvt_w10 | 10 | 4 | 5 | 6 / 12 | 7.86 / 15.72 | 2.5 / 5 | 3.27 / 6.54 |
+| tgate_lvt_w40 | 40 | 16 | 20 | 24 / 48.07 | 31.395 / 62.875 | 10 / 20 | 13.1 / 26.2 |
+
 ## Characterisation
 
 The bench `switch` (benches/switch.sp) runs on the extracted tgate_w10. It holds `top` 1 mV below `vin`, sweeps `vin` from 0 to vdd in 5 mV steps with `sample` high, and reports the peak on-resistance and the input where it occurs. A transient then measures the gate edges (10 to 90 %) and the skew at half supply at both edges of `sample`. The hold edge is the falling edge of `sample`, where ng falls and pg rises.
@@ -35,6 +44,17 @@ The bench `switch_cdac7` (benches/switch_cdac7.sp) makes the same measurements o
 | tt_1v62 | 293 | 0.905 | 78 | 59 | 16.4 | 75 | 49 | 22.8 |
 | ss_1v62 | 208 | 0.890 | 87 | 66 | 17.5 | 86 | 57 | 22.4 |
 | ff_1v98 | 40.3 | 1.210 | 50 | 42 | 8.4 | 53 | 33 | 13.2 |
+
+The bench `switch_lvt` (benches/switch_lvt.sp) makes the same measurements on the extracted tgate_lvt_w10. A negative hold skew means that ng crosses half supply before pg.
+
+| Corner | Peak Ron (ohm) | At vin (V) | Ron at 0.1 V (ohm) | ng fall (ps) | pg rise (ps) | Hold skew (ps) | ng rise (ps) | pg fall (ps) | Track skew (ps) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt_1v62 | 1098 | 0.970 | 86.9 | 62 | 44 | +0.2 | 58 | 36 | 28.8 |
+| ss_1v62 | 1343 | 0.965 | 116.3 | 71 | 51 | -3.2 | 69 | 44 | 30.6 |
+| ff_1v98 | 510 | 1.345 | 60.4 | 46 | 31 | -14.2 | 42 | 26 | 19.7 |
+| ss, 1.62 V, 0 C (crossing) | 1826 | 0.900 | 89.1 | 66 | 47 | +13.6 | 63 | 37 | 38.2 |
+
+The hold skew is under 20 ps and every gate edge under 75 ps at all four, so the low-threshold gate meets DR11 and DR16, the slow and cold crossing included. The pass gate was set equal to the first inverter by the skew: a narrower pass gate delays ng at ss_1v62 far more than at ff_1v98, because it passes the rising edge of t1 slowly at 1.62 V. The pg edges are faster than the ng edges although pg carries more gate area, since at vin = 0.9 V the long pfets hold channel charge over only part of the swing. The track skew of up to 38 ps is on the edge that opens the switch, where no charge is held.
 
 The sizing takes the switch's resistance as that of tgate_w10 scaled inversely with width, which gives 5320 x 10 / 166.6 = 319 ohm at tt_1v62. The extracted tgate_cdac7 reads 293 ohm, 8% lower, so the scaling holds to within the sizing's margin.
 
@@ -69,6 +89,10 @@ signoff sim signoff/cdac7.toml switch --corner ss_1v62
 signoff sim signoff/cdac7.toml switch --corner ff_1v98
 signoff sim signoff/cdac7.toml switch --corner ss_1v62 --at temp=0
 signoff sim signoff/cdac7.toml switch_bodies --corner ss_1v62 --at temp=0 --schematic
+signoff sim signoff/cdac7.toml switch_lvt --corner tt_1v62
+signoff sim signoff/cdac7.toml switch_lvt --corner ss_1v62
+signoff sim signoff/cdac7.toml switch_lvt --corner ff_1v98
+signoff sim signoff/cdac7.toml switch_lvt --corner ss_1v62 --at temp=0
 signoff sim signoff/cdac7.toml switch_cdac7 --corner tt_1v62
 signoff sim signoff/cdac7.toml switch_cdac7 --corner ss_1v62
 signoff sim signoff/cdac7.toml switch_cdac7 --corner ff_1v98
