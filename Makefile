@@ -33,10 +33,11 @@ study: $(SETUP)
 	$(PYTHON) -m pip install -q --no-cache-dir -e ".[study]"
 	PYTHONPATH=. $(PYTHON) benches/studies/thesis/study.py
 
-# runs the characterisation benches, then rewrites cells/sizing.json and doc/sizing.md
+# runs the characterisation benches, then rewrites cells/sizing.json, doc/sizing.md and the strip's schematic
 sizing: gds $(SETUP)
 	$(PYTHON) -m shimtile.sizing measure
 	$(PYTHON) -m shimtile.sizing
+	$(PYTHON) cells/cdac7_strip_spice.py
 
 clean:
 	rm -rf build

@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from shimtile import tech
-from shimtile.cells import bpdrv, carray7, guardring, tgate, unitcap
+from shimtile.cells import bpdrv, carray7, guardring, strip, tgate, unitcap
 from shimtile.draw import Drawing, RuleError, new_layout, to_dbu
 
 
@@ -85,6 +85,12 @@ def sized_driver(bit):
     return build
 
 
+def sized_strip(layout, name):
+    point = sized()
+    return strip.draw(layout, name, point["switch_w_um"], point["switch_nf"], point["finger_um"], point["drivers"],
+                      point["first_stages"], point["stage_um"], point["pass_gate_um"], flavour="lvt")
+
+
 # every cell that signoff/cdac7.toml lists, by name
 CELLS = {
     "unitcap_1x1": unit(1.0, 1.0),
@@ -102,6 +108,7 @@ CELLS = {
     "tgate_cdac7": sized_switch,
     "bpdrv_cdac7_b0": sized_driver(0),
     "bpdrv_cdac7_b6": sized_driver(6),
+    "cdac7_strip": sized_strip,
     "carray7_4p3": lambda layout, name: carray7.draw(layout, 4.3, name),
     "carray7_2p5": lambda layout, name: carray7.draw(layout, 2.5, name),
 }

@@ -130,7 +130,7 @@ def schematic_area(name):
 
 @pytest.mark.parametrize("name", ["tgate_w10", "tgate_w40", "tgate_lvt_w10", "tgate_lvt_w40",
                                   "bpdrv_small", "bpdrv_large",
-                                  "tgate_cdac7", "bpdrv_cdac7_b0", "bpdrv_cdac7_b6"])
+                                  "tgate_cdac7", "bpdrv_cdac7_b0", "bpdrv_cdac7_b6", "cdac7_strip"])
 def test_cell_gate_area_matches_schematic(layout, name):
     build.CELLS[name](layout, name)
     cell = layout.cell(name)

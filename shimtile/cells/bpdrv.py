@@ -6,9 +6,12 @@ from shimtile.cells.cmos import Column, Device
 PORTS = ("d", "out", "vref", "vdd", "vss")
 
 
-def columns(wn1=0.42, wp1=0.84, wn2=1.0, wp2=2.0, nf2=1, nf1=1, pf1=1, suffix=""):
-    """The driver's two columns; suffix tells the nets of one driver among several."""
-    d, dn, out = f"d{suffix}", f"dn{suffix}", f"out{suffix}"
+def columns(wn1=0.42, wp1=0.84, wn2=1.0, wp2=2.0, nf2=1, nf1=1, pf1=1, suffix="", out=None):
+    """The driver's two columns; suffix tells the nets of one driver among several.
+
+    The output net is out plus the suffix unless out names it.
+    """
+    d, dn, out = f"d{suffix}", f"dn{suffix}", out or f"out{suffix}"
     return [
         Column(n=Device("nfet", wn1, gate=d, drain=dn, source="vss", nf=nf1),
                p=Device("pfet", wp1, gate=d, drain=dn, source="vdd", nf=pf1)),

@@ -22,10 +22,11 @@ Every layout is drawn by the project's own generators on the 5 nm grid. No kit P
 | unitcap_cdac7 | the unit at the size that the sizing chose (doc/sizing.md) | top, bot |
 | tgate_cdac7 | the sampling switch at the sized width | vin, top, sample, vdd, vss |
 | bpdrv_cdac7_b0, bpdrv_cdac7_b6 | the sized drivers of the split LSB and of the MSB | d, out, vref, vdd, vss |
+| cdac7_strip | the low-threshold switch with its buffer and the seven drivers in one pair of rows and rings, at the sized widths, switch at the vin end and drivers in bit order from bit 0 | vin, top, sample, d0 to d6, b0 to b6, vref, vdd, vss |
 | carray7_4p3 | the 7-bit common-centroid array of 4.3 um units, 9 x 9 core in a ring of dummies, inside a p+ guard ring (doc/array.md) | top, b6 to b0, vss |
 | carray7_2p5 | the same array of 2.5 um units | top, b6 to b0, vss |
 
-The top plate (capm, through a via3 array to met4) is the `top` port and the met3 bottom plate is `bot`. The p+ ring is tied to vss and the n+ ring to vdd, both on met1. In the transistor cells every pfet sits in an nwell inside an n+ ring, and the whole cell inside a p+ ring. `sample` = 1 tracks vin onto top, and `d` = 1 puts the driver's output at vref. The switch is characterised in doc/switch.md. The cdac7 cells are drawn from cells/sizing.json, which `make sizing` writes, and their schematics follow it by hand, so LVS fails when the sizing moves and a schematic does not.
+The top plate (capm, through a via3 array to met4) is the `top` port and the met3 bottom plate is `bot`. The p+ ring is tied to vss and the n+ ring to vdd, both on met1. In the transistor cells every pfet sits in an nwell inside an n+ ring, and the whole cell inside a p+ ring. `sample` = 1 tracks vin onto top, and `d` = 1 puts the driver's output at vref. The switch is characterised in doc/switch.md. The cdac7 cells are drawn from cells/sizing.json, which `make sizing` writes, and their schematics follow it by hand, so LVS fails when the sizing moves and a schematic does not. The schematic of cdac7_strip is written from the same file by cells/cdac7_strip_spice.py, which `make sizing` runs last. In cdac7_strip the driver outputs are named b0 to b6 after the bottom plates they drive.
 
 ## Use on a fresh machine
 
@@ -36,7 +37,7 @@ The machine must have python3 with venv, make, Magic, Netgen, ngspice, the sky13
 | `make` | builds every GDS into build/gds and every extracted netlist into build/extracted |
 | `make test` | runs the unit tests and `signoff run signoff/cdac7.toml` |
 
-`make test` fails when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR. `make study` rewrites the thesis study and its plot from the behavioural model, with matplotlib from the registry, in about two minutes. `make sizing` runs the characterisation benches with `signoff sim` and rewrites cells/sizing.json and doc/sizing.md, in about eight minutes. CI runs `bash .ci/run`, which installs the Debian packages it needs, checks for the tools above, prints signoff/pending, and calls both commands.
+`make test` fails when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR. `make study` rewrites the thesis study and its plot from the behavioural model, with matplotlib from the registry, in about two minutes. `make sizing` runs the characterisation benches with `signoff sim` and rewrites cells/sizing.json, doc/sizing.md and cells/cdac7_strip.spice, in about eight minutes. CI runs `bash .ci/run`, which installs the Debian packages it needs, checks for the tools above, prints signoff/pending, and calls both commands.
 
 ## Sign-off
 
@@ -56,7 +57,7 @@ rsync -rl --exclude pending ../shared/lock/ .
 | shimtile/draw.py | boxes, rings, cut arrays, labels and pins on the grid |
 | shimtile/kit.py | MIM constants and transistor model bins read from the kit's model files |
 | shimtile/devices.py | nfet_01v8, pfet_01v8 and their low-threshold forms drawn from diffusion up |
-| shimtile/cells/ | generators: unitcap, guardring, tgate, bpdrv, carray7, and cmos (columns of devices with their rings and wiring) |
+| shimtile/cells/ | generators: unitcap, guardring, tgate, bpdrv, strip, carray7, and cmos (columns of devices with their rings and wiring) |
 | shimtile/place.py | common-centroid placer of the array |
 | shimtile/route.py | grid router of the array: plates, bit tracks, top-plate mesh |
 | shimtile/layoutcheck.py | area ratio, centroid error, dummy ring and guard ring of a GDS, from its own connectivity (`python -m shimtile.layoutcheck GDS`) |
@@ -65,7 +66,7 @@ rsync -rl --exclude pending ../shared/lock/ .
 | shimtile/sizing.py | unit, switch and driver sizing from the kit, the limits and the characterisation benches, and the hand energy count |
 | shimtile/pending.py | the check of the project's rows in signoff/pending |
 | shimtile/build.py | the list of signoff cells and the GDS writer |
-| cells/ | schematics, one SPICE subcircuit for each cell; the array schematics are written by cells/carray7_spice.py from the unit counts |
+| cells/ | schematics, one SPICE subcircuit for each cell; the array schematics are written by cells/carray7_spice.py from the unit counts, and the strip's by cells/cdac7_strip_spice.py from the sizing |
 | benches/ | ngspice benches run by signoff, and studies/ with their own runners |
 | signoff/ | cdac7.toml, the locked limits and the pending list |
 | tests/ | pytest cases, tests/cases (the project's own test inputs) and tests/faults (planted faults that signoff applies to a copy) |
