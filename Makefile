@@ -33,11 +33,12 @@ study: $(SETUP)
 	$(PYTHON) -m pip install -q --no-cache-dir -e ".[study]"
 	PYTHONPATH=. $(PYTHON) benches/studies/thesis/study.py
 
-# runs the characterisation benches, then rewrites cells/sizing.json, doc/sizing.md and the strip's schematic
+# runs the characterisation benches, then rewrites cells/sizing.json, doc/sizing.md and the sized schematics
 sizing: gds $(SETUP)
 	$(PYTHON) -m shimtile.sizing measure
 	$(PYTHON) -m shimtile.sizing
 	$(PYTHON) cells/cdac7_strip_spice.py
+	$(PYTHON) cells/carray7_spice.py
 
 clean:
 	rm -rf build

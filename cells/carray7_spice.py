@@ -1,3 +1,4 @@
+import json
 from pathlib import Path
 
 DEVICE = "sky130_fd_pr__cap_mim_m3_1"
@@ -26,5 +27,6 @@ def text(size, side):
 
 if __name__ == "__main__":
     folder = Path(__file__).resolve().parent
-    for size, side in SIDES.items():
+    sides = dict(SIDES, cdac7=json.loads((folder / "sizing.json").read_text())["drawn"]["side_um"])
+    for size, side in sides.items():
         (folder / f"carray7_{size}.spice").write_text(text(size, side))

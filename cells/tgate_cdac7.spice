@@ -1,4 +1,4 @@
-* sampling switch of cdac7 at the size that doc/sizing.md chose, 166.6 um in 17 fingers
+* plain sampling switch at the width of the first sizing of cdac7, 166.6 um in 17 fingers
 .subckt tgate_cdac7 vin top sample vdd vss
 * first inverter
 xn1 s1 sample vss vss sky130_fd_pr__nfet_01v8 w=10.415 l=0.15 nf=1

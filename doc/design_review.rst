@@ -3,7 +3,7 @@ Design review table
 
 The findings DR1 to DR17 come from the design review of the cdac7 plan and from the review of the changed plan, and the cases of the second review from the review that followed the first. Each row names the test or signoff item that covers the finding. A row that says "not covered yet" names the part or row of signoff/pending that will cover it.
 
-Built so far: the unit capacitor, the guard rings, the drawn nfet_01v8 and pfet_01v8, the sampling switch (tgate) and the bottom-plate driver (bpdrv), the common-centroid placer, the grid router and the capacitor array carray7 at two unit sizes with its layout check (doc/array.md), with fifteen cells clean in signoff's drc, lvs and pex, the switch bench described in the sampling switch document (doc/switch.md), the behavioural model with its thesis study (doc/thesis_study.md), and the sizing code (doc/sizing.md).
+Built so far: the unit capacitor, the guard rings, the drawn nfet_01v8 and pfet_01v8 and their low-threshold forms, the sampling switch (tgate, plain and low-threshold), the bottom-plate driver (bpdrv), the strip of switch and drivers (cdac7_strip), the common-centroid placer, the grid router and the capacitor array carray7 at two unit sizes with its layout check (doc/array.md), with nineteen cells clean in signoff's drc, lvs and pex, the switch bench described in the sampling switch document (doc/switch.md), the behavioural model with its thesis study (doc/thesis_study.md), and the sizing code (doc/sizing.md).
 
 Findings of the design review
 -----------------------------
@@ -17,10 +17,10 @@ Findings of the design review
      - Covered by
    * - DR1
      - the worst CI corner for the switch is tt_1v62, and ss at 0 C is worse still
-     - Partly. The sizing code (shimtile/sizing.py) reads the peak on-resistance of the extracted tgate_w10 at every CI corner, multiplies it by the corner's own load, and finds tt_1v62 the slowest (5.3 kOhm, against 3.7 kOhm at ss_1v62 and 27 kOhm at ss, 1.62 V, 0 C). tests/test_sizing.py picks the worst of unequal figures in both orders. Not covered yet: the tracking bench at tt_1v62 and ss_1v62 on the block (cdac7:spec:tracking), the halved-gate fault (fault:halved_gate) and the crossing run on the block (crossings:ss_1v62_0c).
+     - Partly. For the plain tgate_w10 the switch bench finds tt_1v62 the slowest CI corner (5.3 kOhm, against 3.7 kOhm at ss_1v62 and 27 kOhm at ss, 1.62 V, 0 C, doc/switch.md). The block's switch is now the low-threshold gate, and the sizing (shimtile/sizing.py) reads the peak on-resistance of the extracted tgate_lvt_w10 at every CI corner and at ss, 1.62 V, 0 C, multiplies each by its own load, and sizes the switch on the slowest, the slow and cold crossing (1.83 kOhm). tests/test_sizing.py picks the worst of unequal figures in both orders. Not covered yet: the tracking bench at tt_1v62 and ss_1v62 on the block (cdac7:spec:tracking), the halved-gate fault (fault:halved_gate) and the crossing run on the block (crossings:ss_1v62_0c).
    * - DR2
      - tracking and pedestal conflict by a product that width cannot change
-     - Partly. The sizing judges every corner at the drawn switch width with its own time constant, from its own on-resistance and passives, and prints the pedestal in LSB and the product's reserve at every CI corner and at the crossings. tests/test_sizing.py holds a product just past the limit, a pedestal just past 0.5 LSB at its own corner, and two corners in which the fast one binds, in both orders. With the plain gate no width tracks at tt_1v62 and holds the pedestal at tt_1v98 and ff_1v98, which is listed in cdac7:spec:pedestal. Not covered yet: tracking and pedestal on the block at every CI corner (cdac7:spec:tracking, cdac7:spec:pedestal).
+     - Partly. The sizing judges every corner at the drawn switch width with its own time constant, from its own on-resistance and passives, and prints the pedestal in LSB and the product's reserve at every CI corner and at the crossings. tests/test_sizing.py holds a product just past the limit, a pedestal just past 0.5 LSB at its own corner, and two corners in which the fast one binds, in both orders. With the plain gate no width tracked at tt_1v62 and held the pedestal at tt_1v98 and ff_1v98. With the low-threshold gate the sized switch holds at most 0.30 LSB, at ff_1v98 (doc/sizing.md). Not covered yet: tracking and pedestal on the block at every CI corner (cdac7:spec:tracking, cdac7:spec:pedestal).
    * - DR3
      - the drivers are in series with the array during tracking
      - Partly. The sizing budgets the switch and driver time constants together against 1.80 ns and gives the drivers more of it where the switch would cost more area. Not covered yet: the tracking bench with ideal sources and with the drivers (bench:tracking).
@@ -44,10 +44,10 @@ Findings of the design review
      - Covered on the array. Every site of carray7 has one pitch, and tests/test_layoutcheck.py reads about 0.32 um for one shared pair at W = 4 um. carray7_4p3 and carray7_2p5 read 0 um (spec:carray7_4p3_centroid, spec:carray7_2p5_centroid). Not covered yet: the block (cdac7:spec:centroid).
    * - DR10
      - the area row sets the unit size, and met3 straps would double the block
-     - Partly. tech.py carries capm.11 at Magic's 1.34 um and capm.2b at 1.2 um, and the sizing sweep draws the array at one pitch of W + 1.48 um over one drawn strip of switch and drivers, resized at every point. The least block that meets 0.40 in the sweep has a 5.0 um unit, not the 3.75 um of the finding, because the drawn strip of switch and drivers is wider and taller than the finding assumed (doc/sizing.md). The arrays carray7_4p3 and carray7_2p5 have no met3 straps, and their area ratios equal the hand count (doc/array.md), but the drawn pitch is W + 1.745 um up where the sweep assumes W + 1.48 um. Not covered yet: cap_area_ratio on the built block against the sizing's prediction (cdac7:spec:cap_area).
+     - Partly. tech.py carries capm.11 at Magic's 1.34 um and capm.2b at 1.2 um, and the sizing sweep draws the array at one pitch of W + 1.48 um over one drawn strip of switch and drivers, resized at every point. The least block that meets 0.40 in the sweep has a 5.0 um unit, not the 3.75 um of the finding, because the drawn strip of switch and drivers is wider and taller than the finding assumed (doc/sizing.md). The arrays carray7_4p3 and carray7_2p5 have no met3 straps, and their area ratios equal the hand count (doc/array.md), and the sweep now draws carray7 and the strip with their own generators at every point and places them as the block will be (shimtile/floorplan.py). The least block that meets 0.40 has a 5.55 um unit, not the 3.75 um of the finding, because the strip of switch and drivers is near 29 um tall. Not covered yet: cap_area_ratio on the built block (cdac7:spec:cap_area).
    * - DR11
      - the pedestal depends on the edge at the sample port
-     - Partly. The tgate buffers sample and drives both gates and both dummies from equal final stages, and the switch bench measures a hold skew of 10.6 ps at ss_1v62 and 4.8 ps at ff_1v98 on tgate_w10, and on the sized tgate_cdac7 17.5 and 8.4 ps with ng edges of 87 and 50 ps, within both targets (doc/switch.md). Still open: on tgate_w10 the ng edge is 118 ps at ss_1v62, and the hold skew is 36 ps at ss, 1.62 V, 0 C. tgate_cdac7 is not run at that crossing. Not covered yet: the pedestal bench at fall times of 20 ps and 1 ns (bench:pedestal).
+     - Partly. The tgate buffers sample and drives both gates and both dummies from matched final stages. On the block's low-threshold gate (tgate_lvt_w10) the switch bench measures hold skews under 15 ps and gate edges under 75 ps at every corner and crossing (doc/switch.md). The plain tgate_w10 misses, with an ng edge of 118 ps at ss_1v62 and a hold skew of 36 ps at ss, 1.62 V, 0 C. Not covered yet: the pedestal bench at fall times of 20 ps and 1 ns on the block (bench:pedestal).
    * - DR12
      - the energy figure and its hand figure can differ by 2
      - Partly. The sizing's hand count is tested on a two-bit array worked by hand, and over 16 inputs on cdac7 it gives 36.86 Cu vref^2 with the return to the tracking state, beside the 36.8 of the finding. Not covered yet: energy_pj against hand_pj (bench:energy).
@@ -59,10 +59,10 @@ Findings of the design review
      - Withdrawn with the sheet. Every site has its own plate, and layoutcheck's centroid figure reads 0 um on both built arrays (spec:carray7_4p3_centroid, spec:carray7_2p5_centroid). Not covered yet: the block (cdac7:spec:centroid).
    * - DR15
      - the unit-size estimate of the sheet plan did not meet the area row
-     - Partly. The sweep draws the strip of switch and drivers with the project's generators at every point (doc/sizing.md). Not covered yet: the sizing test of the swept strip against the built strip cell within 1% (part:cdac7_strip) and cap_area on the built block (cdac7:spec:cap_area).
+     - Partly. The sweep draws the array and the strip with the project's generators at every point, and tests/test_sizing.py compares the swept strip with the built cdac7_strip and the swept block with carray7_cdac7 and cdac7_strip placed, each within 1%. Not covered yet: cap_area on the built block (cdac7:spec:cap_area).
    * - DR16
      - the low-threshold pfet is 0.35 um long, so the gate loads of the buffer are unequal
-     - Not covered yet: the low-threshold switch with final stages sized for equal delay, and its edges and skew at ss_1v62, ff_1v98 and ss, 1.62 V, 0 C (part:tgate_lvt).
+     - Covered on the switch. The pg path's inverters of the low-threshold tgate are drawn 1.31 times those of the ng path, and the switch_lvt bench on the extracted tgate_lvt_w10 reads a hold skew under 15 ps and gate edges under 75 ps at every corner and crossing, ss_1v62, ff_1v98 and ss, 1.62 V, 0 C included (doc/switch.md). Not covered yet: the block (cdac7:spec:pedestal).
    * - DR17
      - a schematic with the top plate on c1 fails LVS
      - Partly. Every unit cell's schematic puts the capm plate on c0, and signoff's lvs passes on unitcap_1x1, unitcap_3p75x3p75, unitcap_4x4, ringcap_4x4, wellcap_4x4 and unitcap_cdac7, and on the arrays carray7_4p3 and carray7_2p5, whose schematics put the capm plate on c0 for every unit, the series units included.
@@ -83,7 +83,7 @@ The second review read the plan and raised three cases. Each was run as a short 
    * - 1
      - neither planned switch meets tracking and pedestal at ss, 1.62 V, 0 C
      - Holds. With the bodies at the rails, tracking needs about 190 um on 2 pF and the pedestal at vin = 0.2 V allows about 150 um. Tying the bodies to vin needs an isolated pwell over a deep nwell under the nfet, which the plan does not draw. An lvt gate (nfet_01v8_lvt at 0.15 um, pfet_01v8_lvt at 0.35 um) of 18 um met both rows with margin in the study.
-     - still open, listed as crossings:ss_1v62_0c; the low-threshold switch is listed as part:tgate_lvt
+     - still open on the block, listed as crossings:ss_1v62_0c; the low-threshold switch of the strip tracks to 0.0004 LSB with a pedestal of 0.086 LSB there on an ideal array (doc/switch.md)
    * - 2
      - the tracking figure misses the charge still missing on the bottom plates
      - Holds. With 1 ns in the switch and 1 ns in the driver, top minus vin reads 0.43 LSB at 10 ns while the held sample is 0.86 LSB wrong. The tracking bench must open the switch after 10 ns and after long tracking at the same input, and report the larger of the held difference and top minus vin.

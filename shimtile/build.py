@@ -70,25 +70,24 @@ def sized_unit(layout, name):
     return unitcap.draw(layout, side, side, name=name)
 
 
-def sized_switch(layout, name):
-    point = sized()
-    return tgate.draw(layout, name, w=point["switch_w_um"], nf=point["switch_nf"], finger=point["finger_um"],
-                      stage=point["stage_um"], pass_gate=point["pass_gate_um"])
+def sized_array(layout, name):
+    return carray7.draw(layout, sized()["side_um"], name)
 
 
-def sized_driver(bit):
-    def build(layout, name):
-        point = sized()
-        wn, wp, nf = point["drivers"][bit]
-        wn1, nf1, wp1, pf1 = point["first_stages"][bit]
-        return bpdrv.draw(layout, name, wn1=wn1, wp1=wp1, wn2=wn, wp2=wp, nf2=nf, nf1=nf1, pf1=pf1)
-    return build
+# the plain-gate switch and drivers of the first sizing, kept as library cells
+PLAIN_SWITCH = {"w": 166.6, "nf": 17, "finger": 10.0, "stage": 10.415, "pass_gate": 7.815}
+PLAIN_DRIVERS = {0: {"wn1": 0.42, "wp1": 0.84, "wn2": 0.42, "wp2": 0.55},
+                 6: {"wn1": 2.37, "wp1": 4.74, "wn2": 9.48, "wp2": 34.96, "nf2": 4}}
+
+
+def plain_driver(bit):
+    return lambda layout, name: bpdrv.draw(layout, name, **PLAIN_DRIVERS[bit])
 
 
 def sized_strip(layout, name):
     point = sized()
     return strip.draw(layout, name, point["switch_w_um"], point["switch_nf"], point["finger_um"], point["drivers"],
-                      point["first_stages"], point["stage_um"], point["pass_gate_um"], flavour="lvt")
+                      point["first_stages"], point["stage_um"], point["pass_gate_um"])
 
 
 # every cell that signoff/cdac7.toml lists, by name
@@ -105,10 +104,11 @@ CELLS = {
     "bpdrv_small": lambda layout, name: bpdrv.draw(layout, name, wn1=0.42, wp1=0.84, wn2=0.42, wp2=0.84),
     "bpdrv_large": lambda layout, name: bpdrv.draw(layout, name, wn1=0.84, wp1=1.68, wn2=8.0, wp2=16.0, nf2=4),
     "unitcap_cdac7": sized_unit,
-    "tgate_cdac7": sized_switch,
-    "bpdrv_cdac7_b0": sized_driver(0),
-    "bpdrv_cdac7_b6": sized_driver(6),
+    "tgate_cdac7": lambda layout, name: tgate.draw(layout, name, **PLAIN_SWITCH),
+    "bpdrv_cdac7_b0": plain_driver(0),
+    "bpdrv_cdac7_b6": plain_driver(6),
     "cdac7_strip": sized_strip,
+    "carray7_cdac7": sized_array,
     "carray7_4p3": lambda layout, name: carray7.draw(layout, 4.3, name),
     "carray7_2p5": lambda layout, name: carray7.draw(layout, 2.5, name),
 }

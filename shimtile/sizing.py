@@ -17,8 +17,8 @@ from pathlib import Path
 
 import numpy
 
-from shimtile import devices, kit, model, tech
-from shimtile.cells import bpdrv, cmos, guardring, tgate
+from shimtile import devices, floorplan, kit, model, route, tech
+from shimtile.cells import carray7, strip
 from shimtile.draw import RuleError, new_layout
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -36,10 +36,15 @@ HOT_C = 85.0
 MATCHING_SAMPLES = 40
 MATCHING_YIELD = 0.9
 MATCHING_SIDES = (0.05, 0.1, 0.2, 0.3, 0.5, 0.75, 1.0)
+STRETCH_RATIO = 0.60
+COARSE_STEP = 0.25
+FINE_STEP = 0.05
 TYPICAL = "tt"
 
-# the characterised cells: the switch at 10 um, the hold load, the driver's output stage
+# the characterised cells: the switch at 10 um, the hold load, the driver's output stage;
+# the buffer's first stages against the switch width
 SWITCH_W = 10.0
+STAGE = 0.25
 HOLD_LOAD_PF = 0.5
 DRIVER_N_W = 8.0
 DRIVER_P_W = 16.0
@@ -54,8 +59,6 @@ MARGIN = 0.8
 # the array: a 9 x 9 core of 67 units and fill dummies, and a ring of dummies
 CORE = 9
 SITES = (CORE + 2) ** 2
-CLEARANCE = 0.5
-GUARD_MARGIN = CLEARANCE + guardring.least_width() + tech.rule("psd.5a")
 # switch finger and driver finger pairs that the sweep tries
 FINGERS = ((2.5, 2.0), (5.0, 2.0), (10.0, 4.0), (10.0, 8.0))
 
@@ -216,23 +219,6 @@ def first_stage(wn, finger):
 
 # floor plan
 
-def array_side(side):
-    """Extent of the 11 x 11 plates at one uniform pitch, met3 rims included."""
-    space = tech.rule("capm.2b") + 2 * tech.rule("capm.3")
-    sites = CORE + 2
-    return sites * side + (sites - 1) * space + 2 * tech.rule("capm.3")
-
-
-def floorplan(side, strip_width, strip_height):
-    """Block width, height, capm area and ratio for one unit size and device strip."""
-    array = array_side(side) + 2 * GUARD_MARGIN
-    width = max(array, strip_width)
-    height = array + strip_height
-    capm = SITES * side ** 2
-    return {"side_um": side, "width_um": width, "height_um": height, "area_um2": width * height,
-            "capm_um2": capm, "ratio": capm / (width * height)}
-
-
 def least_block(points, least_ratio):
     """The point of least block area whose ratio meets the bound, or None."""
     meeting = [p for p in points if p["ratio"] >= least_ratio]
@@ -302,11 +288,13 @@ class Solver:
 # measurement
 
 BENCHES = {
-    "switch": ("ron_peak_ohm", "ron_peak_vin_v"),
-    "hold": ("pedestal_mv_max",),
+    "switch_lvt": ("ron_peak_ohm", "ron_peak_vin_v"),
+    "hold_lvt": ("pedestal_mv_max",),
     "driver": ("r_down_ohm", "r_up_ohm"),
 }
 FIGURE = re.compile(r"(\w+)=([-+0-9.eE]+)(?=,|$)")
+CONFIG = "signoff/cdac7.toml"
+CROSSINGS_CONFIG = ROOT / "signoff" / "crossings.toml"
 
 
 def parse(output, names):
@@ -324,25 +312,35 @@ def parse(output, names):
         raise SizingError(f"signoff sim printed a figure that is no number: {lines[0][:200]!r}") from None
 
 
-def simulate(bench, corner, extra=()):
-    command = ["signoff", "sim", "signoff/cdac7.toml", bench, "--corner", corner, *extra]
+def simulate(bench, corner, config=CONFIG):
+    command = ["signoff", "sim", str(config), bench, "--corner", corner, "--out", f"build/signoff/sizing_{bench}"]
     try:
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900)
     except (OSError, subprocess.TimeoutExpired) as error:
         raise SizingError(f"{' '.join(command)} did not finish: {error}") from error
     if result.returncode != 0:
         raise SizingError(f"{' '.join(command)} failed: {result.stdout[-400:]} {result.stderr[-400:]}")
-    return parse(result.stdout, BENCHES.get(bench, ("ron_peak_rails_ohm", "ron_peak_bodyin_ohm")))
+    return parse(result.stdout, BENCHES[bench])
 
 
-# crossings outside the CI corners: the limits corner whose supply and
-# passives they keep, the temperature, and the benches with their options
-CROSSINGS = {
-    "ss_1v62_0c": ("ss_1v62", 0, (("switch", ()), ("hold", ()), ("switch_bodies", ("--schematic",)))),
-    "ff_1v62_85c": ("ff_1v62", 85, (("switch", ()), ("hold", ()))),
-    "ff_1v98_85c": ("ff_1v98", 85, (("switch", ()), ("hold", ()))),
-}
-CROSSING_FIGURES = {"ss_1v62_0c": ("ron_peak_ohm", "pedestal_mv_max", "ron_peak_bodyin_ohm")}
+# crossings outside the CI corners, from the crossing configuration; the slow
+# and cold one binds the switch and is judged with the CI corners
+CROSSINGS = ("ss_1v62_0c", "ff_1v62_85c", "ff_1v98_85c")
+COLD = "ss_1v62_0c"
+CROSSING_BENCHES = ("switch_lvt", "hold_lvt")
+
+
+def crossing_corners(path=CROSSINGS_CONFIG):
+    """The crossings that the sizing uses, as corners with their supplies and passives."""
+    data = _read(path, tomllib.loads, "crossing configuration")
+    corners = {c.get("name"): c for c in data.get("corner", [])}
+    for name in CROSSINGS:
+        corner = corners.get(name)
+        if corner is None:
+            raise SizingError(f"{path} has no corner {name}")
+        if not isinstance(corner.get("vdd"), (int, float)):
+            raise SizingError(f"{path}: the corner {name} has no vdd")
+    return {name: corners[name] for name in CROSSINGS}
 
 
 def measure():
@@ -354,10 +352,10 @@ def measure():
             figures.update(simulate(bench, corner))
         measured["corners"][corner] = figures
         print(corner, figures, flush=True)
-    for name, (corner, temp, benches) in CROSSINGS.items():
+    for name in crossing_corners():
         figures = {}
-        for bench, options in benches:
-            figures.update(simulate(bench, corner, ["--at", f"temp={temp}", *options]))
+        for bench in CROSSING_BENCHES:
+            figures.update(simulate(bench, name, CROSSINGS_CONFIG))
         measured["crossing"][name] = figures
         print(name, figures, flush=True)
     MEASURED.write_text(json.dumps(measured, indent=1, sort_keys=True) + "\n")
@@ -388,7 +386,7 @@ def read_measured(path=MEASURED, corners=None):
         figures = crossings.get(crossing)
         if not isinstance(figures, dict):
             raise SizingError(f"{path} has no figures for the crossing {crossing}")
-        for name in CROSSING_FIGURES.get(crossing, ("ron_peak_ohm", "pedestal_mv_max")):
+        for name in ("ron_peak_ohm", "pedestal_mv_max"):
             if not _usable(figures.get(name)):
                 raise SizingError(f"{path}: the crossing {crossing} has no usable {name}")
     return data
@@ -397,37 +395,61 @@ def read_measured(path=MEASURED, corners=None):
 # the sizing
 
 def buffer_sizes(switch_w, finger):
-    """First-stage and pass-gate nfet widths for a switch: a fanout of four into its final inverters.
+    """First-stage and pass-gate nfet widths of the low-threshold switch's buffer.
 
-    The pass gate keeps the ratio to the first stages that matched the two gate
-    paths of tgate_w10 after extraction.
+    Both are a quarter of the switch, as in tgate_lvt_w10, whose extracted
+    gate edges and hold skew met their targets at ss_1v62 and ff_1v98.
     """
-    final, _ = devices.fingered(switch_w * tgate.DRIVER, finger)
-    stage, _ = devices.fingered(max(0.84, final / 4), finger)
-    pass_gate, _ = devices.fingered(max(0.63, stage * 0.75), finger)
-    return stage, pass_gate
+    stage, _ = devices.fingered(max(0.84, switch_w * STAGE), finger)
+    return stage, stage
 
 
-def strip(switch_w, nf, finger, drivers):
-    """Width and height in um of one strip holding the switch and every driver."""
-    stage, pass_gate = buffer_sizes(switch_w, finger)
-    columns = tgate.columns(w=switch_w, nf=nf, finger=finger, stage=stage, pass_gate=pass_gate)
-    for bit, (wn, wp, nf) in enumerate(drivers):
-        wn1, nf1, wp1, pf1 = first_stage(wn, finger)
-        columns += bpdrv.columns(wn1=wn1, wp1=wp1, wn2=wn, wp2=wp, nf2=nf, nf1=nf1, pf1=pf1, suffix=str(bit))
-    cell = cmos.build(new_layout(), "strip", columns, ())
-    box = cell.drawing.cell.dbbox()
-    return box.width(), box.height()
+def point_sizes(switch_w, finger, drivers, driver_finger):
+    """Every size that the strip generator takes for one point of the sweep."""
+    width, nf = devices.fingered(switch_w, finger)
+    stage, pass_gate = buffer_sizes(width, finger)
+    return {"switch_w_um": width, "switch_nf": nf, "finger_um": finger, "stage_um": stage,
+            "pass_gate_um": pass_gate, "drivers": drivers, "driver_finger_um": driver_finger,
+            "first_stages": [first_stage(wn, finger) for wn, _, _ in drivers]}
+
+
+def strip_box(point):
+    """Bounding box in dbu of the strip drawn at a point's sizes."""
+    layout = new_layout()
+    cell = strip.draw(layout, "cdac7_strip", point["switch_w_um"], point["switch_nf"], point["finger_um"],
+                      point["drivers"], point["first_stages"], point["stage_um"], point["pass_gate_um"])
+    return cell.drawing.cell.bbox()
+
+
+def array_box(side):
+    """Bounding box in dbu of carray7 at a unit side, or None where the router cannot draw it."""
+    try:
+        layout = new_layout()
+        return carray7.draw(layout, side).cell.bbox()
+    except (route.RouteError, RuleError):
+        return None
+
+
+def judged_corners(bounds):
+    """The CI corners and the slow and cold crossing, which the switch width and pedestal must hold."""
+    corners = dict(bounds["corners"])
+    corners[COLD] = crossing_corners()[COLD]
+    return corners
+
+
+def figures_of(measured, name):
+    return measured["crossing"][name] if name in CROSSINGS else measured["corners"][name]
 
 
 def size(measured, bounds, sides=None):
     """Every figure of the sizing, as one dictionary."""
-    corners = bounds["corners"]
-    if TYPICAL not in corners:
+    ci = bounds["corners"]
+    if TYPICAL not in ci:
         raise SizingError(f"the limits name no typical corner {TYPICAL}, which the energy count uses")
+    corners = judged_corners(bounds)
     mim_nom = kit.mim("nom")
     vdds = {name: corner["vdd"] for name, corner in corners.items()}
-    low = min(vdds.values())
+    low = min(c["vdd"] for c in ci.values())
 
     settle = settling_bound(limit_lsb=bounds["settling"])
     budget = tracking_budget(limit_lsb=bounds["tracking"])
@@ -435,45 +457,61 @@ def size(measured, bounds, sides=None):
     # wider drivers leave the switch more of the budget, and the switch costs far more area
     taus = sorted({round(t, 3) for t in (0.15, 0.25, 0.4, 0.6, MARGIN * settle) if t <= MARGIN * settle})
 
-    ron = {name: measured["corners"][name]["ron_peak_ohm"] for name in corners}
-    products = {name: product(measured["corners"][name]["pedestal_mv_max"], ron[name]) for name in corners}
-    down = max(measured["corners"][n]["r_down_ohm"] for n in corners) * DRIVER_N_W
-    up = max(measured["corners"][n]["r_up_ohm"] for n in corners) * DRIVER_P_W
+    ron = {name: figures_of(measured, name)["ron_peak_ohm"] for name in corners}
+    products = {name: product(figures_of(measured, name)["pedestal_mv_max"], ron[name]) for name in corners}
+    down = max(measured["corners"][n]["r_down_ohm"] for n in ci) * DRIVER_N_W
+    up = max(measured["corners"][n]["r_up_ohm"] for n in ci) * DRIVER_P_W
 
-    sides = sides or [round(1.0 + 0.25 * i, 2) for i in range(29)]
-    points = []
-    for side in sides:
-        loads = {name: track_capacitance(side, corner) for name, corner in corners.items()}
-        slowest = max(ron[name] * loads[name] for name in corners)
-        cu_high = kit.mim("high").capacitance(side, side)
-        best = None
-        for tau_driver in taus:
-            tau_switch = total - tau_driver
-            switch_w = SWITCH_W * slowest / (tau_switch * 1e-9)
-            drivers = []
-            for bit in range(BITS):
-                c_bit = (0.5 if bit == 0 else 2 ** (bit - 1)) * cu_high * (1 + BOTTOM_PARASITIC)
-                r_bit = tau_driver * 1e-9 / c_bit
-                drivers.append((down / r_bit, up / r_bit))
-            for finger, driver_finger in FINGERS:
-                sized = [driver_sizes(wn, wp, driver_finger) for wn, wp in drivers]
-                width, nf = devices.fingered(switch_w, finger)
-                strip_w, strip_h = strip(width, nf, finger, sized)
-                point = floorplan(side, strip_w, strip_h)
-                stage, pass_gate = buffer_sizes(width, finger)
-                pedestals = pedestals_lsb(products, corner_taus(ron, loads, width), vdds)
-                point.update({"switch_w_um": width, "switch_nf": nf, "finger_um": finger, "drivers": sized,
-                              "driver_finger_um": driver_finger, "stage_um": stage, "pass_gate_um": pass_gate,
-                              "first_stages": [first_stage(wn, finger) for wn, _, _ in sized],
-                              "tau_driver_ns": tau_driver, "tau_switch_ns": tau_switch,
-                              "strip_w_um": strip_w, "strip_h_um": strip_h,
-                              "cu_f": kit.mim("nom").capacitance(side, side),
-                              "pedestal_lsb": pedestals,
-                              "pedestal_met": all(v <= bounds["pedestal"] for v in pedestals.values())})
-                if best is None or (point["pedestal_met"], point["ratio"]) > (best["pedestal_met"], best["ratio"]):
-                    best = point
-        points.append(best)
-    chosen = least_block([p for p in points if p["pedestal_met"]], bounds["cap_area"])
+    def sweep(sides):
+        for side in sides:
+            array = array_box(side)
+            if array is None:
+                unroutable.append(side)
+                continue
+            loads = {name: track_capacitance(side, corner) for name, corner in corners.items()}
+            slowest = max(ron[name] * loads[name] for name in corners)
+            cu_high = kit.mim("high").capacitance(side, side)
+            best = None
+            for tau_driver in taus:
+                tau_switch = total - tau_driver
+                switch_w = SWITCH_W * slowest / (tau_switch * 1e-9)
+                drivers = []
+                for bit in range(BITS):
+                    c_bit = (0.5 if bit == 0 else 2 ** (bit - 1)) * cu_high * (1 + BOTTOM_PARASITIC)
+                    r_bit = tau_driver * 1e-9 / c_bit
+                    drivers.append((down / r_bit, up / r_bit))
+                for finger, driver_finger in FINGERS:
+                    sized = [driver_sizes(wn, wp, driver_finger) for wn, wp in drivers]
+                    point = point_sizes(switch_w, finger, sized, driver_finger)
+                    box = strip_box(point)
+                    plan = floorplan.arrange(array, box)
+                    pedestals = pedestals_lsb(products, corner_taus(ron, loads, point["switch_w_um"]), vdds)
+                    capm = SITES * side ** 2
+                    point.update({"side_um": side, "width_um": plan.width_um, "height_um": plan.height_um,
+                                  "area_um2": plan.area_um2, "capm_um2": capm, "ratio": capm / plan.area_um2,
+                                  "array_w_um": array.width() * tech.DBU_UM, "array_h_um": array.height() * tech.DBU_UM,
+                                  "strip_w_um": box.width() * tech.DBU_UM, "strip_h_um": box.height() * tech.DBU_UM,
+                                  "tau_driver_ns": tau_driver, "tau_switch_ns": tau_switch,
+                                  "cu_f": mim_nom.capacitance(side, side), "pedestal_lsb": pedestals,
+                                  "pedestal_met": all(v <= bounds["pedestal"] for v in pedestals.values())})
+                    if best is None or (point["pedestal_met"], point["ratio"]) > (best["pedestal_met"], best["ratio"]):
+                        best = point
+            points.append(best)
+
+    points, unroutable = [], []
+    coarse = sides or [round(2.5 + COARSE_STEP * i, 2) for i in range(15)]
+    sweep(coarse)
+    # between the last side that misses the row and the first that meets it, in finer steps
+    meeting = [p["side_um"] for p in points if p["pedestal_met"] and p["ratio"] >= bounds["cap_area"]]
+    if meeting and not sides:
+        first = min(meeting)
+        sweep([round(first - step * FINE_STEP, 3) for step in range(1, round(COARSE_STEP / FINE_STEP))])
+        points.sort(key=lambda p: p["side_um"])
+    if not points:
+        raise SizingError(f"the router draws no array at any side tried ({sides})")
+    held = [p for p in points if p["pedestal_met"]]
+    chosen = least_block(held, bounds["cap_area"])
+    stretch = least_block(held, STRETCH_RATIO)
     # no width holds tracking and the pedestal at every corner: the least block
     # that tracks is drawn, and its pedestal misses are reported, never hidden
     tracking_only = None if chosen else least_block(points, bounds["cap_area"])
@@ -490,19 +528,16 @@ def size(measured, bounds, sides=None):
               for name in corners}
 
     crossing_rows = {}
-    for name, (base, _, _) in CROSSINGS.items():
+    hot = crossing_corners()
+    for name in CROSSINGS:
         figures = measured["crossing"][name]
-        load = track_capacitance(side, corners[base])
+        load = track_capacitance(side, hot[name])
         tau = SWITCH_W * figures["ron_peak_ohm"] / width * load * 1e9
         crossing_rows[name] = {"ron_ohm": figures["ron_peak_ohm"], "tau_ns": tau,
                                "tracking_width_um": SWITCH_W * figures["ron_peak_ohm"] * load / (tau_switch * 1e-9)}
-        reserves.append(Reserve(f"{name} (crossing)", product(figures["pedestal_mv_max"], figures["ron_peak_ohm"]),
-                                product_limit(vdds[base], tau, bounds["pedestal"])))
-    cold = measured["crossing"]["ss_1v62_0c"]
-    cold_load = track_capacitance(side, corners[CROSSINGS["ss_1v62_0c"][0]])
-    crossing_rows["ss_1v62_0c, bodies at vin, schematic"] = {
-        "ron_ohm": cold["ron_peak_bodyin_ohm"],
-        "tracking_width_um": SWITCH_W * cold["ron_peak_bodyin_ohm"] * cold_load / (tau_switch * 1e-9)}
+        if name != COLD:
+            reserves.append(Reserve(f"{name} (crossing)", product(figures["pedestal_mv_max"], figures["ron_peak_ohm"]),
+                                    product_limit(hot[name]["vdd"], tau, bounds["pedestal"])))
 
     inputs = [(i + 0.5) / 16 for i in range(16)]
     counts = [hand_energy(model.cdac7(), x) for x in inputs]
@@ -525,9 +560,10 @@ def size(measured, bounds, sides=None):
         "corner_tau_ns": own_taus, "pedestal_width_um": window,
         "driver_ohm_um": {"down": down, "up": up},
         "reserves": [dict(asdict(r), reserve_mv_ns=r.reserve_mv_ns, met=r.met) for r in reserves],
-        "crossing": crossing_rows, "points": points, "chosen": chosen, "tracking_only": tracking_only,
+        "crossing": crossing_rows, "points": points, "unroutable_sides": unroutable,
+        "chosen": chosen, "stretch": stretch, "tracking_only": tracking_only,
         "closest": closest, "drawn": closest, "energy": energy,
-        "taus_tried": taus, "fingers_tried": FINGERS,
+        "taus_tried": taus, "fingers_tried": FINGERS, "stretch_ratio": STRETCH_RATIO,
         "allowances": {"top_parasitic": TOP_PARASITIC, "bottom_parasitic": BOTTOM_PARASITIC, "margin": MARGIN},
     }
 

@@ -17,16 +17,18 @@ def render(result):
         "# Sizing",
         "",
         "This file is written by shimtile/sizing.py (`make sizing`). Edit the generator, not this file. "
-        "Every figure comes from `python3 -m shimtile.sizing measure`, which runs the benches switch, hold and "
-        "driver with `signoff sim` on the extracted cells at every corner of the limits file and switch_bodies "
-        "on the schematic, followed by `python3 -m shimtile.sizing`, which reads cells/sizing_measured.json "
-        "and writes cells/sizing.json and this file.",
+        "Every figure comes from `python3 -m shimtile.sizing measure`, which runs the benches switch_lvt, "
+        "hold_lvt and driver with `signoff sim` on the extracted cells at every corner of the limits file, and "
+        "switch_lvt and hold_lvt at the crossings of signoff/crossings.toml, followed by "
+        "`python3 -m shimtile.sizing`, which reads cells/sizing_measured.json and writes cells/sizing.json and "
+        "this file.",
         "",
         "The sizing sets the unit capacitor, the sampling switch and the seven bottom-plate drivers of cdac7. "
         "Until the block is extracted it allows "
         f"{allow['top_parasitic']:.0%} of 64 Cu for the top-plate wiring and {allow['bottom_parasitic']:.0%} "
         f"of each bit for its bottom plate and routing, and it uses {allow['margin']:.0%} of each time bound. "
-        "Capacitances for tracking and settling are taken at the high passive corner.",
+        "The drivers are sized on the high passive corner. The switch is sized and its pedestal judged at every "
+        "CI corner and at the slow and cold crossing (ss, 1.62 V, 0 C), each with its own passives.",
         "",
         "## Unit capacitor",
         "",
@@ -47,36 +49,42 @@ def render(result):
         "",
         table(["Side (um)", "Yield"], [[side, f"{share:.3f}"] for side, share in result["matching_yields"]]),
         "",
-        "The area sweep draws the array as 11 x 11 plates at one pitch of W + 1.48 um (capm.2b and two "
-        "capm.3 rims), inside a guard margin, over one strip that holds the switch, its buffer and every driver. "
-        "The strip is drawn with the project's generators at the sizes that each point needs, with switch "
+        "The area sweep draws, at every unit size, the array with the carray7 generator and the strip of "
+        "switch, buffer and seven drivers with the strip generator, and takes the bounding box of the two as "
+        "shimtile/floorplan.py places them: the array above the strip, a wiring channel between them and one "
+        "p+ ring around both. The strip is drawn at the sizes that each point needs, with switch "
         "and driver fingers of " + ", ".join(f"{a:g} / {b:g}" for a, b in result["fingers_tried"]) + " um and "
         "driver time constants of " + ", ".join(f"{t:g}" for t in result["taus_tried"]) + " ns, whichever "
         "gives the higher ratio among those that hold the pedestal at every corner. Wider drivers leave the "
         "switch more of the tracking budget. The last column gives the largest pedestal over the CI corners "
         "and its corner, and NOT MET where it is above the row.",
         "",
-        table(["W (um)", "Drivers tau (ns)", "Switch (um)", "Strip (um)", "Block (um)", "Area (um2)", "Ratio",
-               "Worst pedestal (LSB)"],
-              [[p["side_um"], p["tau_driver_ns"], f"{p['switch_w_um']:.1f} in {p['switch_nf']}", f"{p['strip_w_um']:.1f} x {p['strip_h_um']:.1f}",
+        table(["W (um)", "Drivers tau (ns)", "Switch (um)", "Array (um)", "Strip (um)", "Block (um)", "Area (um2)",
+               "Ratio", "Worst pedestal (LSB)"],
+              [[p["side_um"], p["tau_driver_ns"], f"{p['switch_w_um']:.1f} in {p['switch_nf']}",
+                f"{p['array_w_um']:.1f} x {p['array_h_um']:.1f}", f"{p['strip_w_um']:.1f} x {p['strip_h_um']:.1f}",
                 f"{p['width_um']:.1f} x {p['height_um']:.1f}", f"{p['area_um2']:.0f}", f"{p['ratio']:.4f}",
                 _worst_pedestal(p, result)]
                for p in _sample(result["points"], chosen)]),
         "",
     ]
+    if result["unroutable_sides"]:
+        out += [f"The router draws no array at W = {', '.join(f'{side:g}' for side in result['unroutable_sides'])} um, "
+                "so the sweep leaves those sizes out.", ""]
     if meets:
         out.append(f"The least block that meets the row and holds the pedestal at every corner has W = {chosen['side_um']} um, "
                    f"{chosen['width_um']:.1f} x {chosen['height_um']:.1f} um, ratio {chosen['ratio']:.4f}, "
                    f"and Cu = {chosen['cu_f'] * 1e15:.2f} fF at the typical corner. shimtile/build.py draws "
-                   "unitcap_cdac7, tgate_cdac7 and the drivers of bits 0 and 6 (bpdrv_cdac7_b0, bpdrv_cdac7_b6) "
-                   "from cells/sizing.json, and signoff/cdac7.toml lists them.")
+                   "unitcap_cdac7, carray7_cdac7 and cdac7_strip from cells/sizing.json, and signoff/cdac7.toml "
+                   "lists them.")
+        out += ["", _stretch(result)]
     elif tracks_only:
         out.append(f"No size in the sweep meets the cap_area row with a switch that holds the pedestal at every "
                    f"corner. The least block that meets the row and tracks has W = {chosen['side_um']} um, "
                    f"{chosen['width_um']:.1f} x {chosen['height_um']:.1f} um, ratio {chosen['ratio']:.4f}, and "
                    f"Cu = {chosen['cu_f'] * 1e15:.2f} fF at the typical corner, and its pedestal misses at "
                    + ", ".join(f"{name} ({value:.2f} LSB)" for name, value in _misses(chosen, result))
-                   + ". shimtile/build.py draws the cdac7 cells at this point until a switch that meets both "
+                   + ". shimtile/build.py draws unitcap_cdac7, carray7_cdac7 and cdac7_strip at this point until a switch that meets both "
                    "is sized, and signoff/pending lists the miss.")
     else:
         array = chosen["width_um"] if chosen["strip_w_um"] < chosen["width_um"] else None
@@ -107,7 +115,7 @@ def render(result):
         "",
         "Each corner is judged at the drawn switch width with its own time constant, from its own peak "
         "on-resistance and its own passives. The pedestal is the product of pedestal and time constant, "
-        "measured on tgate_w10, over that time constant. The widest switch that holds 0.5 LSB at a corner is "
+        "measured on tgate_lvt_w10, over that time constant. The widest switch that holds 0.5 LSB at a corner is "
         "the product limit at that corner's time constant, solved for the width.",
         "",
         table(["Corner", "Peak Ron at 10 um (ohm)", "Pedestal x tau (mV ns)", "Tau at the drawn width (ns)",
@@ -116,7 +124,7 @@ def render(result):
                 f"{chosen['pedestal_lsb'][name]:.2f}", f"{result['pedestal_width_um'][name]:.0f}"]
                for name, value in result["ron_ohm"].items()]),
         "",
-        f"The slowest CI corner for tracking, with its own load, is {result['worst_corner']}.",
+        f"The slowest case for tracking, each with its own load and the slow and cold crossing included, is {result['worst_corner']}.",
     ]
     if chosen:
         out.append(f"The switch is {chosen['switch_w_um']:.1f} um in {chosen['switch_nf']} fingers of "
@@ -176,3 +184,12 @@ def _worst_pedestal(point, result):
     name = max(point["pedestal_lsb"], key=point["pedestal_lsb"].get)
     value = point["pedestal_lsb"][name]
     return f"{value:.2f} at {name}" + ("" if value <= result["limits"]["pedestal"] else ", NOT MET")
+
+
+def _stretch(result):
+    stretch, bound = result["stretch"], result["stretch_ratio"]
+    if stretch is None:
+        best = max(p["ratio"] for p in result["points"] if p["pedestal_met"])
+        return f"No size in the sweep reaches the stretch ratio of {bound:.2f}. The highest that holds the pedestal is {best:.4f}."
+    return (f"The least block at the stretch ratio of {bound:.2f} has W = {stretch['side_um']} um, "
+            f"{stretch['width_um']:.1f} x {stretch['height_um']:.1f} um and {stretch['area_um2']:.0f} um2.")

@@ -56,5 +56,13 @@ def test_sized_cells_follow_the_sizing():
     point = build.sized()
     text = (ROOT / "cells" / "unitcap_cdac7.spice").read_text()
     assert f"w={point['side_um']:g} l={point['side_um']:g}" in text
-    text = (ROOT / "cells" / "tgate_cdac7.spice").read_text()
+    text = (ROOT / "cells" / "cdac7_strip.spice").read_text()
     assert f"w={point['switch_w_um']:g} l=0.15 nf={point['switch_nf']}" in text
+    assert f"w={point['switch_w_um']:g} l=0.35 nf={point['switch_nf']}" in text
+    text = (ROOT / "cells" / "carray7_cdac7.spice").read_text()
+    assert text.count(f"w={point['side_um']:g} l={point['side_um']:g}") == 121
+
+
+def test_plain_cells_keep_their_sizes():
+    text = (ROOT / "cells" / "tgate_cdac7.spice").read_text()
+    assert f"w={build.PLAIN_SWITCH['w']:g} l=0.15 nf={build.PLAIN_SWITCH['nf']}" in text

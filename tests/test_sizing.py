@@ -36,23 +36,15 @@ def test_worst_of_nothing_fails():
         sizing.worst({})
 
 
-def test_area_sweep_takes_the_least_size_that_meets():
-    points = [sizing.floorplan(side / 100, 40.0, 12.0) for side in range(100, 600, 5)]
-    chosen = sizing.least_block(points, 0.40)
-    index = points.index(chosen)
-    assert chosen["ratio"] >= 0.40
-    assert points[index - 1]["ratio"] < 0.40
-    assert chosen["ratio"] - 0.40 < points[index]["ratio"] - points[index - 1]["ratio"]
+@pytest.mark.parametrize("reverse", [False, True])
+def test_area_sweep_takes_the_least_block_that_meets(reverse):
+    points = [{"side_um": 4.0, "ratio": 0.399, "area_um2": 5000.0},
+              {"side_um": 4.2, "ratio": 0.401, "area_um2": 5400.0},
+              {"side_um": 4.4, "ratio": 0.43, "area_um2": 5800.0}]
+    points = points[::-1] if reverse else points
+    assert sizing.least_block(points, 0.40)["side_um"] == 4.2
+    assert sizing.least_block(points, 0.42)["side_um"] == 4.4
     assert sizing.least_block(points, 0.99) is None
-
-
-def test_floorplan_by_hand():
-    # 11 plates of 4 um and 10 gaps of 1.48 um, with 0.14 um rims, and a guard margin each side
-    point = sizing.floorplan(4.0, 10.0, 12.0)
-    array = 11 * 4.0 + 10 * 1.48 + 0.28 + 2 * sizing.GUARD_MARGIN
-    assert point["width_um"] == pytest.approx(array)
-    assert point["height_um"] == pytest.approx(array + 12.0)
-    assert point["capm_um2"] == pytest.approx(121 * 16.0)
 
 
 def test_energy_of_a_two_bit_array_by_hand():
@@ -216,7 +208,7 @@ def test_missing_crossing_is_named(tmp_path, crossing):
         sizing.read_measured(write_measured(tmp_path, measured))
 
 
-@pytest.mark.parametrize("crossing, figure", [("ss_1v62_0c", "ron_peak_bodyin_ohm"), ("ss_1v62_0c", "pedestal_mv_max"),
+@pytest.mark.parametrize("crossing, figure", [("ff_1v62_85c", "pedestal_mv_max"), ("ss_1v62_0c", "pedestal_mv_max"),
                                               ("ff_1v98_85c", "ron_peak_ohm")])
 def test_missing_crossing_figure_is_named(tmp_path, crossing, figure):
     measured = json.loads((ROOT / "cells" / "sizing_measured.json").read_text())
@@ -265,3 +257,36 @@ def test_sizing_doc_names_the_lowest_supply_and_the_bound():
     text = sizing_doc.render(result)
     assert "at 1.7 V and 85 C" in text and "1.62 V and 85 C" not in text
     assert "yield bound, not a 3 sigma bound" in text
+
+
+def test_crossing_corners_must_be_named(tmp_path):
+    assert set(sizing.crossing_corners()) == set(sizing.CROSSINGS)
+    path = tmp_path / "crossings.toml"
+    path.write_text('[[corner]]\nname = "ss_1v62_0c"\nprocess = "ss"\nvdd = 1.62\ntemp = 0\n')
+    with pytest.raises(sizing.SizingError, match="ff_1v62_85c"):
+        sizing.crossing_corners(path)
+    with pytest.raises(sizing.SizingError, match="missing"):
+        sizing.crossing_corners(tmp_path / "none.toml")
+
+
+def built_box(name):
+    from shimtile import build
+    layout = sizing.new_layout()
+    drawing = build.CELLS[name](layout, name)
+    cell = getattr(drawing, "drawing", drawing).cell
+    return cell.bbox()
+
+
+def test_swept_strip_against_the_built_strip():
+    point = json.loads((ROOT / "cells" / "sizing.json").read_text())["drawn"]
+    box = built_box("cdac7_strip")
+    assert box.width() / 1000 == pytest.approx(point["strip_w_um"], rel=0.01)
+    assert box.height() / 1000 == pytest.approx(point["strip_h_um"], rel=0.01)
+
+
+def test_swept_block_against_the_two_cells_placed():
+    from shimtile import floorplan
+    point = json.loads((ROOT / "cells" / "sizing.json").read_text())["drawn"]
+    plan = floorplan.arrange(built_box("carray7_cdac7"), built_box("cdac7_strip"))
+    assert plan.area_um2 == pytest.approx(point["area_um2"], rel=0.01)
+    assert point["capm_um2"] / plan.area_um2 == pytest.approx(point["ratio"], rel=0.01)

@@ -20,13 +20,16 @@ Every layout is drawn by the project's own generators on the 5 nm grid. No kit P
 | bpdrv_small | bottom-plate driver, two inverters of least size, the second on vref | d, out, vref, vdd, vss |
 | bpdrv_large | bottom-plate driver with an 8 / 16 um output stage of four fingers | d, out, vref, vdd, vss |
 | unitcap_cdac7 | the unit at the size that the sizing chose (doc/sizing.md) | top, bot |
-| tgate_cdac7 | the sampling switch at the sized width | vin, top, sample, vdd, vss |
-| bpdrv_cdac7_b0, bpdrv_cdac7_b6 | the sized drivers of the split LSB and of the MSB | d, out, vref, vdd, vss |
+| tgate_cdac7 | the plain switch at the width of the first sizing, 166.6 um, kept as a library cell | vin, top, sample, vdd, vss |
+| bpdrv_cdac7_b0, bpdrv_cdac7_b6 | the drivers of the split LSB and of the MSB of the first sizing, kept as library cells | d, out, vref, vdd, vss |
 | cdac7_strip | the low-threshold switch with its buffer and the seven drivers in one pair of rows and rings, at the sized widths, switch at the vin end and drivers in bit order from bit 0 | vin, top, sample, d0 to d6, b0 to b6, vref, vdd, vss |
 | carray7_4p3 | the 7-bit common-centroid array of 4.3 um units, 9 x 9 core in a ring of dummies, inside a p+ guard ring (doc/array.md) | top, b6 to b0, vss |
 | carray7_2p5 | the same array of 2.5 um units | top, b6 to b0, vss |
+| carray7_cdac7 | the same array at the unit size that the sizing chose | top, b6 to b0, vss |
 
-The top plate (capm, through a via3 array to met4) is the `top` port and the met3 bottom plate is `bot`. The p+ ring is tied to vss and the n+ ring to vdd, both on met1. In the transistor cells every pfet sits in an nwell inside an n+ ring, and the whole cell inside a p+ ring. `sample` = 1 tracks vin onto top, and `d` = 1 puts the driver's output at vref. The switch is characterised in doc/switch.md. The cdac7 cells are drawn from cells/sizing.json, which `make sizing` writes, and their schematics follow it by hand, so LVS fails when the sizing moves and a schematic does not. The schematic of cdac7_strip is written from the same file by cells/cdac7_strip_spice.py, which `make sizing` runs last. In cdac7_strip the driver outputs are named b0 to b6 after the bottom plates they drive.
+The top plate (capm, through a via3 array to met4) is the `top` port and the met3 bottom plate is `bot`. The p+ ring is tied to vss and the n+ ring to vdd, both on met1. In the transistor cells every pfet sits in an nwell inside an n+ ring, and the whole cell inside a p+ ring. `sample` = 1 tracks vin onto top, and `d` = 1 puts the driver's output at vref. The switch is characterised in doc/switch.md. The cells unitcap_cdac7, carray7_cdac7 and cdac7_strip are drawn from cells/sizing.json, which `make sizing` writes. The schematics of carray7_cdac7 and cdac7_strip are written from the same file by cells/carray7_spice.py and cells/cdac7_strip_spice.py, which `make sizing` runs last, and that of unitcap_cdac7 follows it by hand, so LVS fails when the sizing moves and a schematic does not.
+
+The sampling gate of cdac7 is built from the low-threshold forms of the 1.8 V devices, nfet_01v8_lvt and pfet_01v8_lvt, because a gate of nfet_01v8 and pfet_01v8 cannot meet tracking and pedestal together at ss, 1.62 V, 0 C, which the specification's range includes. Every other device stays nfet_01v8 or pfet_01v8. In cdac7_strip the driver outputs are named b0 to b6 after the bottom plates they drive.
 
 ## Use on a fresh machine
 
@@ -37,7 +40,7 @@ The machine must have python3 with venv, make, Magic, Netgen, ngspice, the sky13
 | `make` | builds every GDS into build/gds and every extracted netlist into build/extracted |
 | `make test` | runs the unit tests and `signoff run signoff/cdac7.toml` |
 
-`make test` fails when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR. `make study` rewrites the thesis study and its plot from the behavioural model, with matplotlib from the registry, in about two minutes. `make sizing` runs the characterisation benches with `signoff sim` and rewrites cells/sizing.json, doc/sizing.md and cells/cdac7_strip.spice, in about eight minutes. CI runs `bash .ci/run`, which installs the Debian packages it needs, checks for the tools above, prints signoff/pending, and calls both commands.
+`make test` fails when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR. `make study` rewrites the thesis study and its plot from the behavioural model, with matplotlib from the registry, in about two minutes. `make sizing` runs the characterisation benches with `signoff sim` and rewrites cells/sizing.json, doc/sizing.md and the sized schematics, in about eight minutes. signoff/crossings.toml adds the crossing corners of the specification's range (ss at 0 C, ff at 85 C, skewed passives, sf and fs) for runs with `signoff sim` outside CI. CI runs `bash .ci/run`, which installs the Debian packages it needs, checks for the tools above, prints signoff/pending, and calls both commands.
 
 ## Sign-off
 
@@ -64,11 +67,12 @@ rsync -rl --exclude pending ../shared/lock/ .
 | shimtile/hand.py | hand figures that simulated figures are compared with |
 | shimtile/model.py | behavioural model of the DAC in its SAR loop: bit gains, transitions, DNL, INL and the MSB figure |
 | shimtile/sizing.py | unit, switch and driver sizing from the kit, the limits and the characterisation benches, and the hand energy count |
+| shimtile/floorplan.py | the arrangement of cdac7: the array above the strip, a wiring channel and one guard ring, which the sizing and the block share |
 | shimtile/pending.py | the check of the project's rows in signoff/pending |
 | shimtile/build.py | the list of signoff cells and the GDS writer |
 | cells/ | schematics, one SPICE subcircuit for each cell; the array schematics are written by cells/carray7_spice.py from the unit counts, and the strip's by cells/cdac7_strip_spice.py from the sizing |
 | benches/ | ngspice benches run by signoff, and studies/ with their own runners |
-| signoff/ | cdac7.toml, the locked limits and the pending list |
+| signoff/ | cdac7.toml, crossings.toml (crossing corners for signoff sim), the locked limits and the pending list |
 | tests/ | pytest cases, tests/cases (the project's own test inputs) and tests/faults (planted faults that signoff applies to a copy) |
 | doc/ | design review table (design_review.rst), sampling switch, capacitor array, thesis study with its DNL and INL plot, sizing |
 

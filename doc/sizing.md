@@ -1,8 +1,8 @@
 # Sizing
 
-This file is written by shimtile/sizing.py (`make sizing`). Edit the generator, not this file. Every figure comes from `python3 -m shimtile.sizing measure`, which runs the benches switch, hold and driver with `signoff sim` on the extracted cells at every corner of the limits file and switch_bodies on the schematic, followed by `python3 -m shimtile.sizing`, which reads cells/sizing_measured.json and writes cells/sizing.json and this file.
+This file is written by shimtile/sizing.py (`make sizing`). Edit the generator, not this file. Every figure comes from `python3 -m shimtile.sizing measure`, which runs the benches switch_lvt, hold_lvt and driver with `signoff sim` on the extracted cells at every corner of the limits file, and switch_lvt and hold_lvt at the crossings of signoff/crossings.toml, followed by `python3 -m shimtile.sizing`, which reads cells/sizing_measured.json and writes cells/sizing.json and this file.
 
-The sizing sets the unit capacitor, the sampling switch and the seven bottom-plate drivers of cdac7. Until the block is extracted it allows 10% of 64 Cu for the top-plate wiring and 5% of each bit for its bottom plate and routing, and it uses 80% of each time bound. Capacitances for tracking and settling are taken at the high passive corner.
+The sizing sets the unit capacitor, the sampling switch and the seven bottom-plate drivers of cdac7. Until the block is extracted it allows 10% of 64 Cu for the top-plate wiring and 5% of each bit for its bottom plate and routing, and it uses 80% of each time bound. The drivers are sized on the high passive corner. The switch is sized and its pedestal judged at every CI corner and at the slow and cold crossing (ss, 1.62 V, 0 C), each with its own passives.
 
 ## Unit capacitor
 
@@ -11,7 +11,7 @@ The sizing sets the unit capacitor, the sampling switch and the seven bottom-pla
 | kT/C | sqrt(kT / (64 Cu)) under 0.5 LSB at 1.62 V and 85 C, so Cu of at least 1.93 aF | none: every plate holds more |
 | matching | MSB figure within 0.5 LSB in 90% of 40 fixed-seed samples, kit MIM mismatch | 0.1 um |
 | drawing | capm.1 | 1.0 um |
-| area | cap_area of at least 0.4 | no size in the sweep |
+| area | cap_area of at least 0.4 | 5.55 um |
 
 The matching bound is a yield bound, not a 3 sigma bound. A side passes when at least 90% of 40 fixed-seed mismatch samples of the behavioural model keep the larger |DNL| of codes 63 and 64 within 0.5 LSB. MSB yield by plate side:
 
@@ -25,41 +25,33 @@ The matching bound is a yield bound, not a 3 sigma bound. A side passes when at 
 | 0.75 | 1.000 |
 | 1.0 | 1.000 |
 
-The area sweep draws the array as 11 x 11 plates at one pitch of W + 1.48 um (capm.2b and two capm.3 rims), inside a guard margin, over one strip that holds the switch, its buffer and every driver. The strip is drawn with the project's generators at the sizes that each point needs, with switch and driver fingers of 2.5 / 2, 5 / 2, 10 / 4, 10 / 8 um and driver time constants of 0.15, 0.25, 0.4, 0.6, 0.824 ns, whichever gives the higher ratio among those that hold the pedestal at every corner. Wider drivers leave the switch more of the tracking budget. The last column gives the largest pedestal over the CI corners and its corner, and NOT MET where it is above the row.
+The area sweep draws, at every unit size, the array with the carray7 generator and the strip of switch, buffer and seven drivers with the strip generator, and takes the bounding box of the two as shimtile/floorplan.py places them: the array above the strip, a wiring channel between them and one p+ ring around both. The strip is drawn at the sizes that each point needs, with switch and driver fingers of 2.5 / 2, 5 / 2, 10 / 4, 10 / 8 um and driver time constants of 0.15, 0.25, 0.4, 0.6, 0.824 ns, whichever gives the higher ratio among those that hold the pedestal at every corner. Wider drivers leave the switch more of the tracking budget. The last column gives the largest pedestal over the CI corners and its corner, and NOT MET where it is above the row.
 
-| W (um) | Drivers tau (ns) | Switch (um) | Strip (um) | Block (um) | Area (um2) | Ratio | Worst pedestal (LSB) |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| 1.0 | 0.4 | 9.5 in 4 | 56.4 x 12.1 | 56.4 x 40.3 | 2273 | 0.0532 | 1.04 at ff_1v98, NOT MET |
-| 1.25 | 0.15 | 11.4 in 5 | 57.3 x 13.1 | 57.3 x 44.0 | 2519 | 0.0751 | 0.81 at ff_1v98, NOT MET |
-| 1.5 | 0.15 | 15.8 in 6 | 59.9 x 12.6 | 59.9 x 46.3 | 2771 | 0.0982 | 0.80 at ff_1v98, NOT MET |
-| 1.75 | 0.15 | 20.9 in 8 | 62.5 x 12.6 | 62.5 x 49.0 | 3060 | 0.1211 | 0.78 at ff_1v98, NOT MET |
-| 2.0 | 0.4 | 33.2 in 7 | 59.5 x 18.4 | 59.5 x 57.6 | 3424 | 0.1414 | 0.96 at ff_1v98, NOT MET |
-| 2.25 | 0.4 | 41.4 in 8 | 61.2 x 17.7 | 61.2 x 59.6 | 3647 | 0.1680 | 0.95 at ff_1v98, NOT MET |
-| 2.5 | 0.25 | 44.1 in 9 | 63.3 x 18.4 | 63.3 x 63.0 | 3993 | 0.1894 | 0.83 at ff_1v98, NOT MET |
-| 2.75 | 0.4 | 60.4 in 6 | 58.6 x 27.5 | 58.6 x 74.9 | 4389 | 0.2085 | 0.94 at ff_1v98, NOT MET |
-| 3.0 | 0.25 | 62.3 in 6 | 59.0 x 28.1 | 59.0 x 78.3 | 4621 | 0.2356 | 0.81 at ff_1v98, NOT MET |
-| 3.25 | 0.4 | 83.1 in 8 | 60.7 x 28.1 | 60.7 x 81.0 | 4922 | 0.2596 | 0.93 at ff_1v98, NOT MET |
-| 3.5 | 0.25 | 83.7 in 8 | 61.2 x 28.3 | 61.2 x 83.9 | 5134 | 0.2887 | 0.81 at ff_1v98, NOT MET |
-| 3.75 | 0.15 | 88.2 in 9 | 62.9 x 29.4 | 62.9 x 87.8 | 5522 | 0.3081 | 0.74 at ff_1v98, NOT MET |
-| 4.0 | 0.25 | 108.2 in 11 | 64.2 x 31.7 | 64.2 x 92.9 | 5960 | 0.3248 | 0.80 at ff_1v98, NOT MET |
-| 4.25 | 0.25 | 121.6 in 12 | 67.2 x 28.9 | 67.2 x 92.8 | 6236 | 0.3505 | 0.80 at ff_1v98, NOT MET |
-| 4.5 | 0.15 | 125.3 in 13 | 69.3 x 29.7 | 69.3 x 96.4 | 6683 | 0.3666 | 0.74 at ff_1v98, NOT MET |
-| 4.75 | 0.4 | 172.6 in 17 | 72.4 x 28.9 | 72.4 x 98.3 | 7115 | 0.3837 | 0.91 at ff_1v98, NOT MET |
-| 5.0 | 0.25 | 166.6 in 17 | 72.8 x 28.2 | 72.8 x 100.3 | 7303 | 0.4142 | 0.80 at ff_1v98, NOT MET |
-| 5.25 | 0.15 | 169.0 in 17 | 75.8 x 28.5 | 75.8 x 103.4 | 7836 | 0.4256 | 0.73 at ff_1v98, NOT MET |
-| 5.5 | 0.15 | 185.0 in 18 | 77.9 x 30.5 | 77.9 x 108.2 | 8430 | 0.4342 | 0.73 at ff_1v98, NOT MET |
-| 5.75 | 0.15 | 201.8 in 20 | 81.8 x 30.3 | 81.8 x 110.7 | 9057 | 0.4417 | 0.73 at ff_1v98, NOT MET |
-| 6.0 | 0.25 | 237.6 in 24 | 83.5 x 33.4 | 83.5 x 116.5 | 9732 | 0.4476 | 0.79 at ff_1v98, NOT MET |
-| 6.25 | 0.25 | 257.3 in 26 | 86.1 x 31.5 | 86.1 x 117.4 | 10108 | 0.4676 | 0.79 at ff_1v98, NOT MET |
-| 6.5 | 0.25 | 277.8 in 28 | 89.1 x 32.0 | 89.1 x 120.6 | 10749 | 0.4756 | 0.79 at ff_1v98, NOT MET |
-| 6.75 | 0.4 | 342.0 in 34 | 94.3 x 28.8 | 94.3 x 120.2 | 11329 | 0.4866 | 0.90 at ff_1v98, NOT MET |
-| 7.0 | 0.25 | 321.1 in 32 | 94.7 x 27.4 | 94.7 x 121.6 | 11516 | 0.5149 | 0.79 at ff_1v98, NOT MET |
-| 7.25 | 0.25 | 344.1 in 34 | 97.3 x 28.9 | 97.3 x 125.8 | 12237 | 0.5197 | 0.79 at ff_1v98, NOT MET |
-| 7.5 | 0.25 | 367.6 in 37 | 101.6 x 30.4 | 101.6 x 130.0 | 13208 | 0.5153 | 0.79 at ff_1v98, NOT MET |
-| 7.75 | 0.25 | 392.1 in 39 | 105.5 x 30.6 | 105.5 x 133.1 | 14032 | 0.5179 | 0.79 at ff_1v98, NOT MET |
-| 8.0 | 0.25 | 417.3 in 42 | 108.9 x 29.5 | 108.9 x 134.7 | 14666 | 0.5280 | 0.78 at ff_1v98, NOT MET |
+| W (um) | Drivers tau (ns) | Switch (um) | Array (um) | Strip (um) | Block (um) | Area (um2) | Ratio | Worst pedestal (LSB) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 2.5 | 0.25 | 18.1 in 4 | 43.9 x 46.9 | 63.7 x 19.2 | 65.7 x 74.2 | 4875 | 0.1551 | 0.35 at ff_1v98 |
+| 2.75 | 0.25 | 21.6 in 4 | 46.7 x 49.6 | 65.8 x 19.8 | 67.9 x 77.5 | 5259 | 0.1740 | 0.35 at ff_1v98 |
+| 3.0 | 0.25 | 25.3 in 3 | 49.4 x 52.3 | 58.5 x 32.7 | 60.6 x 93.1 | 5642 | 0.1930 | 0.34 at ff_1v98 |
+| 3.25 | 0.15 | 27.1 in 3 | 52.2 x 55.1 | 59.4 x 34.5 | 61.5 x 97.6 | 6000 | 0.2130 | 0.31 at ff_1v98 |
+| 3.5 | 0.4 | 38.6 in 4 | 54.9 x 57.8 | 62.4 x 31.1 | 64.4 x 97.0 | 6252 | 0.2371 | 0.39 at ff_1v98 |
+| 3.75 | 0.25 | 38.4 in 4 | 57.7 x 60.6 | 63.2 x 30.0 | 65.3 x 98.7 | 6446 | 0.2640 | 0.34 at ff_1v98 |
+| 4.0 | 0.15 | 40.0 in 4 | 60.4 x 63.3 | 64.5 x 30.9 | 66.6 x 102.3 | 6812 | 0.2842 | 0.31 at ff_1v98 |
+| 4.25 | 0.25 | 48.6 in 5 | 63.2 x 66.1 | 65.6 x 31.7 | 67.7 x 105.8 | 7159 | 0.3053 | 0.33 at ff_1v98 |
+| 4.5 | 0.4 | 61.9 in 6 | 65.9 x 68.8 | 68.6 x 28.3 | 70.6 x 105.2 | 7432 | 0.3297 | 0.38 at ff_1v98 |
+| 4.75 | 0.4 | 68.6 in 7 | 68.7 x 71.6 | 70.1 x 30.2 | 72.1 x 109.9 | 7926 | 0.3444 | 0.38 at ff_1v98 |
+| 5.0 | 0.25 | 66.1 in 7 | 71.4 x 74.3 | 70.9 x 29.4 | 73.5 x 111.8 | 8218 | 0.3681 | 0.33 at ff_1v98 |
+| 5.25 | 0.15 | 67.0 in 7 | 74.2 x 77.1 | 74.4 x 29.7 | 76.4 x 114.8 | 8777 | 0.3800 | 0.30 at ff_1v98 |
+| 5.5 | 0.25 | 79.3 in 8 | 76.9 x 79.8 | 76.0 x 28.2 | 79.0 x 116.1 | 9175 | 0.3990 | 0.33 at ff_1v98 |
+| 5.55 | 0.25 | 80.7 in 8 | 77.5 x 80.4 | 76.5 x 28.6 | 79.5 x 117.0 | 9311 | 0.4003 | 0.33 at ff_1v98 |
+| 5.6 | 0.25 | 82.1 in 8 | 78.0 x 80.9 | 76.5 x 28.9 | 80.1 x 118.0 | 9449 | 0.4016 | 0.33 at ff_1v98 |
+| 5.65 | 0.15 | 77.1 in 8 | 78.6 x 81.5 | 78.6 x 27.7 | 80.7 x 117.3 | 9464 | 0.4081 | 0.30 at ff_1v98 |
+| 5.7 | 0.15 | 78.4 in 8 | 79.1 x 82.0 | 78.6 x 28.1 | 81.2 x 118.2 | 9597 | 0.4096 | 0.30 at ff_1v98 |
+| 5.75 | 0.15 | 79.7 in 8 | 79.7 x 82.6 | 79.9 x 28.2 | 82.0 x 118.9 | 9746 | 0.4105 | 0.30 at ff_1v98 |
+| 6.0 | 0.15 | 86.5 in 9 | 82.4 x 85.3 | 81.8 x 29.4 | 84.5 x 122.8 | 10376 | 0.4198 | 0.30 at ff_1v98 |
 
-No size in the sweep meets the cap_area row with a switch that holds the pedestal at every corner. The least block that meets the row and tracks has W = 5.0 um, 72.8 x 100.3 um, ratio 0.4142, and Cu = 53.05 fF at the typical corner, and its pedestal misses at tt_1v98 (0.59 LSB), ff_1v98 (0.80 LSB). shimtile/build.py draws the cdac7 cells at this point until a switch that meets both is sized, and signoff/pending lists the miss.
+The least block that meets the row and holds the pedestal at every corner has W = 5.55 um, 79.5 x 117.0 um, ratio 0.4003, and Cu = 64.98 fF at the typical corner. shimtile/build.py draws unitcap_cdac7, carray7_cdac7 and cdac7_strip from cells/sizing.json, and signoff/cdac7.toml lists them.
+
+No size in the sweep reaches the stretch ratio of 0.60. The highest that holds the pedestal is 0.4198.
 
 ## Time constants
 
@@ -74,46 +66,44 @@ The figures are those of the point named above. Switch and drivers together stay
 
 ## Sampling switch
 
-Each corner is judged at the drawn switch width with its own time constant, from its own peak on-resistance and its own passives. The pedestal is the product of pedestal and time constant, measured on tgate_w10, over that time constant. The widest switch that holds 0.5 LSB at a corner is the product limit at that corner's time constant, solved for the width.
+Each corner is judged at the drawn switch width with its own time constant, from its own peak on-resistance and its own passives. The pedestal is the product of pedestal and time constant, measured on tgate_lvt_w10, over that time constant. The widest switch that holds 0.5 LSB at a corner is the product limit at that corner's time constant, solved for the width.
 
 | Corner | Peak Ron at 10 um (ohm) | Pedestal x tau (mV ns) | Tau at the drawn width (ns) | Pedestal (LSB) | Widest switch for the pedestal (um) |
 | --- | --- | --- | --- | --- | --- |
-| tt | 1788 | 2.19 | 0.401 | 0.39 | 215 |
-| tt_1v62 | 5320 | 2.46 | 1.192 | 0.16 | 511 |
-| tt_1v98 | 901 | 1.83 | 0.202 | 0.59 | 142 |
-| ss_1v62 | 3665 | 2.45 | 0.950 | 0.20 | 409 |
-| ss_1v98 | 942 | 1.72 | 0.244 | 0.45 | 183 |
-| ff_1v62 | 4275 | 1.94 | 0.822 | 0.19 | 446 |
-| ff_1v98 | 723 | 1.71 | 0.139 | 0.80 | 105 |
+| tt | 799 | 1.16 | 0.453 | 0.18 | 222 |
+| tt_1v62 | 1098 | 0.70 | 0.622 | 0.09 | 454 |
+| tt_1v98 | 630 | 1.31 | 0.357 | 0.24 | 170 |
+| ss_1v62 | 1343 | 0.93 | 0.877 | 0.08 | 481 |
+| ss_1v98 | 788 | 1.36 | 0.514 | 0.17 | 236 |
+| ff_1v62 | 853 | 0.66 | 0.416 | 0.13 | 321 |
+| ff_1v98 | 510 | 1.25 | 0.248 | 0.33 | 124 |
+| ss_1v62_0c | 1826 | 0.29 | 1.192 | 0.02 | 2115 |
 
-The slowest CI corner for tracking, with its own load, is tt_1v62.
-The switch is 166.6 um in 17 fingers of 10.0 um.
+The slowest case for tracking, each with its own load and the slow and cold crossing included, is ss_1v62_0c.
+The switch is 80.7 um in 8 fingers of 10.0 um.
 
 At the crossings the same switch has these time constants, and tracking would need these widths:
 
 | Crossing | Peak Ron at 10 um (ohm) | Tau at the drawn width (ns) | Width for tracking (um) |
 | --- | --- | --- | --- |
-| ss_1v62_0c | 27157 | 7.040 | 983 |
-| ff_1v62_85c | 1254 | 0.241 | 34 |
-| ff_1v98_85c | 541 | 0.104 | 15 |
-| ss_1v62_0c, bodies at vin, schematic | 2652 |  | 96 |
+| ss_1v62_0c | 1826 | 1.192 | 81 |
+| ff_1v62_85c | 806 | 0.393 | 27 |
+| ff_1v98_85c | 543 | 0.265 | 18 |
 
 The product limit is 0.5 LSB times the corner's own time constant at the drawn width:
 
 | Corner | Product (mV ns) | Limit (mV ns) | Reserve (mV ns) |  |
 | --- | --- | --- | --- | --- |
-| tt | 2.19 | 2.82 | 0.63 | met |
-| tt_1v62 | 2.46 | 7.55 | 5.09 | met |
-| tt_1v98 | 1.83 | 1.56 | -0.27 | NOT MET |
-| ss_1v62 | 2.45 | 6.01 | 3.57 | met |
-| ss_1v98 | 1.72 | 1.89 | 0.17 | met |
-| ff_1v62 | 1.94 | 5.20 | 3.26 | met |
-| ff_1v98 | 1.71 | 1.07 | -0.63 | NOT MET |
-| ss_1v62_0c (crossing) | 18.76 | 44.55 | 25.79 | met |
-| ff_1v62_85c (crossing) | 1.00 | 1.52 | 0.53 | met |
-| ff_1v98_85c (crossing) | 1.15 | 0.80 | -0.35 | NOT MET |
-
-The reserve is negative at tt_1v98, ff_1v98, ff_1v98_85c (crossing). Nothing was widened to hide it.
+| tt | 1.16 | 3.18 | 2.03 | met |
+| tt_1v62 | 0.70 | 3.94 | 3.24 | met |
+| tt_1v98 | 1.31 | 2.76 | 1.45 | met |
+| ss_1v62 | 0.93 | 5.55 | 4.62 | met |
+| ss_1v98 | 1.36 | 3.98 | 2.62 | met |
+| ff_1v62 | 0.66 | 2.63 | 1.97 | met |
+| ff_1v98 | 1.25 | 1.92 | 0.67 | met |
+| ss_1v62_0c | 0.29 | 7.55 | 7.26 | met |
+| ff_1v62_85c (crossing) | 0.76 | 2.49 | 1.73 | met |
+| ff_1v98_85c (crossing) | 1.15 | 2.05 | 0.90 | met |
 
 ## Bottom-plate drivers
 
@@ -121,16 +111,16 @@ Each output stage is sized on its whole bit, with the pull-down and pull-up resi
 
 | Bit | Output nfet (um) | Output pfet (um) | Fingers | First stage n / p (um) |
 | --- | --- | --- | --- | --- |
-| 0 | 0.42 | 0.55 | 1 | 0.42 / 0.84 |
-| 1 | 0.42 | 1.095 | 1 | 0.42 / 0.84 |
-| 2 | 0.595 | 2.185 | 1 | 0.42 / 0.84 |
-| 3 | 1.185 | 4.37 | 1 | 0.42 / 0.84 |
-| 4 | 2.37 | 8.74 | 1 | 0.595 / 1.19 |
-| 5 | 4.74 | 17.48 | 2 | 1.185 / 2.37 |
-| 6 | 9.48 | 34.96 | 4 | 2.37 / 4.74 |
+| 0 | 0.42 | 0.67 | 1 | 0.42 / 0.84 |
+| 1 | 0.42 | 1.335 | 1 | 0.42 / 0.84 |
+| 2 | 0.725 | 2.67 | 1 | 0.42 / 0.84 |
+| 3 | 1.45 | 5.335 | 1 | 0.42 / 0.84 |
+| 4 | 2.895 | 10.665 | 1 | 0.725 / 1.45 |
+| 5 | 5.79 | 21.33 | 3 | 1.45 / 2.9 |
+| 6 | 11.575 | 42.675 | 5 | 2.895 / 5.79 |
 
 ## Hand energy
 
 vref times the charge into the plates on vref, counted step by step from the start of one tracking phase to the next with the same input, for 16 inputs across the range. Equation 4.7 of the thesis is to be read with C = Cu / 2.
 
-The mean is 36.86 Cu vref^2, which is 6.334 pJ at vref = 1.8 V.
+The mean is 36.86 Cu vref^2, which is 7.759 pJ at vref = 1.8 V.

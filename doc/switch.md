@@ -37,7 +37,7 @@ The bench `switch_bodies` (benches/switch_bodies.sp) holds the schematic of tgat
 | --- | --- | --- |
 | schematic, ss, 1.62 V, 0 C | 25348 | 2652 |
 
-The bench `switch_cdac7` (benches/switch_cdac7.sp) makes the same measurements on the extracted tgate_cdac7, the switch at the width that the sizing chose (doc/sizing.md), 166.6 um in 17 fingers with its buffer scaled at a fanout of four.
+The bench `switch_cdac7` (benches/switch_cdac7.sp) makes the same measurements on the extracted tgate_cdac7, the plain switch at the width of the first sizing, 166.6 um in 17 fingers with its buffer scaled at a fanout of four.
 
 | Corner | Peak Ron (ohm) | At vin (V) | ng fall (ps) | pg rise (ps) | Hold skew (ps) | ng rise (ps) | pg fall (ps) | Track skew (ps) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -45,24 +45,59 @@ The bench `switch_cdac7` (benches/switch_cdac7.sp) makes the same measurements o
 | ss_1v62 | 208 | 0.890 | 87 | 66 | 17.5 | 86 | 57 | 22.4 |
 | ff_1v98 | 40.3 | 1.210 | 50 | 42 | 8.4 | 53 | 33 | 13.2 |
 
-The bench `switch_lvt` (benches/switch_lvt.sp) makes the same measurements on the extracted tgate_lvt_w10. A negative hold skew means that ng crosses half supply before pg.
+The bench `switch_lvt` (benches/switch_lvt.sp) makes the same measurements on the extracted tgate_lvt_w10, at every corner of the limits and at the crossings of signoff/crossings.toml. A negative hold skew means that ng crosses half supply before pg.
 
 | Corner | Peak Ron (ohm) | At vin (V) | Ron at 0.1 V (ohm) | ng fall (ps) | pg rise (ps) | Hold skew (ps) | ng rise (ps) | pg fall (ps) | Track skew (ps) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 799 | 1.140 | 78.0 | 54 | 38 | -8.1 | 51 | 31 | 24.2 |
 | tt_1v62 | 1098 | 0.970 | 86.9 | 62 | 44 | +0.2 | 58 | 36 | 28.8 |
+| tt_1v98 | 630 | 1.310 | 72.5 | 49 | 34 | -12.4 | 46 | 28 | 21.5 |
 | ss_1v62 | 1343 | 0.965 | 116.3 | 71 | 51 | -3.2 | 69 | 44 | 30.6 |
+| ss_1v98 | 788 | 1.305 | 96.0 | 57 | 40 | -12.5 | 55 | 34 | 24.2 |
+| ff_1v62 | 853 | 1.000 | 71.4 | 57 | 40 | -1.9 | 52 | 33 | 26.2 |
 | ff_1v98 | 510 | 1.345 | 60.4 | 46 | 31 | -14.2 | 42 | 26 | 19.7 |
-| ss, 1.62 V, 0 C (crossing) | 1826 | 0.900 | 89.1 | 66 | 47 | +13.6 | 63 | 37 | 38.2 |
+| ss, 1.62 V, 0 C | 1826 | 0.900 | 89.1 | 66 | 47 | +13.6 | 63 | 37 | 38.2 |
+| ff, 1.62 V, 85 C | 806 | 1.070 | 91.4 | 61 | 45 | -9.6 | 60 | 38 | 23.8 |
+| sf, 1.62 V, 0 C | 1378 | 1.005 | 75.3 | 69 | 45 | +8.8 | 60 | 34 | 37.8 |
+| sf, 1.62 V, 85 C | 1096 | 1.070 | 97.5 | 68 | 47 | -5.9 | 64 | 39 | 30.4 |
+| fs, 1.62 V, 0 C | 1068 | 0.895 | 84.8 | 59 | 42 | -1.6 | 55 | 37 | 24.7 |
+| fs, 1.62 V, 85 C | 975 | 0.960 | 109.4 | 66 | 48 | -9.9 | 65 | 44 | 23.1 |
 
-The hold skew is under 20 ps and every gate edge under 75 ps at all four, so the low-threshold gate meets DR11 and DR16, the slow and cold crossing included. The pass gate was set equal to the first inverter by the skew: a narrower pass gate delays ng at ss_1v62 far more than at ff_1v98, because it passes the rising edge of t1 slowly at 1.62 V. The pg edges are faster than the ng edges although pg carries more gate area, since at vin = 0.9 V the long pfets hold channel charge over only part of the swing. The track skew of up to 38 ps is on the edge that opens the switch, where no charge is held.
+The hold skew is under 15 ps and every gate edge under 75 ps at every corner and crossing, so the low-threshold gate meets DR11 and DR16, the slow and cold crossing included. Its peak on-resistance at ss, 1.62 V, 0 C is 1.83 kOhm, against 27 kOhm for the plain gate, and sf at 1.62 V and 0 C is the next slowest case at 1.38 kOhm. The pass gate was set equal to the first inverter by the skew: a narrower pass gate delays ng at ss_1v62 far more than at ff_1v98, because it passes the rising edge of t1 slowly at 1.62 V. The pg edges are faster than the ng edges although pg carries more gate area, since at vin = 0.9 V the long pfets hold channel charge over only part of the swing. The track skew of up to 38 ps is on the edge that opens the switch, where no charge is held.
 
 The sizing takes the switch's resistance as that of tgate_w10 scaled inversely with width, which gives 5320 x 10 / 166.6 = 319 ohm at tt_1v62. The extracted tgate_cdac7 reads 293 ohm, 8% lower, so the scaling holds to within the sizing's margin.
 
+## Hold droop
+
+The bench `droop_lvt` (benches/droop_lvt.sp) holds the top plate of tgate_lvt_w10 on 2.5 pF, near the top plate of the block, at one rail while vin swings to the other rail 1 ns after the hold, and reports how far the top plate moves in the following 35 ns, the length of seven 5 ns bit steps. The bench `droop` does the same on the plain tgate_w10. The leak is the subthreshold current of the off switch and scales with the switch width over the top-plate capacitance.
+
+| Case | Top at vdd, vin at 0 (mV) | Top at 0, vin at vdd (mV) | LSB (mV) |
+| --- | --- | --- | --- |
+| tgate_lvt_w10, ff, 1.62 V, 85 C | 29.8 | 40.7 | 12.7 |
+| tgate_lvt_w10, ff, 1.98 V, 85 C | 33.9 | 48.3 | 15.5 |
+| tgate_w10, ff, 1.62 V, 85 C | 2.9 | 3.1 | 12.7 |
+| tgate_w10, ff, 1.98 V, 85 C | 5.7 | 6.3 | 15.5 |
+| tgate_lvt_w10, ff_1v62 (0 C) | 1.5 | 1.6 | 12.7 |
+| tgate_lvt_w10, tt | 0.5 | 0.6 | 14.1 |
+
+The low-threshold gate leaks about ten times more than the plain gate. Scaled to the sized switch of 80.7 um on the block's 64 Cu at low passives (about 3.6 pF with the wiring allowance), the droop over a conversion at ff, 1.98 V, 85 C would be near 270 mV, about 17 LSB, and at ff_1v62 at 0 C near 9 mV, about 0.7 LSB. The droop is a crossing case, listed in signoff/pending (crossings:ff_85c), and the block's own benches will measure it.
+
+## Sized switch on an ideal array
+
+The bench `track_ideal` (benches/track_ideal.sp) runs the extracted cdac7_strip, the switch, buffer and drivers at the sized point (doc/sizing.md, an 80.7 um low-threshold switch), on an ideal array of the block's weights with Cu as a parameter and 10 % of 64 Cu on the top plate. The MSB driver holds its plate at vref while tracking. At seven inputs from 2 to 98 % of vdd it tracks for 10 ns from the far rail and again for long, opens the switch, and reports the larger of the held difference and |top - vin| at 10 ns, and the pedestal of the long run.
+
+| Corner | Cu (fF) | Worst tracking error (LSB) | Worst pedestal (LSB) |
+| --- | --- | --- | --- |
+| ss, 1.62 V, 0 C | 74.9 (high passives) | 0.0004 | 0.086 |
+| tt_1v62 | 65.0 | 0.0004 | 0.195 |
+
+Both figures stay well under 0.5 LSB at the slow and cold crossing. The tracking error is far below the sizing's bound because the sizing takes the peak on-resistance over the whole step, while the large part of a step from the far rail passes at a much lower resistance. With Cu raised to 300 fF the same bench reads 3.8 LSB, which shows that the bench does see a slow switch.
+
 ## Findings
 
-The hold skew is under 20 ps at ss_1v62 and ff_1v98, as design review DR11 asks. The ng edges are 103 to 118 ps at the 1.62 V corners, slower than the "about 100 ps" that DR11 gives. At the slow and cold crossing the hold skew is 36 ps. Both misses are recorded in the project's design review table. The sized switch meets both figures at ss_1v62 and ff_1v98, with ng edges under 90 ps and a hold skew under 18 ps, because its first stages drive its final inverters at a fanout of four.
+For the plain tgate_w10 the hold skew is under 20 ps at ss_1v62 and ff_1v98, as design review DR11 asks. Its ng edges are 103 to 118 ps at the 1.62 V corners, slower than the "about 100 ps" that DR11 gives. At the slow and cold crossing the hold skew is 36 ps. Both misses are recorded in the project's design review table. The plain tgate_cdac7 meets both figures at ss_1v62 and ff_1v98, with ng edges under 90 ps and a hold skew under 18 ps, because its first stages drive its final inverters at a fanout of four.
 
-At ss, 1.62 V, 0 C the 10 um gate peaks at 27 kOhm, which is about 30 times the 900 ohm that the tracking budget allows on 2 pF. Tying the bodies to the input lowers the peak by a factor of 9.6, to 2.65 kOhm.
+At ss, 1.62 V, 0 C the plain 10 um gate peaks at 27 kOhm, which is about 30 times the 900 ohm that the tracking budget allows on 2 pF. Tying the bodies to the input lowers the peak by a factor of 9.6, to 2.65 kOhm, which the low-threshold gate beats with its bodies at the rails (1.83 kOhm).
 
 ## Hand check
 
@@ -89,10 +124,17 @@ signoff sim signoff/cdac7.toml switch --corner ss_1v62
 signoff sim signoff/cdac7.toml switch --corner ff_1v98
 signoff sim signoff/cdac7.toml switch --corner ss_1v62 --at temp=0
 signoff sim signoff/cdac7.toml switch_bodies --corner ss_1v62 --at temp=0 --schematic
-signoff sim signoff/cdac7.toml switch_lvt --corner tt_1v62
-signoff sim signoff/cdac7.toml switch_lvt --corner ss_1v62
-signoff sim signoff/cdac7.toml switch_lvt --corner ff_1v98
-signoff sim signoff/cdac7.toml switch_lvt --corner ss_1v62 --at temp=0
+signoff sim signoff/cdac7.toml switch_lvt --corner CORNER              (each corner of the limits)
+signoff sim signoff/crossings.toml switch_lvt --corner CROSSING        (ss_1v62_0c, ff_1v62_85c, sf_1v62_0c, sf_1v62_85c, fs_1v62_0c, fs_1v62_85c)
+signoff sim signoff/crossings.toml droop_lvt --corner ff_1v62_85c
+signoff sim signoff/crossings.toml droop_lvt --corner ff_1v98_85c
+signoff sim signoff/crossings.toml droop --corner ff_1v62_85c
+signoff sim signoff/crossings.toml droop --corner ff_1v98_85c
+signoff sim signoff/cdac7.toml droop_lvt --corner ff_1v62
+signoff sim signoff/cdac7.toml droop_lvt --corner tt
+signoff sim signoff/crossings.toml track_ideal --corner ss_1v62_0c --at cu=74.888f
+signoff sim signoff/cdac7.toml track_ideal --corner tt_1v62 --at cu=64.98f
+signoff sim signoff/crossings.toml track_ideal --corner ss_1v62_0c --at cu=300f
 signoff sim signoff/cdac7.toml switch_cdac7 --corner tt_1v62
 signoff sim signoff/cdac7.toml switch_cdac7 --corner ss_1v62
 signoff sim signoff/cdac7.toml switch_cdac7 --corner ff_1v98
