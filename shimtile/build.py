@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from shimtile import tech
-from shimtile.cells import bpdrv, carray7, guardring, strip, tgate, unitcap
+from shimtile.cells import bpdrv, carray7, cdac7, guardring, strip, tgate, unitcap
 from shimtile.draw import Drawing, RuleError, new_layout, to_dbu
 
 
@@ -71,7 +71,7 @@ def sized_unit(layout, name):
 
 
 def sized_array(layout, name):
-    return carray7.draw(layout, sized()["side_um"], name)
+    return cdac7.array(layout, sized()["side_um"], name)
 
 
 # the plain-gate switch and drivers of the first sizing, kept as library cells
@@ -88,6 +88,10 @@ def sized_strip(layout, name):
     point = sized()
     return strip.draw(layout, name, point["switch_w_um"], point["switch_nf"], point["finger_um"], point["drivers"],
                       point["first_stages"], point["stage_um"], point["pass_gate_um"])
+
+
+def sized_block(layout, name):
+    return cdac7.draw(layout, name, sized_array(layout, "carray7_cdac7"), sized_strip(layout, "cdac7_strip"))
 
 
 # every cell that signoff/cdac7.toml lists, by name
@@ -111,6 +115,7 @@ CELLS = {
     "carray7_cdac7": sized_array,
     "carray7_4p3": lambda layout, name: carray7.draw(layout, 4.3, name),
     "carray7_2p5": lambda layout, name: carray7.draw(layout, 2.5, name),
+    "cdac7": sized_block,
 }
 
 

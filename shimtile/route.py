@@ -225,8 +225,16 @@ def _via1(plan, net, x, y, width=None):
     plan.add("met2", net, x - pad_x, y - pad_y, x + pad_x, y + pad_y)
 
 
-def _bottom_plates(plan):
-    """Via2 drops, met2 tracks, one met1 bus for each bit under the bottom ring row, and the port stubs."""
+def default_gaps():
+    """The column gaps right of columns -4 to 2, bit order from the left, one port to a gap."""
+    return {net: (index - place.CORE, 0) for index, net in enumerate(BITS)}
+
+
+def _bottom_plates(plan, gaps):
+    """Via2 drops, met2 tracks, one met1 bus for each bit under the bottom ring row, and the port stubs.
+
+    gaps gives each bit's port as the column whose right gap holds it and a shift in dbu from the gap's centre.
+    """
     g = plan.grid
     for column in range(-place.RING, place.RING + 1):
         _tracks(plan, column)
@@ -254,13 +262,14 @@ def _bottom_plates(plan):
         half = r("m2.1") // 2
         plan.add("met2", net, x - half, bottom, x + half, max(tops))
 
-    # ports in the column gaps right of columns -4 to 2, bit order from the left
+    # ports in column gaps
     stub = r("via.1a") + 2 * r("m2.4")
     gap_centre = g.plate.right + (g.pitch_x - g.plate.width()) // 2
-    for index, net in enumerate(BITS):
+    for net in BITS:
         if not ends[net]:
             raise RouteError(net, "no plate of this bit drops to a track")
-        x = (index - place.CORE) * g.pitch_x + gap_centre
+        column, shift = gaps[net]
+        x = column * g.pitch_x + gap_centre + shift
         _via1(plan, net, x, buses[net], stub)
         y = buses[net] + r("via.1a") // 2 + r("m2.5")
         plan.add("met2", net, x - stub // 2, plan.edge, x + stub // 2, y)
@@ -358,10 +367,10 @@ def _connected(plan, blocked):
             raise RouteError(VSS, f"the cover at {site} has no met4 path to the dummy ring")
 
 
-def route(placed, w):
+def route(placed, w, gaps=None):
     """The bottom-plate tracks, buses and ports, and the top-plate mesh, for a placement of w um units."""
     plan = Plan(grid(w), units(placed))
-    _bottom_plates(plan)
+    _bottom_plates(plan, gaps or default_gaps())
     blocked = _top_plates(plan)
     _connected(plan, blocked)
 

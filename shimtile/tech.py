@@ -21,6 +21,8 @@ LAYERS = {
     "met3": (70, 20),
     "via3": (70, 44),
     "met4": (71, 20),
+    "via4": (71, 44),
+    "met5": (72, 20),
     "capm": (89, 44),
     "nsdm": (93, 44),
     "psdm": (94, 20),
@@ -70,6 +72,13 @@ _RULES = [
     Rule("m4.3", 0.065, "met4 enclosure of via3"),
     Rule("m4.4a", 0.24, "met4 area, um2"),
     Rule("m4.5b", 0.4, "met4 spacing to met4 wider than 3 um"),
+    Rule("via4.1", 0.8, "via4 size"),
+    Rule("via4.2", 0.8, "via4 spacing"),
+    Rule("via4.4", 0.19, "met4 enclosure of via4"),
+    Rule("m5.1", 1.6, "met5 width"),
+    Rule("m5.2", 1.6, "met5 spacing"),
+    Rule("m5.3", 0.31, "met5 enclosure of via4"),
+    Rule("m5.4", 4.0, "met5 area, um2"),
 
     # wells, taps and implants
     Rule("nwell.1", 0.84, "nwell width"),
@@ -155,6 +164,7 @@ MIN_WIDTH = {
     "capm": "capm.1",
     "met3": "m3.1",
     "met4": "m4.1",
+    "met5": "m5.1",
     "met1": "m1.1",
     "met2": "m2.1",
     "poly": "poly.1a",
@@ -175,6 +185,7 @@ CUTS = {
     "via": ("via.1a", "via.2"),
     "via2": ("via2.1a", "via2.2"),
     "via3": ("via3.1", "via3.2"),
+    "via4": ("via4.1", "via4.2"),
 }
 
 

@@ -47,10 +47,14 @@ def guard(drawing, plan):
     return outer.bottom - guardring.ring_extent("p", width)
 
 
-def draw(layout, w, name=None):
-    """The 7-bit array of w um units on an 11 x 11 common-centroid grid inside a p+ guard ring."""
+def draw(layout, w, name=None, gaps=None):
+    """The 7-bit array of w um units on an 11 x 11 common-centroid grid inside a p+ guard ring.
+
+    gaps places the bit ports as route.route takes them. The route plan is kept on the drawing, for the
+    block that wires to the ports.
+    """
     placed = place.placement()
-    plan = route.route(placed, w)
+    plan = route.route(placed, w, gaps)
     g = plan.grid
     drawing = Drawing(layout, name or name_for(w))
     unit = draw_unit(layout, g, f"{drawing.cell.name}_unit")
@@ -68,4 +72,5 @@ def draw(layout, w, name=None):
         end = db.Box(stub.left, bottom, stub.right, bottom + stub.width())
         drawing.box("met2", stub.left, bottom, stub.right, stub.top)
         drawing.pin("met2", net, end)
+    drawing.plan = plan
     return drawing

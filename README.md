@@ -25,11 +25,14 @@ Every layout is drawn by the project's own generators on the 5 nm grid. No kit P
 | cdac7_strip | the low-threshold switch with its buffer and the seven drivers in one pair of rows and rings, at the sized widths, switch at the vin end and drivers in bit order from bit 0 | vin, top, sample, d0 to d6, b0 to b6, vref, vdd, vss |
 | carray7_4p3 | the 7-bit common-centroid array of 4.3 um units, 9 x 9 core in a ring of dummies, inside a p+ guard ring (doc/array.md) | top, b6 to b0, vss |
 | carray7_2p5 | the same array of 2.5 um units | top, b6 to b0, vss |
-| carray7_cdac7 | the same array at the unit size that the sizing chose | top, b6 to b0, vss |
+| carray7_cdac7 | the same array at the unit size that the sizing chose, its ports in the gaps right of columns 0 to 4 so that they stand over the strip's drivers | top, b6 to b0, vss |
+| cdac7 | the block: carray7_cdac7 above cdac7_strip, placed by shimtile/floorplan.py with the wiring channel between them, inside one p+ ring tied to vss | vin, top, sample, d6 to d0, vref, vdd, vss |
 
 The top plate (capm, through a via3 array to met4) is the `top` port and the met3 bottom plate is `bot`. The p+ ring is tied to vss and the n+ ring to vdd, both on met1. In the transistor cells every pfet sits in an nwell inside an n+ ring, and the whole cell inside a p+ ring. `sample` = 1 tracks vin onto top, and `d` = 1 puts the driver's output at vref. The switch is characterised in doc/switch.md. The cells unitcap_cdac7, carray7_cdac7 and cdac7_strip are drawn from cells/sizing.json, which `make sizing` writes. The schematics of carray7_cdac7 and cdac7_strip are written from the same file by cells/carray7_spice.py and cells/cdac7_strip_spice.py, which `make sizing` runs last, and that of unitcap_cdac7 follows it by hand, so LVS fails when the sizing moves and a schematic does not.
 
 The sampling gate of cdac7 is built from the low-threshold forms of the 1.8 V devices, nfet_01v8_lvt and pfet_01v8_lvt, because a gate of nfet_01v8 and pfet_01v8 cannot meet tracking and pedestal together at ss, 1.62 V, 0 C, which the specification's range includes. Every other device stays nfet_01v8 or pfet_01v8. In cdac7_strip the driver outputs are named b0 to b6 after the bottom plates they drive.
+
+In cdac7 each bit leaves the array by its met2 port, drops to a channel track of its own (b0 lowest, at the met3 pitch), runs along it on met3 and goes down its driver's met3 strap, so no bit wire crosses another. The top node leaves a cover of column -4 by via4, because the vss dummies close a met4 ring around the top mesh. It crosses the dummy ring on met5, runs down the left margin and along the channel on met4, and drops on met3 onto the drain plate of the strip's pfet dummy, at the end of the strip away from the drivers. The top wire keeps at least 12 um from every bit wire, and b0 to b6 are labelled in the top cell for the layout check.
 
 ## Use on a fresh machine
 
@@ -60,7 +63,7 @@ rsync -rl --exclude pending ../shared/lock/ .
 | shimtile/draw.py | boxes, rings, cut arrays, labels and pins on the grid |
 | shimtile/kit.py | MIM constants and transistor model bins read from the kit's model files |
 | shimtile/devices.py | nfet_01v8, pfet_01v8 and their low-threshold forms drawn from diffusion up |
-| shimtile/cells/ | generators: unitcap, guardring, tgate, bpdrv, strip, carray7, and cmos (columns of devices with their rings and wiring) |
+| shimtile/cells/ | generators: unitcap, guardring, tgate, bpdrv, strip, carray7, cdac7, and cmos (columns of devices with their rings and wiring) |
 | shimtile/place.py | common-centroid placer of the array |
 | shimtile/route.py | grid router of the array: plates, bit tracks, top-plate mesh |
 | shimtile/layoutcheck.py | area ratio, centroid error, dummy ring and guard ring of a GDS, from its own connectivity (`python -m shimtile.layoutcheck GDS`) |
