@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from shimtile import build, floorplan, layoutcheck, tech
-from shimtile.cells import cdac7, tgate
+from shimtile.cells import cdac7
 from shimtile.draw import new_layout
 
 
@@ -26,12 +26,11 @@ def test_bounding_box_is_the_floor_plan():
     assert plan.width_um * plan.height_um == pytest.approx(build.sized()["area_um2"], rel=1e-9)
 
 
-def test_ports_and_probes(built):
+def test_ports_and_bit_labels(built):
     layout, cell = built
     found = cdac7.labels(layout, cell)
     assert {net for net, (_, _, box) in found.items() if box is not None} == set(cdac7.PORTS)
-    for net in cdac7.BITS + tgate.PROBES:
-        assert found[net][2] is None, net
+    assert {net for net, (_, _, box) in found.items() if box is None} == set(cdac7.BITS)
 
 
 def test_layout_figures(built):

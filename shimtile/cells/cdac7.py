@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from shimtile import floorplan, place, route, tech
-from shimtile.cells import carray7, guardring, strip, tgate
+from shimtile.cells import carray7, guardring, strip
 from shimtile.draw import Drawing, to_dbu
 from shimtile.draw import rule_dbu as r
 
@@ -68,8 +68,8 @@ def wire_top(drawing, plan, array_cell, strip_cell, channel_y):
 
     The vss dummies close a met4 ring around the top mesh, so top leaves a cover of column -4 by via4
     and crosses the dummy ring on met5, away from the bit buses under the bottom ring row. It runs down
-    the left margin, along the channel on met4 and down on met3 onto the top plate of the strip that
-    lies farthest from the drivers. Returns the cover.
+    the left margin, along the channel on met4 and down on met3 onto the strip's drain plate on top
+    that lies farthest from the drivers. Returns the cover.
     """
     array_plan = array_cell.plan
     g = array_plan.grid
@@ -154,8 +154,4 @@ def draw(layout, name, array_cell, strip_cell):
         layer, _, box = found[net]
         drawing.pin(layer, net, box.moved(*plan.strip_offset))
     drawing.pin("met4", "top", cover)
-    for net in tgate.PROBES:
-        layer, point, _ = found[net]
-        moved = point + db.Vector(*plan.strip_offset)
-        drawing.label(layer, net, moved.x, moved.y)
     return drawing

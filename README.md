@@ -32,7 +32,7 @@ The top plate (capm, through a via3 array to met4) is the `top` port and the met
 
 The sampling gate of cdac7 is built from the low-threshold forms of the 1.8 V devices, nfet_01v8_lvt and pfet_01v8_lvt, because a gate of nfet_01v8 and pfet_01v8 cannot meet tracking and pedestal together at ss, 1.62 V, 0 C, which the specification's range includes. Every other device stays nfet_01v8 or pfet_01v8. In cdac7_strip the driver outputs are named b0 to b6 after the bottom plates they drive.
 
-In cdac7 each bit leaves the array by its met2 port, drops to a channel track of its own (b0 lowest, at the met3 pitch), runs along it on met3 and goes down its driver's met3 strap, so no bit wire crosses another. The top node leaves a cover of column -4 by via4, because the vss dummies close a met4 ring around the top mesh. It crosses the dummy ring on met5, runs down the left margin and along the channel on met4, and drops on met3 onto the drain plate of the strip's pfet dummy, at the end of the strip away from the drivers. The top wire keeps at least 12 um from every bit wire, and b0 to b6 are labelled in the top cell for the layout check.
+In cdac7 each bit leaves the array by its met2 port, drops to a channel track of its own (b0 lowest, at the met3 pitch), runs along it on met3 and goes down its driver's met3 strap, so no bit wire crosses another. The top node leaves a cover of column -4 by via4, because the vss dummies close a met4 ring around the top mesh. It crosses the dummy ring on met5, runs down the left margin and along the channel on met4, and drops on met3 onto the drain plate of the switch's pfet dummy, which is the plate on top that lies farthest from the drivers. In the channel the top wire keeps at least 12 um from every bit wire. b0 to b6 are labelled in the top cell for the layout check.
 
 ## Use on a fresh machine
 

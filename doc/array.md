@@ -29,7 +29,7 @@ The placement comes from shimtile/place.py and is the same on every run. Site (0
 
 ## Drawing and routing
 
-Every site has one pitch, W + 1.48 um across (the 1.2 um plate gap that capm.2b and Magic's capm.11 set, and two capm.3 rims) and W + 1.745 um up, because each met3 plate is widened on its lower side to land a via2 outside its capm (capm.8). The plate drops by that via2 to a met2 track under its own column. The tracks run under the plates, cross the gaps between rows at right angles, and reach one met1 bus per bit under the bottom ring row, from which each bit leaves by one met2 port in a column gap. There are no met3 straps between plates. Off column 0 a column carries at most three bit tracks, and column 0 carries four.
+Every site has one pitch, W + 1.48 um across (the 1.2 um plate gap that capm.2b and Magic's capm.11 set, and two capm.3 rims) and W + 1.745 um up, because each met3 plate is widened on its lower side to land a via2 outside its capm (capm.8). The plate drops by that via2 to a met2 track under its own column. The tracks run under the plates, cross the gaps between rows at right angles, and reach one met1 bus per bit under the bottom ring row, from which each bit leaves by one met2 port in a column gap. There are no met3 straps between plates. Off column 0 a column carries at most three bit tracks, and column 0 carries four. carray7_cdac7 places its ports in the gaps right of columns 0 to 4 instead, two to a gap right of columns 1 and 4, so that they stand over the drivers of cdac7_strip in the block.
 
 The top node is the capm plate of each unit, joined by a via3 array to a met4 cover, and the covers are joined into a mesh by arms drawn alike at every site, dummies included. The split LSB is drawn as top, capm of the upper unit, its plate (mid), a short met4 path in the gap beside bit 1 into the capm of the lower unit, and that unit's plate on b0. The termination is top, the upper unit's plate (mid_t) on one met2 track, and the lower unit's capm on vss.
 
