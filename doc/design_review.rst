@@ -3,7 +3,7 @@ Design review table
 
 The findings DR1 to DR17 come from the design review of the cdac7 plan and from the review of the changed plan, and the cases of the second review from the review that followed the first. Each row names the test or signoff item that covers the finding. A row that says "not covered yet" names the part or row of signoff/pending that will cover it.
 
-Built so far: the unit capacitor, the guard rings, the drawn nfet_01v8 and pfet_01v8 and their low-threshold forms, the sampling switch (tgate, plain and low-threshold), the bottom-plate driver (bpdrv), the strip of switch and drivers (cdac7_strip), the common-centroid placer, the grid router and the capacitor array carray7 at two unit sizes with its layout check (doc/array.md), with nineteen cells clean in signoff's drc, lvs and pex, the switch bench described in the sampling switch document (doc/switch.md), the behavioural model with its thesis study (doc/thesis_study.md), and the sizing code (doc/sizing.md).
+Built so far: the unit capacitor, the guard rings, the drawn nfet_01v8 and pfet_01v8 and their low-threshold forms, the sampling switch (tgate, plain and low-threshold), the bottom-plate driver (bpdrv), the strip of switch and drivers (cdac7_strip), the common-centroid placer, the grid router and the capacitor array carray7 at two unit sizes with its layout check (doc/array.md), the block cdac7, with twenty cells clean in signoff's drc, lvs and pex, the linearity bench (doc/linearity.md), the switch bench described in the sampling switch document (doc/switch.md), the behavioural model with its thesis study (doc/thesis_study.md), and the sizing code (doc/sizing.md).
 
 Findings of the design review
 -----------------------------
@@ -32,19 +32,19 @@ Findings of the design review
      - Not covered yet: settle_error_lsb over six steps and a quarter-width driver case (bench:settling).
    * - DR6
      - end codes and the top-plate parasitic break a naive DNL
-     - Partly. The behavioural model takes transitions from the scheme's own code mapping, DNL over codes 1 to 126 with LSB = (T127 - T1) / 126, INL against the line through T1 and T127, and the MSB figure from the worse of codes 63 and 64. tests/test_model.py holds the cases of the finding: ideal weights, alpha = 0.9 and 0.8, an MSB error of 0.50 LSB that passes and of 0.51 LSB that fails on code 64 and not 63, the dropped unit (-1 on codes 64 and 65), unequal errors in both orders, and garbled weight lists. Not covered yet: the transitions bench, which divides by the mean step of its own run (bench:transitions).
+     - Partly. The behavioural model takes transitions from the scheme's own code mapping, DNL over codes 1 to 126 with LSB = (T127 - T1) / 126, INL against the line through T1 and T127, and the MSB figure from the worse of codes 63 and 64. tests/test_model.py holds the cases of the finding: ideal weights, alpha = 0.9 and 0.8, an MSB error of 0.50 LSB that passes and of 0.51 LSB that fails on code 64 and not 63, the dropped unit (-1 on codes 64 and 65), unequal errors in both orders, and garbled weight lists. The linearity bench applies it to the gains of the extracted block at every corner, 0.115 LSB of DNL at most, and 40 mismatch samples all pass the MSB figure (doc/linearity.md). Not covered yet: the transitions bench, which divides by the mean step of its own run (bench:transitions).
    * - DR7
      - faults that change a device count or size fail LVS first
-     - Not covered yet: the dropped-unit and halved-gate patches, which edit generator and schematic together (fault:dropped_msb_unit, fault:halved_gate).
+     - Partly. The patch dropped_msb_unit edits the array generator and the array schematics together, the copy stays clean in DRC and LVS, and spec:dnl catches it at 1 LSB (doc/linearity.md). Not covered yet: the halved-gate patch (fault:halved_gate).
    * - DR8
      - a swap of two mirrored units changes nothing
-     - Covered on the array. tests/test_layoutcheck.py swaps a bit-2 unit at p with a bit-6 unit at q, q not -p, and reads the hand figure (q - p) / 2. The planted fault swapped_units (tests/faults/swapped_units.patch) does the same on carray7 after the placer's checks, and spec:carray7_4p3_centroid catches it at 4.18 um. Not covered yet: spec:centroid on the block (cdac7:spec:centroid).
+     - Covered on the array. tests/test_layoutcheck.py swaps a bit-2 unit at p with a bit-6 unit at q, q not -p, and reads the hand figure (q - p) / 2. The planted fault swapped_units (tests/faults/swapped_units.patch) does the same on carray7 after the placer's checks, and spec:carray7_4p3_centroid catches it at 4.18 um. On the block spec:centroid reads 0 um.
    * - DR9
      - shared met3 plates break the point symmetry
-     - Covered on the array. Every site of carray7 has one pitch, and tests/test_layoutcheck.py reads about 0.32 um for one shared pair at W = 4 um. carray7_4p3 and carray7_2p5 read 0 um (spec:carray7_4p3_centroid, spec:carray7_2p5_centroid). Not covered yet: the block (cdac7:spec:centroid).
+     - Covered on the array. Every site of carray7 has one pitch, and tests/test_layoutcheck.py reads about 0.32 um for one shared pair at W = 4 um. carray7_4p3 and carray7_2p5 read 0 um (spec:carray7_4p3_centroid, spec:carray7_2p5_centroid). On the block spec:centroid reads 0 um.
    * - DR10
      - the area row sets the unit size, and met3 straps would double the block
-     - Partly. tech.py carries capm.11 at Magic's 1.34 um and capm.2b at 1.2 um, and the sizing sweep draws the array at one pitch of W + 1.48 um over one drawn strip of switch and drivers, resized at every point. The least block that meets 0.40 in the sweep has a 5.0 um unit, not the 3.75 um of the finding, because the drawn strip of switch and drivers is wider and taller than the finding assumed (doc/sizing.md). The arrays carray7_4p3 and carray7_2p5 have no met3 straps, and their area ratios equal the hand count (doc/array.md), and the sweep now draws carray7 and the strip with their own generators at every point and places them as the block will be (shimtile/floorplan.py). The least block that meets 0.40 has a 5.55 um unit, not the 3.75 um of the finding, because the strip of switch and drivers is near 29 um tall. Not covered yet: cap_area_ratio on the built block (cdac7:spec:cap_area).
+     - Partly. tech.py carries capm.11 at Magic's 1.34 um and capm.2b at 1.2 um, and the sizing sweep draws the array at one pitch of W + 1.48 um over one drawn strip of switch and drivers, resized at every point. The least block that meets 0.40 in the sweep has a 5.0 um unit, not the 3.75 um of the finding, because the drawn strip of switch and drivers is wider and taller than the finding assumed (doc/sizing.md). The arrays carray7_4p3 and carray7_2p5 have no met3 straps, and their area ratios equal the hand count (doc/array.md), and the sweep now draws carray7 and the strip with their own generators at every point and places them as the block will be (shimtile/floorplan.py). The least block that meets 0.40 has a 5.55 um unit, not the 3.75 um of the finding, because the strip of switch and drivers is near 29 um tall. On the built block layoutcheck reads a cap_area_ratio of 0.4003, equal to the sizing's figure, and the row cap_area holds.
    * - DR11
      - the pedestal depends on the edge at the sample port
      - Partly. The tgate buffers sample and drives both gates and both dummies from matched final stages. On the block's low-threshold gate (tgate_lvt_w10) the switch bench measures hold skews under 15 ps and gate edges under 75 ps at every corner and crossing (doc/switch.md). The plain tgate_w10 misses, with an ng edge of 118 ps at ss_1v62 and a hold skew of 36 ps at ss, 1.62 V, 0 C. Not covered yet: the pedestal bench at fall times of 20 ps and 1 ns on the block (bench:pedestal).
@@ -53,13 +53,13 @@ Findings of the design review
      - Partly. The sizing's hand count is tested on a two-bit array worked by hand, and over 16 inputs on cdac7 it gives 36.86 Cu vref^2 with the return to the tracking state, beside the 36.8 of the finding. Not covered yet: energy_pj against hand_pj (bench:energy).
    * - DR13
      - bit wiring over a met3 top-node sheet breaks the MSB transition after extraction
-     - The sheet is not drawn. The bench array on the extracted carray7_4p3 reads every bit 3.9 to 5.7% above its drawn capacitance, bits 6 to 3 within 0.2% of each other (doc/array.md), and tests/test_array.py holds each bit within 1.0 to 1.1 times its drawn capacitance. Not covered yet: the linearity rows on the block (cdac7:spec:dnl, cdac7:spec:inl).
+     - The sheet is not drawn. The bench array on the extracted carray7_4p3 reads every bit 3.9 to 5.7% above its drawn capacitance, bits 6 to 3 within 0.2% of each other (doc/array.md), and tests/test_array.py holds each bit within 1.0 to 1.1 times its drawn capacitance. The block's own weights agree with those of the bare array within 0.3% on every bit, and the linearity rows hold at every corner (doc/linearity.md).
    * - DR14
      - series units on met3 islands cannot sit at mirror sites of each other
-     - Withdrawn with the sheet. Every site has its own plate, and layoutcheck's centroid figure reads 0 um on both built arrays (spec:carray7_4p3_centroid, spec:carray7_2p5_centroid). Not covered yet: the block (cdac7:spec:centroid).
+     - Withdrawn with the sheet. Every site has its own plate, and layoutcheck's centroid figure reads 0 um on both built arrays (spec:carray7_4p3_centroid, spec:carray7_2p5_centroid). On the block spec:centroid reads 0 um.
    * - DR15
      - the unit-size estimate of the sheet plan did not meet the area row
-     - Partly. The sweep draws the array and the strip with the project's generators at every point, and tests/test_sizing.py compares the swept strip with the built cdac7_strip and the swept block with carray7_cdac7 and cdac7_strip placed, each within 1%. Not covered yet: cap_area on the built block (cdac7:spec:cap_area).
+     - Partly. The sweep draws the array and the strip with the project's generators at every point, and tests/test_sizing.py compares the swept strip with the built cdac7_strip and the swept block with carray7_cdac7 and cdac7_strip placed, each within 1%. On the built block cap_area reads 0.4003, equal to the sweep's figure.
    * - DR16
      - the low-threshold pfet is 0.35 um long, so the gate loads of the buffer are unequal
      - Covered on the switch. The pg path's inverters of the low-threshold tgate are drawn 1.31 times those of the ng path, and the switch_lvt bench on the extracted tgate_lvt_w10 reads a hold skew under 15 ps and gate edges under 75 ps at every corner and crossing, ss_1v62, ff_1v98 and ss, 1.62 V, 0 C included (doc/switch.md). Not covered yet: the block (cdac7:spec:pedestal).

@@ -323,8 +323,8 @@ def transitions_from_ramp(inputs, codes, bits):
     return found
 
 
-def read_gains(path):
-    """A weight file: one gain per line, bit 0 first, '#' starts a comment."""
+def read_gains(path, bits=None):
+    """A weight file: one gain per line, bit 0 first, '#' starts a comment; exactly bits of them when given."""
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"weight file {path} is missing")
@@ -339,5 +339,7 @@ def read_gains(path):
             raise ModelError(f"{path}:{number}: {line!r} is not a number") from None
     if not gains:
         raise ModelError(f"weight file {path} holds no gain")
+    if bits is not None and len(gains) != bits:
+        raise ModelError(f"weight file {path} holds {len(gains)} gains, not {bits}")
     Converter(gains)
     return gains
