@@ -3,7 +3,7 @@ Design review table
 
 The findings DR1 to DR17 come from the design review of the cdac7 plan and from the review of the changed plan, and the cases of the second review from the review that followed the first. Each row names the test or signoff item that covers the finding. A row that says "not covered yet" names the part or row of signoff/pending that will cover it.
 
-Built so far: the unit capacitor, the guard rings, the drawn nfet_01v8 and pfet_01v8 and their low-threshold forms, the sampling switch (tgate, plain and low-threshold), the bottom-plate driver (bpdrv), the strip of switch and drivers (cdac7_strip), the common-centroid placer, the grid router and the capacitor array carray7 at two unit sizes with its layout check (doc/array.md), the block cdac7, with twenty cells clean in signoff's drc, lvs and pex, the linearity bench (doc/linearity.md), the switch bench described in the sampling switch document (doc/switch.md), the behavioural model with its thesis study (doc/thesis_study.md), and the sizing code (doc/sizing.md).
+Built so far: the unit capacitor, the guard rings, the drawn nfet_01v8 and pfet_01v8 and their low-threshold forms, the sampling switch (tgate, plain and low-threshold), the bottom-plate driver (bpdrv), the strip of switch and drivers (cdac7_strip), the common-centroid placer, the grid router and the capacitor array carray7 at two unit sizes with its layout check (doc/array.md), the block cdac7, with twenty cells clean in signoff's drc, lvs and pex, the linearity bench (doc/linearity.md), the dynamic benches (doc/dynamics.md), the switch bench described in the sampling switch document (doc/switch.md), the behavioural model with its thesis study (doc/thesis_study.md), and the sizing code (doc/sizing.md).
 
 Findings of the design review
 -----------------------------
@@ -17,25 +17,25 @@ Findings of the design review
      - Covered by
    * - DR1
      - the worst CI corner for the switch is tt_1v62, and ss at 0 C is worse still
-     - Partly. For the plain tgate_w10 the switch bench finds tt_1v62 the slowest CI corner (5.3 kOhm, against 3.7 kOhm at ss_1v62 and 27 kOhm at ss, 1.62 V, 0 C, doc/switch.md). The block's switch is now the low-threshold gate, and the sizing (shimtile/sizing.py) reads the peak on-resistance of the extracted tgate_lvt_w10 at every CI corner and at ss, 1.62 V, 0 C, multiplies each by its own load, and sizes the switch on the slowest, the slow and cold crossing (1.83 kOhm). tests/test_sizing.py picks the worst of unequal figures in both orders. Not covered yet: the tracking bench at tt_1v62 and ss_1v62 on the block (cdac7:spec:tracking), the halved-gate fault (fault:halved_gate) and the crossing run on the block (crossings:ss_1v62_0c).
+     - Partly. For the plain tgate_w10 the switch bench finds tt_1v62 the slowest CI corner (5.3 kOhm, against 3.7 kOhm at ss_1v62 and 27 kOhm at ss, 1.62 V, 0 C, doc/switch.md). The block's switch is now the low-threshold gate, and the sizing (shimtile/sizing.py) reads the peak on-resistance of the extracted tgate_lvt_w10 at every CI corner and at ss, 1.62 V, 0 C, multiplies each by its own load, and sizes the switch on the slowest, the slow and cold crossing (1.83 kOhm). tests/test_sizing.py picks the worst of unequal figures in both orders. The tracking bench holds the block to at most 0.016 LSB at every CI corner (doc/dynamics.md). The halved-gate fault is planted but not caught: halved, the gate reads 0.17 LSB at ss_1v62, because the low-threshold gate is sized at ss, 1.62 V, 0 C, where it is slowest (cdac7:faults:halved_gate). Not covered yet: the crossing run on the block (crossings:ss_1v62_0c).
    * - DR2
      - tracking and pedestal conflict by a product that width cannot change
-     - Partly. The sizing judges every corner at the drawn switch width with its own time constant, from its own on-resistance and passives, and prints the pedestal in LSB and the product's reserve at every CI corner and at the crossings. tests/test_sizing.py holds a product just past the limit, a pedestal just past 0.5 LSB at its own corner, and two corners in which the fast one binds, in both orders. With the plain gate no width tracked at tt_1v62 and held the pedestal at tt_1v98 and ff_1v98. With the low-threshold gate the sized switch holds at most 0.30 LSB, at ff_1v98 (doc/sizing.md). Not covered yet: tracking and pedestal on the block at every CI corner (cdac7:spec:tracking, cdac7:spec:pedestal).
+     - Partly. The sizing judges every corner at the drawn switch width with its own time constant, from its own on-resistance and passives, and prints the pedestal in LSB and the product's reserve at every CI corner and at the crossings. tests/test_sizing.py holds a product just past the limit, a pedestal just past 0.5 LSB at its own corner, and two corners in which the fast one binds, in both orders. With the plain gate no width tracked at tt_1v62 and held the pedestal at tt_1v98 and ff_1v98. With the low-threshold gate the sized switch holds at most 0.30 LSB, at ff_1v98 (doc/sizing.md). On the block tracking holds at every corner, but the pedestal misses at tt_1v98 (0.61 LSB) and ff_1v98 (0.83 LSB), so the sizing's scaling of the product from tgate_lvt_w10 reads low (cdac7:spec:pedestal, doc/dynamics.md).
    * - DR3
      - the drivers are in series with the array during tracking
-     - Partly. The sizing budgets the switch and driver time constants together against 1.80 ns and gives the drivers more of it where the switch would cost more area. Not covered yet: the tracking bench with ideal sources and with the drivers (bench:tracking).
+     - Partly. The sizing budgets the switch and driver time constants together against 1.80 ns and gives the drivers more of it where the switch would cost more area. The bench tracking_tau measures the drivers' share of tracking at tt_1v62 as 0.173 ns against 0.153 ns by hand, and tests/test_dynamics.py holds the two within 20% (doc/dynamics.md).
    * - DR4
      - each driver drives its whole bit
-     - Partly. The sizing sizes each driver on its whole bit capacitance with a bottom-plate allowance and one time constant for every bit, from the measured output resistance of bpdrv_large, whose pull-down tests/test_hand.py compares with a hand figure. Not covered yet: settling at ss_1v62 in both directions (cdac7:spec:settling).
+     - Partly. The sizing sizes each driver on its whole bit capacitance with a bottom-plate allowance and one time constant for every bit, from the measured output resistance of bpdrv_large, whose pull-down tests/test_hand.py compares with a hand figure. The settling bench holds 0 to 64 and 64 to 0 within 0.0001 LSB at ss_1v62 (doc/dynamics.md). The hand time constant of each driver is not compared with a simulated one.
    * - DR5
      - the 63 to 64 step hides slow drivers
-     - Not covered yet: settle_error_lsb over six steps and a quarter-width driver case (bench:settling).
+     - Partly. settle_error_lsb is the worst of the six steps through the block's drivers, under 0.0001 LSB at every corner. tests/test_settling_case.py runs the block with every driver at a quarter of its width: it fails the figure, but 63 to 64 fails too (3.25 LSB), because the quartered drivers stop at the least finger and are no longer of one time constant; that half stays an expected failure. The half-scale residual is not compared with 64 exp(-5 ns / tau) (doc/dynamics.md).
    * - DR6
      - end codes and the top-plate parasitic break a naive DNL
-     - Partly. The behavioural model takes transitions from the scheme's own code mapping, DNL over codes 1 to 126 with LSB = (T127 - T1) / 126, INL against the line through T1 and T127, and the MSB figure from the worse of codes 63 and 64. tests/test_model.py holds the cases of the finding: ideal weights, alpha = 0.9 and 0.8, an MSB error of 0.50 LSB that passes and of 0.51 LSB that fails on code 64 and not 63, the dropped unit (-1 on codes 64 and 65), unequal errors in both orders, and garbled weight lists. The linearity bench applies it to the gains of the extracted block at every corner, 0.115 LSB of DNL at most, and 40 mismatch samples all pass the MSB figure (doc/linearity.md). Not covered yet: the transitions bench, which divides by the mean step of its own run (bench:transitions).
+     - Partly. The behavioural model takes transitions from the scheme's own code mapping, DNL over codes 1 to 126 with LSB = (T127 - T1) / 126, INL against the line through T1 and T127, and the MSB figure from the worse of codes 63 and 64. tests/test_model.py holds the cases of the finding: ideal weights, alpha = 0.9 and 0.8, an MSB error of 0.50 LSB that passes and of 0.51 LSB that fails on code 64 and not 63, the dropped unit (-1 on codes 64 and 65), unequal errors in both orders, and garbled weight lists. The linearity bench applies it to the gains of the extracted block at every corner, 0.115 LSB of DNL at most, and 40 mismatch samples all pass the MSB figure (doc/linearity.md). The transitions bench divides each step by the mean step of its own run and reads at most 0.112 LSB (doc/dynamics.md).
    * - DR7
      - faults that change a device count or size fail LVS first
-     - Partly. The patch dropped_msb_unit edits the array generator and the array schematics together, the copy stays clean in DRC and LVS, and spec:dnl catches it at 1 LSB (doc/linearity.md). Not covered yet: the halved-gate patch (fault:halved_gate).
+     - Partly. The patches dropped_msb_unit and halved_gate edit the generators and the schematics together, and both copies stay clean in DRC and LVS. spec:dnl catches the dropped unit at 1 LSB (doc/linearity.md). spec:tracking does not catch the halved gate (cdac7:faults:halved_gate, doc/dynamics.md).
    * - DR8
      - a swap of two mirrored units changes nothing
      - Covered on the array. tests/test_layoutcheck.py swaps a bit-2 unit at p with a bit-6 unit at q, q not -p, and reads the hand figure (q - p) / 2. The planted fault swapped_units (tests/faults/swapped_units.patch) does the same on carray7 after the placer's checks, and spec:carray7_4p3_centroid catches it at 4.18 um. On the block spec:centroid reads 0 um.
@@ -47,10 +47,10 @@ Findings of the design review
      - Partly. tech.py carries capm.11 at Magic's 1.34 um and capm.2b at 1.2 um, and the sizing sweep draws the array at one pitch of W + 1.48 um over one drawn strip of switch and drivers, resized at every point. The least block that meets 0.40 in the sweep has a 5.0 um unit, not the 3.75 um of the finding, because the drawn strip of switch and drivers is wider and taller than the finding assumed (doc/sizing.md). The arrays carray7_4p3 and carray7_2p5 have no met3 straps, and their area ratios equal the hand count (doc/array.md), and the sweep now draws carray7 and the strip with their own generators at every point and places them as the block will be (shimtile/floorplan.py). The least block that meets 0.40 has a 5.55 um unit, not the 3.75 um of the finding, because the strip of switch and drivers is near 29 um tall. On the built block layoutcheck reads a cap_area_ratio of 0.4003, equal to the sizing's figure, and the row cap_area holds.
    * - DR11
      - the pedestal depends on the edge at the sample port
-     - Partly. The tgate buffers sample and drives both gates and both dummies from matched final stages. On the block's low-threshold gate (tgate_lvt_w10) the switch bench measures hold skews under 15 ps and gate edges under 75 ps at every corner and crossing (doc/switch.md). The plain tgate_w10 misses, with an ng edge of 118 ps at ss_1v62 and a hold skew of 36 ps at ss, 1.62 V, 0 C. Not covered yet: the pedestal bench at fall times of 20 ps and 1 ns on the block (bench:pedestal).
+     - Partly. The tgate buffers sample and drives both gates and both dummies from matched final stages. On the block's low-threshold gate (tgate_lvt_w10) the switch bench measures hold skews under 15 ps and gate edges under 75 ps at every corner and crossing (doc/switch.md). The plain tgate_w10 misses, with an ng edge of 118 ps at ss_1v62 and a hold skew of 36 ps at ss, 1.62 V, 0 C. The pedestal bench on the block at fall times of 20 ps and 1 ns agrees within 0.078 LSB at five corners, but differs by 0.135 LSB at ff_1v98 and 0.101 LSB at tt_1v98, above the 0.1 LSB of the finding (cdac7:spec:pedestal, doc/dynamics.md).
    * - DR12
      - the energy figure and its hand figure can differ by 2
-     - Partly. The sizing's hand count is tested on a two-bit array worked by hand, and over 16 inputs on cdac7 it gives 36.86 Cu vref^2 with the return to the tracking state, beside the 36.8 of the finding. Not covered yet: energy_pj against hand_pj (bench:energy).
+     - Partly. The sizing's hand count is tested on a two-bit array worked by hand, and over 16 inputs on cdac7 it gives 36.86 Cu vref^2 with the return to the tracking state, beside the 36.8 of the finding. The energy bench reads 1.37 to 1.45 times hand_pj at every corner, 1.41 at tt against the 15% of the finding, which stays open (doc/dynamics.md).
    * - DR13
      - bit wiring over a met3 top-node sheet breaks the MSB transition after extraction
      - The sheet is not drawn. The bench array on the extracted carray7_4p3 reads every bit 3.9 to 5.7% above its drawn capacitance, bits 6 to 3 within 0.2% of each other (doc/array.md), and tests/test_array.py holds each bit within 1.0 to 1.1 times its drawn capacitance. The block's own weights agree with those of the bare array within 0.3% on every bit, and the linearity rows hold at every corner (doc/linearity.md).
@@ -87,7 +87,7 @@ The second review read the plan and raised three cases. Each was run as a short 
    * - 2
      - the tracking figure misses the charge still missing on the bottom plates
      - Holds. With 1 ns in the switch and 1 ns in the driver, top minus vin reads 0.43 LSB at 10 ns while the held sample is 0.86 LSB wrong. The tracking bench must open the switch after 10 ns and after long tracking at the same input, and report the larger of the held difference and top minus vin.
-     - not built yet, the rule stands in bench:tracking
+     - built: the tracking bench opens the switch after 10 ns and after long tracking, and reports the larger of the two differences (doc/dynamics.md)
    * - 3
      - sf and fs are never simulated
      - Holds for the plan, which names only tt, ss and ff. For the plain 40 um gate on an ideal array the skewed corners stay inside the span of ss and ff, with every pedestal under 0.19 LSB. Settling and tracking at sf and fs need the block.

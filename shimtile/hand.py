@@ -77,7 +77,7 @@ def _gate(device, w, nf, l, vsb):
 
 
 def pedestal(vin, vdd, ng_fall, pg_rise, skew, load, w=10.0, nf=4, dummy_w=5.0, dummy_nf=2,
-             l=0.15, steps=10000):
+             l=0.15, steps=10000, devices=None, lengths=None):
     """Held minus tracked top voltage in V of a transmission gate with shorted dummies.
 
     ng falls and pg rises as ramps with 10 to 90 % times of ng_fall and pg_rise
@@ -101,10 +101,12 @@ def pedestal(vin, vdd, ng_fall, pg_rise, skew, load, w=10.0, nf=4, dummy_w=5.0, 
         raise ValueError(f"edges {ng_fall}, {pg_rise} s and load {load} F must be positive")
     if w <= 0:
         raise ValueError(f"switch width w = {w} is not a device")
-    nfet = _gate(NFET, w, nf, l, vin)
-    pfet = _gate(PFET, w, nf, l, vdd - vin)
-    nfet_dummy = _gate(NFET, dummy_w, dummy_nf, l, vin)
-    pfet_dummy = _gate(PFET, dummy_w, dummy_nf, l, vdd - vin)
+    n_device, p_device = devices or (NFET, PFET)
+    n_length, p_length = lengths or (l, l)
+    nfet = _gate(n_device, w, nf, n_length, vin)
+    pfet = _gate(p_device, w, nf, p_length, vdd - vin)
+    nfet_dummy = _gate(n_device, dummy_w, dummy_nf, n_length, vin)
+    pfet_dummy = _gate(p_device, dummy_w, dummy_nf, p_length, vdd - vin)
 
     ramp_n, ramp_p = ng_fall / 0.8, pg_rise / 0.8
     start = min(-ramp_p / 2, skew - ramp_n / 2)
@@ -145,3 +147,23 @@ def agrees(simulated, hand, band=RON_BAND):
             raise ValueError(f"{what} figure {value!r} is not a positive number")
     low, high = band
     return low <= simulated / hand <= high
+
+
+def driver_share(resistances, capacitances, total):
+    """Time constant in s that the bottom-plate drivers add to tracking.
+
+    Each bit's plate is held by its driver of resistance R while the top
+    plate moves, so it adds R C times its share C / total of the top plate.
+    """
+    if len(resistances) != len(capacitances) or not resistances:
+        raise ValueError("one resistance for each bit's capacitance is needed")
+    for value in [*resistances, *capacitances, total]:
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ValueError(f"{value!r} is not a positive number")
+    return sum(r * c * c / total for r, c in zip(resistances, capacitances))
+
+
+def within(simulated, hand, fraction):
+    """True when simulated lies within the fraction of hand on either side."""
+    agrees(simulated, hand, (0.0, math.inf))
+    return abs(simulated / hand - 1) <= fraction

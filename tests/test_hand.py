@@ -5,12 +5,13 @@ import subprocess
 import pytest
 
 from conftest import ROOT
-from shimtile import hand, kit
+from shimtile import build, hand, kit
 
 VDD = 1.62
 VIN = 0.1
 # a folder of its own, since signoff empties the one it writes to
 OUT = "build/signoff/hand"
+BLOCK_DEVICES = ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt")
 LOAD = 0.5e-12
 
 
@@ -179,3 +180,20 @@ def test_binned_parameters_scale_with_width():
 @pytest.mark.parametrize("width,name", [(0.42, "nshort_model.48"), (5.0, "nshort_model.16"), (4.995, "nshort_model.24")])
 def test_bin_edges_in_whole_nanometres(width, name):
     assert kit.mos_bin(hand.NFET, width, 0.15).name == name
+
+
+def test_block_pedestal_against_hand_figure():
+    # the block at tt_1v62, with the gate edges of tgate_lvt_w10 and the top plate of the block: the
+    # bit gains add up to 0.910 of the 4281 fF of the extracted array's bits (doc/linearity.md)
+    lines = simulate("tt_1v62", "pedestal", "switch_lvt")
+    simulated = {int(percent): float(value) for percent, value
+                 in re.findall(r"\bpedestal_lsb_at_(\d+)=([-+0-9.eE]+)(?:,|$)", lines["pedestal"])}
+    assert len(simulated) == 11, lines["pedestal"]
+    worst = max(simulated, key=lambda percent: abs(simulated[percent]))
+    edges = {name: reported(lines["switch_lvt"], name) for name in ("ng_fall", "pg_rise", "hold_skew")}
+    point = build.sized()
+    width, count = point["switch_w_um"], point["switch_nf"]
+    figure = hand.pedestal(worst / 100 * 1.62, 1.62, edges["ng_fall"], edges["pg_rise"], edges["hold_skew"],
+                           4.70e-12, w=width, nf=count, dummy_w=width / 2, dummy_nf=count // 2,
+                           devices=BLOCK_DEVICES, lengths=(0.15, 0.35)) / (1.62 / 128)
+    assert figure > 0 and hand.agrees(simulated[worst], figure, hand.PEDESTAL_BAND), (worst, simulated[worst], figure)

@@ -74,9 +74,9 @@ rsync -rl --exclude pending ../shared/lock/ .
 | shimtile/pending.py | the check of the project's rows in signoff/pending |
 | shimtile/build.py | the list of signoff cells and the GDS writer |
 | cells/ | schematics, one SPICE subcircuit for each cell; the array schematics are written by cells/carray7_spice.py from the unit counts, and the strip's by cells/cdac7_strip_spice.py from the sizing |
-| benches/ | ngspice benches run by signoff, the linearity command (linearity.py) that steps each bit of the extracted block and runs the behavioural model on the gains, and studies/ with their own runners |
+| benches/ | ngspice benches run by signoff, the commands linearity.py (bit gains of the extracted block and the behavioural model on them) and energy.py (one conversion against the hand count), words.py that writes the word sequences of transitions.sp and settling.sp, and studies/ with their own runners |
 | signoff/ | cdac7.toml, crossings.toml (crossing corners for signoff sim), the locked limits and the pending list |
 | tests/ | pytest cases, tests/cases (the project's own test inputs) and tests/faults (planted faults that signoff applies to a copy) |
-| doc/ | design review table (design_review.rst), sampling switch, capacitor array, linearity of the block, thesis study with its DNL and INL plot, sizing |
+| doc/ | design review table (design_review.rst), sampling switch, capacitor array, linearity and dynamics of the block, thesis study with its DNL and INL plot, sizing |
 
 A generator stops with an error that names the broken rule, and writes no GDS, when it is given a size below a rule, off the grid, negative or not a number. For a transistor that covers a finger under 0.42 um, a length under 0.15 um (0.35 um for pfet_01v8_lvt) and a finger count under 1.
