@@ -29,6 +29,24 @@ meas tran start find v(top) at=12n
 meas tran end find v(top) at=47n
 let rise = (end - start) * 1000
 echo "droop_top_low_mv = $&rise"
+destroy all
+
+* top held at half of vdd, as in a conversion, with vin at either rail
+let half = supply / 2
+alter @vvin[pulse] = [ $&half 0 11n 1n 1n 100n 200n ]
+tran 10p 48n
+meas tran start find v(top) at=12n
+meas tran end find v(top) at=47n
+let low = (start - end) * 1000
+echo "droop_mid_vin_low_mv = $&low"
+destroy all
+
+alter @vvin[pulse] = [ $&half $&supply 11n 1n 1n 100n 200n ]
+tran 10p 48n
+meas tran start find v(top) at=12n
+meas tran end find v(top) at=47n
+let high = (end - start) * 1000
+echo "droop_mid_vin_high_mv = $&high"
 let lsb_mv = lsb * 1000
 echo "lsb_mv = $&lsb_mv"
 echo "load_pf = 2.5"

@@ -10,6 +10,8 @@ N_LENGTH, P_LENGTH = 0.15, 0.35
 # area ratio of its load, (0.35 + 0.15 / 2) / (0.15 + 0.35 / 2)
 DRIVER = 0.6
 BALANCE = (P_LENGTH + N_LENGTH / 2) / (N_LENGTH + P_LENGTH / 2)
+# nfet and pfet dummies as shares of the switch width
+DUMMY_N, DUMMY_P = 0.35, 0.5
 
 
 def fingered(width, finger):
@@ -35,7 +37,8 @@ def inverter(suffix, gate, out, width, finger, high="vdd"):
 def text(point):
     width, count, finger = point["switch_w_um"], point["switch_nf"], point["finger_um"]
     dummy_count = max(1, count // 2)
-    dummy = round(width / 2 / (dummy_count * 0.005)) * dummy_count * 0.005
+    dummy_n, dummy_p = (round(width * share / (dummy_count * 0.005)) * dummy_count * 0.005
+                        for share in (DUMMY_N, DUMMY_P))
     stage, pass_gate = point["stage_um"], point["pass_gate_um"]
     pass_n, pass_count = fingered(pass_gate, finger)
     pass_p, pass_p_count = fingered(2 * pass_n, finger)
@@ -51,9 +54,9 @@ def text(point):
     lines.append("* final inverters of ng and pg")
     lines += inverter("a", "t1", "ng", width * DRIVER, finger)
     lines += inverter("b", "s2", "pg", width * DRIVER * BALANCE, finger)
-    lines += ["* half-size dummies on top",
-              device("xnd", "top", "pg", "top", "vss", NFET_LVT, dummy, dummy_count, N_LENGTH),
-              device("xpd", "top", "ng", "top", "vdd", PFET_LVT, dummy, dummy_count, P_LENGTH),
+    lines += ["* dummies on top",
+              device("xnd", "top", "pg", "top", "vss", NFET_LVT, dummy_n, dummy_count, N_LENGTH),
+              device("xpd", "top", "ng", "top", "vdd", PFET_LVT, dummy_p, dummy_count, P_LENGTH),
               "* switch",
               device("xns", "top", "ng", "vin", "vss", NFET_LVT, width, count, N_LENGTH),
               device("xps", "top", "pg", "vin", "vdd", PFET_LVT, width, count, P_LENGTH)]

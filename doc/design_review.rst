@@ -17,10 +17,10 @@ Findings of the design review
      - Covered by
    * - DR1
      - the worst CI corner for the switch is tt_1v62, and ss at 0 C is worse still
-     - Partly. For the plain tgate_w10 the switch bench finds tt_1v62 the slowest CI corner (5.3 kOhm, against 3.7 kOhm at ss_1v62 and 27 kOhm at ss, 1.62 V, 0 C, doc/switch.md). The block's switch is now the low-threshold gate, and the sizing (shimtile/sizing.py) reads the peak on-resistance of the extracted tgate_lvt_w10 at every CI corner and at ss, 1.62 V, 0 C, multiplies each by its own load, and sizes the switch on the slowest, the slow and cold crossing (1.83 kOhm). tests/test_sizing.py picks the worst of unequal figures in both orders. The tracking bench holds the block to at most 0.016 LSB at every CI corner (doc/dynamics.md). The halved-gate fault is planted but not caught: halved, the gate reads 0.17 LSB at ss_1v62, because the low-threshold gate is sized at ss, 1.62 V, 0 C, where it is slowest (cdac7:faults:halved_gate). Not covered yet: the crossing run on the block (crossings:ss_1v62_0c).
+     - Partly. For the plain tgate_w10 the switch bench finds tt_1v62 the slowest CI corner (5.3 kOhm, against 3.7 kOhm at ss_1v62 and 27 kOhm at ss, 1.62 V, 0 C, doc/switch.md). The block's switch is now the low-threshold gate, and the sizing (shimtile/sizing.py) reads the peak on-resistance of the extracted tgate_lvt_w10 at every CI corner and at ss, 1.62 V, 0 C, multiplies each by its own load, and sizes the switch on the slowest, the slow and cold crossing (1.83 kOhm). tests/test_sizing.py picks the worst of unequal figures in both orders. The tracking bench holds the block to at most 0.016 LSB at every CI corner (doc/dynamics.md). ss, 1.62 V, 0 C is now a corner of signoff/cdac7.toml, where the block tracks to 0.0003 LSB (doc/crossings.md). The halved-gate fault is planted but not caught: halved, the gate reads 0.17 LSB at ss_1v62 and 0.19 LSB at ss, 1.62 V, 0 C, because the sizing's bound on tracking, the peak on-resistance over the whole step, leaves the switch far wider than tracking needs (cdac7:faults:halved_gate).
    * - DR2
      - tracking and pedestal conflict by a product that width cannot change
-     - Partly. The sizing judges every corner at the drawn switch width with its own time constant, from its own on-resistance and passives, and prints the pedestal in LSB and the product's reserve at every CI corner and at the crossings. tests/test_sizing.py holds a product just past the limit, a pedestal just past 0.5 LSB at its own corner, and two corners in which the fast one binds, in both orders. With the plain gate no width tracked at tt_1v62 and held the pedestal at tt_1v98 and ff_1v98. With the low-threshold gate the sized switch holds at most 0.30 LSB, at ff_1v98 (doc/sizing.md). On the block tracking holds at every corner, but the pedestal misses at tt_1v98 (0.61 LSB) and ff_1v98 (0.83 LSB), so the sizing's scaling of the product from tgate_lvt_w10 reads low (cdac7:spec:pedestal, doc/dynamics.md).
+     - Partly. The sizing judges every corner at the drawn switch width with its own time constant, from its own on-resistance and passives, and prints the pedestal in LSB and the product's reserve at every CI corner and at the crossings. tests/test_sizing.py holds a product just past the limit, a pedestal just past 0.5 LSB at its own corner, and two corners in which the fast one binds, in both orders. With the plain gate no width tracked at tt_1v62 and held the pedestal at tt_1v98 and ff_1v98. With the low-threshold gate the sized switch holds at most 0.30 LSB, at ff_1v98 (doc/sizing.md). On the block tracking holds at every corner. With half-size dummies the pedestal missed at tt_1v98 (0.61 LSB) and ff_1v98 (0.83 LSB), so the sizing's scaling of the product from tgate_lvt_w10 reads low. The strip now draws the nfet dummy at 0.35 of the switch, and the pedestal holds at every corner and crossing (doc/dynamics.md, doc/crossings.md).
    * - DR3
      - the drivers are in series with the array during tracking
      - Partly. The sizing budgets the switch and driver time constants together against 1.80 ns and gives the drivers more of it where the switch would cost more area. The bench tracking_tau measures the drivers' share of tracking at tt_1v62 as 0.173 ns against 0.153 ns by hand, and tests/test_dynamics.py holds the two within 20% (doc/dynamics.md).
@@ -47,7 +47,7 @@ Findings of the design review
      - Partly. tech.py carries capm.11 at Magic's 1.34 um and capm.2b at 1.2 um, and the sizing sweep draws the array at one pitch of W + 1.48 um over one drawn strip of switch and drivers, resized at every point. The least block that meets 0.40 in the sweep has a 5.0 um unit, not the 3.75 um of the finding, because the drawn strip of switch and drivers is wider and taller than the finding assumed (doc/sizing.md). The arrays carray7_4p3 and carray7_2p5 have no met3 straps, and their area ratios equal the hand count (doc/array.md), and the sweep now draws carray7 and the strip with their own generators at every point and places them as the block will be (shimtile/floorplan.py). The least block that meets 0.40 has a 5.55 um unit, not the 3.75 um of the finding, because the strip of switch and drivers is near 29 um tall. On the built block layoutcheck reads a cap_area_ratio of 0.4003, equal to the sizing's figure, and the row cap_area holds.
    * - DR11
      - the pedestal depends on the edge at the sample port
-     - Partly. The tgate buffers sample and drives both gates and both dummies from matched final stages. On the block's low-threshold gate (tgate_lvt_w10) the switch bench measures hold skews under 15 ps and gate edges under 75 ps at every corner and crossing (doc/switch.md). The plain tgate_w10 misses, with an ng edge of 118 ps at ss_1v62 and a hold skew of 36 ps at ss, 1.62 V, 0 C. The pedestal bench on the block at fall times of 20 ps and 1 ns agrees within 0.078 LSB at five corners, but differs by 0.135 LSB at ff_1v98 and 0.101 LSB at tt_1v98, above the 0.1 LSB of the finding (cdac7:spec:pedestal, doc/dynamics.md).
+     - Partly. The tgate buffers sample and drives both gates and both dummies from matched final stages. On the block's low-threshold gate (tgate_lvt_w10) the switch bench measures hold skews under 15 ps and gate edges under 75 ps at every corner and crossing (doc/switch.md). The plain tgate_w10 misses, with an ng edge of 118 ps at ss_1v62 and a hold skew of 36 ps at ss, 1.62 V, 0 C. The pedestal bench on the block at fall times of 20 ps and 1 ns agrees within 0.078 LSB at five corners, but with the mended dummies differs by up to 0.128 LSB at ff_1v98 and 0.123 LSB at the crossings ff, 1.98 V, 85 C and sf, 1.98 V, 0 C, above the 0.1 LSB of the finding. The miss is open: the slow edge reaches the two gate paths of the buffer differently (doc/dynamics.md).
    * - DR12
      - the energy figure and its hand figure can differ by 2
      - Partly. The sizing's hand count is tested on a two-bit array worked by hand, and over 16 inputs on cdac7 it gives 36.86 Cu vref^2 with the return to the tracking state, beside the 36.8 of the finding. The energy bench reads 1.37 to 1.45 times hand_pj at every corner, 1.41 at tt against the 15% of the finding, which stays open (doc/dynamics.md).
@@ -83,7 +83,7 @@ The second review read the plan and raised three cases. Each was run as a short 
    * - 1
      - neither planned switch meets tracking and pedestal at ss, 1.62 V, 0 C
      - Holds. With the bodies at the rails, tracking needs about 190 um on 2 pF and the pedestal at vin = 0.2 V allows about 150 um. Tying the bodies to vin needs an isolated pwell over a deep nwell under the nfet, which the plan does not draw. An lvt gate (nfet_01v8_lvt at 0.15 um, pfet_01v8_lvt at 0.35 um) of 18 um met both rows with margin in the study.
-     - still open on the block, listed as crossings:ss_1v62_0c; the low-threshold switch of the strip tracks to 0.0004 LSB with a pedestal of 0.086 LSB there on an ideal array (doc/switch.md)
+     - closed: the block uses the low-threshold gate, and ss, 1.62 V, 0 C is a corner of signoff/cdac7.toml, where every row holds (doc/crossings.md)
    * - 2
      - the tracking figure misses the charge still missing on the bottom plates
      - Holds. With 1 ns in the switch and 1 ns in the driver, top minus vin reads 0.43 LSB at 10 ns while the held sample is 0.86 LSB wrong. The tracking bench must open the switch after 10 ns and after long tracking at the same input, and report the larger of the held difference and top minus vin.
@@ -91,4 +91,4 @@ The second review read the plan and raised three cases. Each was run as a short 
    * - 3
      - sf and fs are never simulated
      - Holds for the plan, which names only tt, ss and ff. For the plain 40 um gate on an ideal array the skewed corners stay inside the span of ss and ff, with every pedestal under 0.19 LSB. Settling and tracking at sf and fs need the block.
-     - not built yet, listed as crossings:sf_fs
+     - closed: sf and fs at both supplies and both temperatures were run on the block, and the four at 1.98 V, where the pedestal missed before the nfet dummy was made smaller, are corners of signoff/cdac7.toml (doc/crossings.md)

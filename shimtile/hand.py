@@ -93,8 +93,9 @@ def pedestal(vin, vdd, ng_fall, pg_rise, skew, load, w=10.0, nf=4, dummy_w=5.0, 
     step. The coupling of ng and pg to top through the wiring is left out, and
     with it most of the pedestal of an extracted cell at mid inputs.
     """
+    dummy_n, dummy_p = dummy_w if isinstance(dummy_w, tuple) else (dummy_w, dummy_w)
     _numbers(vin=vin, vdd=vdd, ng_fall=ng_fall, pg_rise=pg_rise, skew=skew, load=load,
-             w=w, dummy_w=dummy_w, l=l)
+             w=w, dummy_n=dummy_n, dummy_p=dummy_p, l=l)
     if vdd <= 0 or not 0 <= vin <= vdd:
         raise ValueError(f"vin = {vin} V is outside the rails of vdd = {vdd} V")
     if ng_fall <= 0 or pg_rise <= 0 or load <= 0:
@@ -105,8 +106,8 @@ def pedestal(vin, vdd, ng_fall, pg_rise, skew, load, w=10.0, nf=4, dummy_w=5.0, 
     n_length, p_length = lengths or (l, l)
     nfet = _gate(n_device, w, nf, n_length, vin)
     pfet = _gate(p_device, w, nf, p_length, vdd - vin)
-    nfet_dummy = _gate(n_device, dummy_w, dummy_nf, n_length, vin)
-    pfet_dummy = _gate(p_device, dummy_w, dummy_nf, p_length, vdd - vin)
+    nfet_dummy = _gate(n_device, dummy_n, dummy_nf, n_length, vin)
+    pfet_dummy = _gate(p_device, dummy_p, dummy_nf, p_length, vdd - vin)
 
     ramp_n, ramp_p = ng_fall / 0.8, pg_rise / 0.8
     start = min(-ramp_p / 2, skew - ramp_n / 2)

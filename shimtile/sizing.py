@@ -330,10 +330,16 @@ COLD = "ss_1v62_0c"
 CROSSING_BENCHES = ("switch_lvt", "hold_lvt")
 
 
-def crossing_corners(path=CROSSINGS_CONFIG):
-    """The crossings that the sizing uses, as corners with their supplies and passives."""
-    data = _read(path, tomllib.loads, "crossing configuration")
-    corners = {c.get("name"): c for c in data.get("corner", [])}
+def crossing_corners(path=CROSSINGS_CONFIG, config=ROOT / CONFIG):
+    """The crossings that the sizing uses, as corners with their supplies and passives.
+
+    A crossing that CI keeps is a corner of the project's configuration, the others
+    are corners of the crossing configuration.
+    """
+    corners = {}
+    for source, what in ((config, "configuration"), (path, "crossing configuration")):
+        data = _read(source, tomllib.loads, what)
+        corners.update({c.get("name"): c for c in data.get("corner", [])})
     for name in CROSSINGS:
         corner = corners.get(name)
         if corner is None:

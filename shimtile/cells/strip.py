@@ -10,6 +10,10 @@ from shimtile.cells import bpdrv, cmos, tgate
 from shimtile.draw import new_layout
 
 BITS = 7
+# the nfet dummy is drawn below half size, because half-size dummies took back
+# more charge than the block's switch left on the top plate; the buffer keeps
+# the balance of equal half-size dummies, with which that was measured
+DUMMIES = (0.35, 0.5)
 PORTS = (("vin", "top", "sample") + tuple(f"d{bit}" for bit in range(BITS))
          + tuple(f"b{bit}" for bit in range(BITS)) + ("vref", "vdd", "vss"))
 
@@ -22,7 +26,8 @@ def columns(switch_w, nf, finger, drivers, first_stages, stage, pass_gate, flavo
     """
     if len(drivers) != BITS or len(first_stages) != BITS:
         raise ValueError(f"the strip needs {BITS} drivers and first stages, got {len(drivers)} and {len(first_stages)}")
-    found = tgate.columns(w=switch_w, nf=nf, finger=finger, stage=stage, pass_gate=pass_gate, flavour=flavour)
+    found = tgate.columns(w=switch_w, nf=nf, finger=finger, stage=stage, pass_gate=pass_gate, flavour=flavour,
+                          dummy=DUMMIES)
     for bit, ((wn, wp, count), (wn1, nf1, wp1, pf1)) in enumerate(zip(drivers, first_stages)):
         found += bpdrv.columns(wn1=wn1, wp1=wp1, wn2=wn, wp2=wp, nf2=count, nf1=nf1, pf1=pf1,
                                suffix=str(bit), out=f"b{bit}")

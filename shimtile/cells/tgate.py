@@ -49,7 +49,7 @@ def draw(layout, name, **sizes):
 
 def columns(w=10.0, dummy=0.5, driver=None, stage=0.84, pass_gate=0.63, nf=None, finger=2.5,
             flavour="plain", balance=None):
-    """Switch of width w um per device and dummies of dummy * w.
+    """Switch of width w um per device and dummies of dummy * w, or of (nfet, pfet) shares of w.
 
     The final inverter of ng has an nfet of driver * w, the first inverter
     and the pass gate nfets of stage and pass_gate um. The inverters of the
@@ -65,10 +65,11 @@ def columns(w=10.0, dummy=0.5, driver=None, stage=0.84, pass_gate=0.63, nf=None,
     check_size(w, width_rule, "switch width")
     nf = nf or fingers(w, finger)
     dummy_nf = max(1, nf // 2)
-    dummy_w = round(w * dummy / (dummy_nf * 0.005)) * dummy_nf * 0.005
-    if dummy_w / dummy_nf < 0.42:
-        raise RuleError(width_rule, f"dummy of {dummy_w} um in {dummy_nf} fingers is below 0.42 um")
-    balance = load_ratio(flavour, dummy) if balance is None else balance
+    dummy_n, dummy_p = dummy if isinstance(dummy, tuple) else (dummy, dummy)
+    dummy_n, dummy_p = (round(w * share / (dummy_nf * 0.005)) * dummy_nf * 0.005 for share in (dummy_n, dummy_p))
+    if min(dummy_n, dummy_p) / dummy_nf < 0.42:
+        raise RuleError(width_rule, f"dummy of {min(dummy_n, dummy_p)} um in {dummy_nf} fingers is below 0.42 um")
+    balance = load_ratio(flavour) if balance is None else balance
     driver = DRIVERS[flavour] if driver is None else driver
 
     check_size(stage, "nfet_01v8.w", "stage width")
@@ -94,9 +95,9 @@ def columns(w=10.0, dummy=0.5, driver=None, stage=0.84, pass_gate=0.63, nf=None,
                p=Device("pfet", ng_p, gate="t1", drain="ng", source="vdd", nf=ng_pf)),
         Column(n=Device("nfet", pg_n, gate="s2", drain="pg", source="vss", nf=pg_nf),
                p=Device("pfet", pg_p, gate="s2", drain="pg", source="vdd", nf=pg_pf)),
-        Column(n=Device(n_kind, dummy_w, gate="pg", drain="top", source="top", nf=dummy_nf, l=n_length,
+        Column(n=Device(n_kind, dummy_n, gate="pg", drain="top", source="top", nf=dummy_nf, l=n_length,
                         shorted=True),
-               p=Device(p_kind, dummy_w, gate="ng", drain="top", source="top", nf=dummy_nf, l=p_length,
+               p=Device(p_kind, dummy_p, gate="ng", drain="top", source="top", nf=dummy_nf, l=p_length,
                         shorted=True)),
         Column(n=Device(n_kind, w, gate="ng", drain="top", source="vin", nf=nf, l=n_length),
                p=Device(p_kind, w, gate="pg", drain="top", source="vin", nf=nf, l=p_length)),

@@ -22,7 +22,7 @@ Every layout is drawn by the project's own generators on the 5 nm grid. No kit P
 | unitcap_cdac7 | the unit at the size that the sizing chose (doc/sizing.md) | top, bot |
 | tgate_cdac7 | the plain switch at the width of the first sizing, 166.6 um, kept as a library cell | vin, top, sample, vdd, vss |
 | bpdrv_cdac7_b0, bpdrv_cdac7_b6 | the drivers of the split LSB and of the MSB of the first sizing, kept as library cells | d, out, vref, vdd, vss |
-| cdac7_strip | the low-threshold switch with its buffer and the seven drivers in one pair of rows and rings, at the sized widths, switch at the vin end and drivers in bit order from bit 0 | vin, top, sample, d0 to d6, b0 to b6, vref, vdd, vss |
+| cdac7_strip | the low-threshold switch, with an nfet dummy of 0.35 and a pfet dummy of 0.5 of its width, its buffer and the seven drivers in one pair of rows and rings, at the sized widths, switch at the vin end and drivers in bit order from bit 0 | vin, top, sample, d0 to d6, b0 to b6, vref, vdd, vss |
 | carray7_4p3 | the 7-bit common-centroid array of 4.3 um units, 9 x 9 core in a ring of dummies, inside a p+ guard ring (doc/array.md) | top, b6 to b0, vss |
 | carray7_2p5 | the same array of 2.5 um units | top, b6 to b0, vss |
 | carray7_cdac7 | the same array at the unit size that the sizing chose, its ports in the gaps right of columns 0 to 4 so that they stand over the strip's drivers | top, b6 to b0, vss |
@@ -43,7 +43,7 @@ The machine must have python3 with venv, make, Magic, Netgen, ngspice, the sky13
 | `make` | builds every GDS into build/gds and every extracted netlist into build/extracted |
 | `make test` | runs the unit tests and `signoff run signoff/cdac7.toml` |
 
-`make test` fails when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR. `make study` rewrites the thesis study and its plot from the behavioural model, with matplotlib from the registry, in about two minutes. `make sizing` runs the characterisation benches with `signoff sim` and rewrites cells/sizing.json, doc/sizing.md and the sized schematics, in about eight minutes. signoff/crossings.toml adds the crossing corners of the specification's range (ss at 0 C, ff at 85 C, skewed passives, sf and fs) for runs with `signoff sim` outside CI. CI runs `bash .ci/run`, which installs the Debian packages it needs, checks for the tools above, prints signoff/pending, and calls both commands.
+`make test` fails when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR. `make study` rewrites the thesis study and its plot from the behavioural model, with matplotlib from the registry, in about two minutes. `make sizing` runs the characterisation benches with `signoff sim` and rewrites cells/sizing.json, doc/sizing.md and the sized schematics, in about eight minutes. signoff/cdac7.toml keeps seven crossings of the specification's range as CI corners, and signoff/crossings.toml adds the others for runs with `signoff sim` outside CI (doc/crossings.md). CI runs `bash .ci/run`, which installs the Debian packages it needs, checks for the tools above, prints signoff/pending, and calls both commands.
 
 ## Sign-off
 
@@ -77,6 +77,6 @@ rsync -rl --exclude pending ../shared/lock/ .
 | benches/ | ngspice benches run by signoff, the commands linearity.py (bit gains of the extracted block and the behavioural model on them) and energy.py (one conversion against the hand count), words.py that writes the word sequences of transitions.sp and settling.sp, and studies/ with their own runners |
 | signoff/ | cdac7.toml, crossings.toml (crossing corners for signoff sim), the locked limits and the pending list |
 | tests/ | pytest cases, tests/cases (the project's own test inputs) and tests/faults (planted faults that signoff applies to a copy) |
-| doc/ | design review table (design_review.rst), sampling switch, capacitor array, linearity and dynamics of the block, thesis study with its DNL and INL plot, sizing |
+| doc/ | design review table (design_review.rst), sampling switch, capacitor array, linearity, dynamics and crossings of the block, thesis study with its DNL and INL plot, sizing |
 
 A generator stops with an error that names the broken rule, and writes no GDS, when it is given a size below a rule, off the grid, negative or not a number. For a transistor that covers a finger under 0.42 um, a length under 0.15 um (0.35 um for pfet_01v8_lvt) and a finger count under 1.

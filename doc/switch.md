@@ -69,18 +69,18 @@ The sizing takes the switch's resistance as that of tgate_w10 scaled inversely w
 
 ## Hold droop
 
-The bench `droop_lvt` (benches/droop_lvt.sp) holds the top plate of tgate_lvt_w10 on 2.5 pF, near the top plate of the block, at one rail while vin swings to the other rail 1 ns after the hold, and reports how far the top plate moves in the following 35 ns, the length of seven 5 ns bit steps. The bench `droop` does the same on the plain tgate_w10. The leak is the subthreshold current of the off switch and scales with the switch width over the top-plate capacitance.
+The bench `droop_lvt` (benches/droop_lvt.sp) holds the top plate of tgate_lvt_w10 on 2.5 pF, near the top plate of the block, and swings vin 1 ns after the hold, then reports how far the top plate moves in the following 35 ns, the length of seven 5 ns bit steps. It holds the top plate at one rail with vin at the other, and at half of vdd, as in a conversion, with vin at either rail. The bench `droop` does the first two cases on the plain tgate_w10.
 
-| Case | Top at vdd, vin at 0 (mV) | Top at 0, vin at vdd (mV) | LSB (mV) |
-| --- | --- | --- | --- |
-| tgate_lvt_w10, ff, 1.62 V, 85 C | 29.8 | 40.7 | 12.7 |
-| tgate_lvt_w10, ff, 1.98 V, 85 C | 33.9 | 48.3 | 15.5 |
-| tgate_w10, ff, 1.62 V, 85 C | 2.9 | 3.1 | 12.7 |
-| tgate_w10, ff, 1.98 V, 85 C | 5.7 | 6.3 | 15.5 |
-| tgate_lvt_w10, ff_1v62 (0 C) | 1.5 | 1.6 | 12.7 |
-| tgate_lvt_w10, tt | 0.5 | 0.6 | 14.1 |
+| Case | Top at vdd, vin at 0 (mV) | Top at 0, vin at vdd (mV) | Top at vdd / 2, vin at 0 (mV) | Top at vdd / 2, vin at vdd (mV) | LSB (mV) |
+| --- | --- | --- | --- | --- | --- |
+| tgate_lvt_w10, ff, 1.62 V, 85 C | 29.8 | 40.7 | 0.04 | 23.7 | 12.7 |
+| tgate_lvt_w10, ff, 1.98 V, 85 C | 33.9 | 48.3 | 0.06 | 27.4 | 15.5 |
+| tgate_w10, ff, 1.62 V, 85 C | 2.9 | 3.1 | | | 12.7 |
+| tgate_w10, ff, 1.98 V, 85 C | 5.7 | 6.3 | | | 15.5 |
+| tgate_lvt_w10, ff_1v62 (0 C) | 1.5 | 1.6 | | | 12.7 |
+| tgate_lvt_w10, tt | 0.5 | 0.6 | | | 14.1 |
 
-The low-threshold gate leaks about ten times more than the plain gate. Scaled to the sized switch of 80.7 um on the block's 64 Cu at low passives (about 3.6 pF with the wiring allowance), the droop over a conversion at ff, 1.98 V, 85 C would be near 270 mV, about 17 LSB, and at ff_1v62 at 0 C near 9 mV, about 0.7 LSB. The droop is a crossing case, listed in signoff/pending (crossings:ff_85c), and the block's own benches will measure it.
+The leak is the subthreshold current of the off pfet_01v8_lvt. With the top plate at half of vdd it is large only when vin is at vdd, where the pfet's source sits at vdd under a gate at vdd, and nearly nothing with vin at vss, where the nfet is off alone. The low-threshold gate leaks about ten times more than the plain gate. Scaled to the sized switch of 80.7 um on the block's top plate of 4.7 pF, a conversion of an input near vdd at ff, 1.98 V, 85 C would lose about 118 mV, 7.6 LSB, while the top plate hovers near half of vref. No row of the specification sees it, because every bench of the block holds vin near the top plate, so the finding is listed in signoff/pending (crossings:hold_droop).
 
 ## Sized switch on an ideal array
 
@@ -125,16 +125,16 @@ signoff sim signoff/cdac7.toml switch --corner ff_1v98
 signoff sim signoff/cdac7.toml switch --corner ss_1v62 --at temp=0
 signoff sim signoff/cdac7.toml switch_bodies --corner ss_1v62 --at temp=0 --schematic
 signoff sim signoff/cdac7.toml switch_lvt --corner CORNER              (each corner of the limits)
-signoff sim signoff/crossings.toml switch_lvt --corner CROSSING        (ss_1v62_0c, ff_1v62_85c, sf_1v62_0c, sf_1v62_85c, fs_1v62_0c, fs_1v62_85c)
+signoff sim signoff/crossings.toml switch_lvt --corner CROSSING        (ss_1v62_0c, ff_1v62_85c, sf_1v62_0c, sf_1v62_85c, fs_1v62_0c, fs_1v62_85c; crossings.toml includes cdac7.toml)
 signoff sim signoff/crossings.toml droop_lvt --corner ff_1v62_85c
-signoff sim signoff/crossings.toml droop_lvt --corner ff_1v98_85c
+signoff sim signoff/cdac7.toml droop_lvt --corner ff_1v98_85c
 signoff sim signoff/crossings.toml droop --corner ff_1v62_85c
-signoff sim signoff/crossings.toml droop --corner ff_1v98_85c
+signoff sim signoff/cdac7.toml droop --corner ff_1v98_85c
 signoff sim signoff/cdac7.toml droop_lvt --corner ff_1v62
 signoff sim signoff/cdac7.toml droop_lvt --corner tt
-signoff sim signoff/crossings.toml track_ideal --corner ss_1v62_0c --at cu=74.888f
+signoff sim signoff/cdac7.toml track_ideal --corner ss_1v62_0c --at cu=74.888f
 signoff sim signoff/cdac7.toml track_ideal --corner tt_1v62 --at cu=64.98f
-signoff sim signoff/crossings.toml track_ideal --corner ss_1v62_0c --at cu=300f
+signoff sim signoff/cdac7.toml track_ideal --corner ss_1v62_0c --at cu=300f
 signoff sim signoff/cdac7.toml switch_cdac7 --corner tt_1v62
 signoff sim signoff/cdac7.toml switch_cdac7 --corner ss_1v62
 signoff sim signoff/cdac7.toml switch_cdac7 --corner ff_1v98

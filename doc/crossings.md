@@ -1,0 +1,48 @@
+# Crossings
+
+The corners of the specification are the CI corners of signoff/cdac7.limits.toml. Its range (0 to 85 C, 1.62 to 1.98 V, every process and passive corner) also holds crossings that no CI corner takes: ss at 0 C, ff at 85 C, the slow and fast passives against the opposite transistors, and the skewed processes sf and fs. Each bench of the block was run once at each of these crossings, in its CI form, on the extracted block.
+
+The crossings at which the block once missed a row, and ss at 1.62 V and 0 C, which binds the sampling switch, are now corners of signoff/cdac7.toml, so every row of the specification holds there on every CI run. The others are corners of signoff/crossings.toml, which includes the project's configuration and is read only by `signoff sim`. `signoff sim --at` sets only the supply, the temperature and parameters, so the skewed processes and the swapped passives are given as corners of their own. The passives follow the process of each corner as in the limits: high with ss, low with ff, typical with sf and fs, except for the two corners with swapped passives.
+
+## Results
+
+The figures of the CI crossings come from a whole `signoff run`, and those of the others from one `signoff sim` each, all with the strip's nfet dummy at 0.35 of the switch. Every row holds at every crossing.
+
+| Crossing | Kept | dnl (LSB) | inl (LSB) | dnl_transitions (LSB) | settling (LSB) | tracking (LSB) | pedestal (LSB) | edge difference (LSB) | energy (pJ) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ss, 1.62 V, 0 C | CI | 0.112 | 0.063 | 0.089 | 0.0000 | 0.0003 | 0.282 | 0.033 | 9.95 |
+| ff, 1.62 V, 85 C | once | 0.085 | 0.068 | 0.111 | 0.0026 | 0.0003 | 0.210 | 0.074 | 7.91 |
+| ff, 1.98 V, 85 C | CI | 0.094 | 0.071 | 0.110 | 0.0005 | 0.0085 | 0.307 | 0.123 | 11.89 |
+| ss, 1.62 V, 85 C, low passives | once | 0.080 | 0.069 | 0.114 | 0.0001 | 0.0003 | 0.215 | 0.034 | 7.85 |
+| ff, 1.98 V, 0 C, high passives | CI | 0.064 | 0.081 | 0.087 | 0.0001 | 0.0138 | 0.277 | 0.096 | 14.84 |
+| sf, 1.62 V, 0 C | once | 0.255 | 0.131 | 0.103 | 0.0000 | 0.0004 | 0.259 | 0.043 | 8.83 |
+| sf, 1.62 V, 85 C | once | 0.070 | 0.054 | 0.101 | 0.0001 | 0.0002 | 0.176 | 0.070 | 8.85 |
+| sf, 1.98 V, 0 C | CI | 0.070 | 0.060 | 0.102 | 0.0001 | 0.0012 | 0.310 | 0.122 | 13.19 |
+| sf, 1.98 V, 85 C | CI | 0.073 | 0.087 | 0.100 | 0.0001 | 0.0003 | 0.232 | 0.099 | 13.22 |
+| fs, 1.62 V, 0 C | once | 0.086 | 0.097 | 0.097 | 0.0000 | 0.0003 | 0.265 | 0.057 | 8.85 |
+| fs, 1.62 V, 85 C | once | 0.081 | 0.061 | 0.094 | 0.0086 | 0.0004 | 0.189 | 0.045 | 8.88 |
+| fs, 1.98 V, 0 C | CI | 0.079 | 0.077 | 0.096 | 0.0001 | 0.0003 | 0.155 | 0.072 | 13.21 |
+| fs, 1.98 V, 85 C | CI | 0.086 | 0.063 | 0.094 | 0.0018 | 0.0015 | 0.212 | 0.091 | 13.28 |
+
+msb_dnl_yield is run at the typical corner only, as the specification asks, and the layout rows do not depend on the corner.
+
+## What was mended
+
+With half-size dummies the pedestal missed at six of the crossings, all at 1.98 V: 0.71 LSB at ff, 85 C, 0.63 LSB at ff with high passives, 0.72 and 0.65 LSB at sf at 0 C and 85 C, and 0.53 and 0.51 LSB at fs at 0 C and 85 C, each at the lowest input. The cause is the one found at the CI corners tt_1v98 and ff_1v98 (doc/dynamics.md): the pedestal is positive over the whole range, so the nfet dummy takes back more channel charge than the switch leaves on the top plate, most at 1.98 V, where the channel holds the most charge. The strip now draws the nfet dummy at 0.35 of the switch width, and the largest pedestal over every corner and crossing is 0.38 LSB, at ff_1v98. No limit was eased and the switch width was kept.
+
+## What stays open
+
+The 1 ns edge on `sample` moves the pedestal by more than the 0.1 LSB of design review DR11 at ff_1v98 (0.128 LSB), at ff, 1.98 V, 85 C (0.123 LSB) and at sf, 1.98 V, 0 C (0.122 LSB). No row reads this difference. It is open in the design review table.
+
+The off pfet_01v8_lvt of the switch leaks when its source and gate sit at vdd, most at ff and 85 C. No bench of the block sees it, because each holds vin near the top plate. Measured on tgate_lvt_w10 and scaled to the block, a conversion of an input near vdd at ff, 1.98 V, 85 C would lose about 7.6 LSB (doc/switch.md). The finding is listed in signoff/pending (crossings:hold_droop) and was not mended.
+
+## Commands
+
+From the project's root after `make`:
+
+```
+signoff run signoff/cdac7.toml                                                   (the CI crossings, every row)
+signoff sim signoff/crossings.toml BENCH --corner CROSSING --samples 0           (the others)
+```
+
+BENCH is each of linearity, transitions, settling, tracking, pedestal and energy, and CROSSING each of ff_1v62_85c, ss_1v62_lowpass, sf_1v62_0c, sf_1v62_85c, fs_1v62_0c and fs_1v62_85c. The runs with half-size dummies were the same commands before the change. Each run took one folder and one thread.
