@@ -2,15 +2,13 @@
 
 import json
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from shimtile import kit, model, sizing  # noqa: E402
+from shimtile import kit, model, ngspice, sizing  # noqa: E402
 
 BITS = 7
 INPUTS = [(index + 0.5) / 8 for index in range(8)]
@@ -20,13 +18,6 @@ EDGE_NS = 0.05
 # a conversion before each measured cycle leaves the plates at the final word for the same input
 SEGMENT_NS = 2 * TRACK_NS + (BITS + 1) * STEP_NS + TRACK_NS
 PASSIVES = {"typ": "nom", "high": "high", "low": "low"}
-FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
-
-
-class BenchError(RuntimeError):
-    pass
-
-
 def schedule(x, converter):
     """Words of one segment as (start ns, word, sample): the conversion before, then the measured cycle."""
     sampled = converter.sampled()
@@ -81,11 +72,7 @@ def deck(header, netlist, inputs=INPUTS):
 
 
 def energies(output, count):
-    found = dict(FIGURE.findall(output))
-    missing = [index for index in range(count) if f"energy_pj_{index}" not in found]
-    if missing:
-        raise BenchError(f"ngspice printed no energy for input {', '.join(map(str, missing))}")
-    return [float(found[f"energy_pj_{index}"]) for index in range(count)]
+    return ngspice.printed(output, [f"energy_pj_{index}" for index in range(count)])
 
 
 def hand(side, passives, vref, inputs=INPUTS):
@@ -105,20 +92,9 @@ def main():
         print(f"energy: {error} is not set as signoff sets it", file=sys.stderr)
         return 2
     side = json.loads((ROOT / "cells" / "sizing.json").read_text())["drawn"]["side_um"]
-    path = folder / "energy.sp"
-    path.write_text(deck(header, netlist))
     try:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
-                                timeout=900)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        print(f"energy: ngspice did not finish: {error}", file=sys.stderr)
-        return 2
-    (folder / "energy.log").write_text(result.stdout + result.stderr)
-    try:
-        if result.returncode != 0:
-            raise BenchError(f"ngspice exited with {result.returncode}")
-        values = energies(result.stdout, len(INPUTS))
-    except BenchError as error:
+        values = energies(ngspice.run(folder, "energy", deck(header, netlist)), len(INPUTS))
+    except ngspice.SimulationError as error:
         print(f"energy: {error}", file=sys.stderr)
         return 2
     for x, value in zip(INPUTS, values):

@@ -1,14 +1,12 @@
 """Bit weights of the extracted cdac7 and the linearity of the converter they make, as signoff's bench linearity."""
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from shimtile import model  # noqa: E402
+from shimtile import model, ngspice  # noqa: E402
 
 BITS = 7
 SEGMENT_NS = 20.0
@@ -17,13 +15,6 @@ STEP_NS = 13.0
 SETTLE_NS = 4.5
 RETURN_NS = 18.0
 EDGE_NS = 0.05
-FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
-
-
-class BenchError(RuntimeError):
-    pass
-
-
 def pwl(points):
     """A pwl source text from (ns, value) pairs, each value a parameter expression."""
     return "pwl(" + " ".join(f"{time:g}n {{{value}}}" for time, value in points) + ")"
@@ -67,11 +58,7 @@ def deck(header, netlist):
 
 def gains(output):
     """The seven gains that the deck printed, bit 0 first."""
-    found = dict(FIGURE.findall(output))
-    missing = [bit for bit in range(BITS) if f"gain_b{bit}" not in found]
-    if missing:
-        raise BenchError(f"ngspice printed no gain for bit {', '.join(map(str, missing))}")
-    return [float(found[f"gain_b{bit}"]) for bit in range(BITS)]
+    return ngspice.printed(output, [f"gain_b{bit}" for bit in range(BITS)])
 
 
 def write_weights(path, values):
@@ -92,22 +79,11 @@ def main():
     except KeyError as error:
         print(f"linearity: {error.args[0]} is not set; signoff runs this bench", file=sys.stderr)
         return 2
-    path = folder / "linearity.sp"
-    path.write_text(deck(header, netlist))
     try:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
-                                timeout=600)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        print(f"linearity: ngspice did not finish: {error}", file=sys.stderr)
-        return 2
-    (folder / "linearity.log").write_text(result.stdout + result.stderr)
-    try:
-        if result.returncode != 0:
-            raise BenchError(f"ngspice exited with {result.returncode}")
-        values = gains(result.stdout)
+        values = gains(ngspice.run(folder, "linearity", deck(header, netlist), timeout=600))
         write_weights(folder / "weights.txt", values)
         found = figures(folder / "weights.txt")
-    except (BenchError, model.ModelError) as error:
+    except (ngspice.SimulationError, model.ModelError) as error:
         print(f"linearity: {error}", file=sys.stderr)
         return 2
     for bit, value in enumerate(values):

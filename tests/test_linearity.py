@@ -3,7 +3,7 @@ import importlib.util
 import pytest
 
 from conftest import ROOT
-from shimtile import model
+from shimtile import model, ngspice
 
 spec = importlib.util.spec_from_file_location("linearity", ROOT / "benches" / "linearity.py")
 linearity = importlib.util.module_from_spec(spec)
@@ -53,9 +53,9 @@ def test_missing_weight_file_fails(tmp_path):
 
 def test_ngspice_output_with_a_bit_missing_fails():
     text = output(IDEAL).replace("gain_b3", "gain_x3")
-    with pytest.raises(linearity.BenchError, match="bit 3"):
+    with pytest.raises(ngspice.SimulationError, match="gain_b3"):
         linearity.gains(text)
-    with pytest.raises(linearity.BenchError):
+    with pytest.raises(ngspice.SimulationError):
         linearity.gains("")
 
 
