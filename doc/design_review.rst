@@ -32,7 +32,7 @@ Findings of the design review
      - Partly. settle_error_lsb is the worst of the six steps through the block's drivers, under 0.0001 LSB at every corner. tests/test_settling_case.py runs the block with every driver at a quarter of its width: it fails the figure, but 63 to 64 fails too (3.25 LSB), because the quartered drivers stop at the least finger and are no longer of one time constant; that half stays an expected failure. The half-scale residual is not compared with 64 exp(-5 ns / tau) (doc/dynamics.md).
    * - DR6
      - end codes and the top-plate parasitic break a naive DNL
-     - Partly. The behavioural model takes transitions from the scheme's own code mapping, DNL over codes 1 to 126 with LSB = (T127 - T1) / 126, INL against the line through T1 and T127, and the MSB figure from the worse of codes 63 and 64. tests/test_model.py holds the cases of the finding: ideal weights, alpha = 0.9 and 0.8, an MSB error of 0.50 LSB that passes and of 0.51 LSB that fails on code 64 and not 63, the dropped unit (-1 on codes 64 and 65), unequal errors in both orders, and garbled weight lists. The linearity bench applies it to the gains of the extracted block at every corner, 0.115 LSB of DNL at most, and 40 mismatch samples all pass the MSB figure (doc/linearity.md). The transitions bench divides each step by the mean step of its own run and reads at most 0.112 LSB (doc/dynamics.md).
+     - Partly. The behavioural model takes transitions from the scheme's own code mapping, DNL over codes 1 to 126 with LSB = (T127 - T1) / 126, INL against the line through T1 and T127, and the MSB figure from the worse of codes 63 and 64. tests/test_model.py holds the cases of the finding: ideal weights, alpha = 0.9 and 0.8, an MSB error of 0.50 LSB that passes and of 0.51 LSB that fails on code 64 and not 63, the dropped unit (-1 on codes 64 and 65), unequal errors in both orders, and garbled weight lists. The linearity bench applies it to the gains of the extracted block at every corner, 0.103 LSB of DNL at most, and 40 mismatch samples all pass the MSB figure (doc/linearity.md). The transitions bench divides each step by the mean step of its own run and reads at most 0.112 LSB (doc/dynamics.md).
    * - DR7
      - faults that change a device count or size fail LVS first
      - Partly. The patches dropped_msb_unit and halved_gate edit the generators and the schematics together, and both copies stay clean in DRC and LVS. spec:dnl catches the dropped unit at 1 LSB (doc/linearity.md). spec:tracking does not catch the halved gate (cdac7:faults:halved_gate, doc/dynamics.md).

@@ -185,7 +185,7 @@ def test_bin_edges_in_whole_nanometres(width, name):
 
 def test_block_pedestal_against_hand_figure():
     # the block at tt_1v62, with the gate edges of tgate_lvt_w10 and the top plate of the block: the
-    # bit gains add up to 0.910 of the 4281 fF of the extracted array's bits (doc/linearity.md)
+    # bit gains add up to about 0.91 of the 4281 fF of the extracted array's bits (doc/linearity.md)
     lines = simulate("tt_1v62", "pedestal", "switch_lvt")
     simulated = {int(percent): float(value) for percent, value
                  in re.findall(r"\bpedestal_lsb_at_(\d+)=([-+0-9.eE]+)(?:,|$)", lines["pedestal"])}
