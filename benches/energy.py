@@ -56,12 +56,8 @@ def deck(header, netlist, inputs=INPUTS):
             sample.append((offset + time, "vdd" if tracking else "0"))
             for bit in range(BITS):
                 bits[bit].append((offset + time, "vdd" if word[bit] else "0"))
-    lines = ["energy: charge that cdac7 draws from vref over one conversion",
-             f".include {header}", f".include {netlist}",
-             "xdut vin top sample d6 d5 d4 d3 d2 d1 d0 vref vdd vss cdac7",
-             "vsupply vdd 0 {vdd}", "vreference vref 0 {vdd}", "vground vss 0 0",
-             f"vvin vin 0 {pwl(vin)}", f"vsample sample 0 {pwl(sample)}"]
-    lines += [f"vd{bit} d{bit} 0 {pwl(points)}" for bit, points in bits.items()]
+    lines = ngspice.block_deck("energy: charge that cdac7 draws from vref over one conversion", header, netlist,
+                               pwl(vin), pwl(sample), {bit: pwl(points) for bit, points in bits.items()})
     lines += [".control", "set num_threads=1", f"tran 10p {SEGMENT_NS * len(inputs)}n"]
     for index, (begin, end) in enumerate(windows):
         lines += [f"meas tran charge{index} integ i(vreference) from={begin:g}n to={end:g}n",

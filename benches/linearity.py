@@ -39,12 +39,8 @@ def deck(header, netlist):
         rest, moved = ("vdd", "0") if bit == BITS - 1 else ("0", "vdd")
         bits[bit] += [(start + STEP_NS, rest), (start + STEP_NS + EDGE_NS, moved),
                       (start + RETURN_NS, moved), (start + RETURN_NS + EDGE_NS, rest)]
-    lines = ["linearity: bit weights of cdac7 with the top plate floating",
-             f".include {header}", f".include {netlist}",
-             "xdut vin top sample d6 d5 d4 d3 d2 d1 d0 vref vdd vss cdac7",
-             "vsupply vdd 0 {vdd}", "vreference vref 0 {vdd}", "vground vss 0 0",
-             f"vvin vin 0 {pwl(vin)}", f"vsample sample 0 {pwl(sample)}"]
-    lines += [f"vd{bit} d{bit} 0 {pwl(points)}" for bit, points in bits.items()]
+    lines = ngspice.block_deck("linearity: bit weights of cdac7 with the top plate floating", header, netlist,
+                               pwl(vin), pwl(sample), {bit: pwl(points) for bit, points in bits.items()})
     lines += [".control", "set num_threads=1", f"tran 10p {SEGMENT_NS * BITS}n"]
     for bit in range(BITS):
         start = SEGMENT_NS * bit

@@ -37,3 +37,12 @@ def printed(output, names):
         return [float(found[name]) for name in names]
     except ValueError as error:
         raise SimulationError(f"ngspice printed a figure that is no number: {error}") from None
+
+
+def block_deck(title, header, netlist, vin, sample, bits):
+    """Head of a deck that drives cdac7's ports, with vref on vdd: the pwl texts of vin, sample and each bit."""
+    lines = [title, f".include {header}", f".include {netlist}",
+             "xdut vin top sample d6 d5 d4 d3 d2 d1 d0 vref vdd vss cdac7",
+             "vsupply vdd 0 {vdd}", "vreference vref 0 {vdd}", "vground vss 0 0",
+             f"vvin vin 0 {vin}", f"vsample sample 0 {sample}"]
+    return lines + [f"vd{bit} d{bit} 0 {text}" for bit, text in bits.items()]

@@ -198,12 +198,17 @@ def test_unusable_files_exit_nonzero(tmp_path, capsys):
         assert captured.out == "" and "layoutcheck:" in captured.err, name
 
 
-def test_two_top_cells_need_a_cell_name(tmp_path, capsys):
+def two_top_cells(tmp_path):
     layout = new_layout()
     unitcap.draw(layout, 2.0, 2.0, name="first")
     unitcap.draw(layout, 2.0, 2.0, name="second")
     path = tmp_path / "two.gds"
     layout.write(str(path))
+    return path
+
+
+def test_two_top_cells_need_a_cell_name(tmp_path, capsys):
+    path = two_top_cells(tmp_path)
     assert layoutcheck.main([str(path)]) != 0
     assert layoutcheck.main([str(path), "--cell", "absent"]) != 0
     assert run(path, capsys, "--cell", "second")[0] == 0
@@ -227,11 +232,7 @@ def test_command(tmp_path):
 
 
 def test_netlist_names_the_cell(tmp_path, capsys):
-    layout = new_layout()
-    unitcap.draw(layout, 2.0, 2.0, name="first")
-    unitcap.draw(layout, 2.0, 2.0, name="second")
-    path = tmp_path / "two.gds"
-    layout.write(str(path))
+    path = two_top_cells(tmp_path)
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* extracted\n.subckt second top bot\nxc1 top bot sky130_fd_pr__cap_mim_m3_1 w=2 l=2\n.ends\n")
     assert run(path, capsys, "--netlist", str(netlist))[0] == 0
