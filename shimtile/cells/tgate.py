@@ -54,7 +54,7 @@ def columns(w=10.0, dummy=0.5, driver=None, stage=0.84, pass_gate=0.63, nf=None,
     The final inverter of ng has an nfet of driver * w, the first inverter
     and the pass gate nfets of stage and pass_gate um. The inverters of the
     pg path are balance times those of the ng path, by default the ratio of
-    their gate loads. Every pfet of the buffer is twice its nfet. In the
+    their gate loads with half-size dummies. Every pfet of the buffer is twice its nfet. In the
     plain flavour the pass gate is the weaker because its path to ng has the
     less wiring.
     """
