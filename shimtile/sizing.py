@@ -333,13 +333,20 @@ CROSSING_BENCHES = ("switch_lvt", "hold_lvt")
 def crossing_corners(path=CROSSINGS_CONFIG, config=ROOT / CONFIG):
     """The crossings that the sizing uses, as corners with their supplies and passives.
 
-    A crossing that CI keeps is a corner of the project's configuration, the others
-    are corners of the crossing configuration.
+    A crossing that CI keeps is a corner of the project's configuration or of the
+    limits file that it includes, the others are corners of the crossing configuration.
     """
-    corners = {}
-    for source, what in ((config, "configuration"), (path, "crossing configuration")):
+    corners, seen = {}, set()
+    sources = [(config, "configuration"), (path, "crossing configuration")]
+    while sources:
+        source, what = sources.pop(0)
+        if Path(source).resolve() in seen:
+            continue
+        seen.add(Path(source).resolve())
         data = _read(source, tomllib.loads, what)
         corners.update({c.get("name"): c for c in data.get("corner", [])})
+        included = data.get("include", [])
+        sources += [(ROOT / name, "included file") for name in ([included] if isinstance(included, str) else included)]
     for name in CROSSINGS:
         corner = corners.get(name)
         if corner is None:
