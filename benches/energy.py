@@ -57,7 +57,8 @@ def deck(header, netlist, inputs=INPUTS):
             for bit in range(BITS):
                 bits[bit].append((offset + time, "vdd" if word[bit] else "0"))
     lines = ngspice.block_deck("energy: charge that cdac7 draws from vref over one conversion", header, netlist,
-                               pwl(vin), pwl(sample), {bit: pwl(points) for bit, points in bits.items()})
+                               pwl(vin), pwl(sample), {bit: pwl(points) for bit, points in bits.items()},
+                               vin[0][1])
     lines += [".control", "set num_threads=1", f"tran 10p {SEGMENT_NS * len(inputs)}n"]
     for index, (begin, end) in enumerate(windows):
         lines += [f"meas tran charge{index} integ i(vreference) from={begin:g}n to={end:g}n",

@@ -40,7 +40,8 @@ def deck(header, netlist):
         bits[bit] += [(start + STEP_NS, rest), (start + STEP_NS + EDGE_NS, moved),
                       (start + RETURN_NS, moved), (start + RETURN_NS + EDGE_NS, rest)]
     lines = ngspice.block_deck("linearity: bit weights of cdac7 with the top plate floating", header, netlist,
-                               pwl(vin), pwl(sample), {bit: pwl(points) for bit, points in bits.items()})
+                               pwl(vin), pwl(sample), {bit: pwl(points) for bit, points in bits.items()},
+                               vin[0][1])
     lines += [".control", "set num_threads=1", f"tran 10p {SEGMENT_NS * BITS}n"]
     for bit in range(BITS):
         start = SEGMENT_NS * bit
