@@ -43,7 +43,7 @@ The machine must have python3 with venv, make, Magic, Netgen, ngspice, the sky13
 | `make` | builds every GDS into build/gds and every extracted netlist into build/extracted |
 | `make test` | runs the unit tests and `signoff run signoff/cdac7.toml` |
 
-`make test` fails when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR. `make study` rewrites the thesis study and its plot from the behavioural model, with matplotlib from the registry, in about two minutes. `make sizing` runs the characterisation benches with `signoff sim` and rewrites cells/sizing.json, doc/sizing.md and the sized schematics, in about eight minutes. signoff/cdac7.toml keeps seven crossings of the specification's range as CI corners, and signoff/crossings.toml adds the others for runs with `signoff sim` outside CI (doc/crossings.md). CI runs `bash .ci/run`, which installs the Debian packages it needs, checks for the tools above, prints signoff/pending, and calls both commands.
+`make test` fails when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR. `make study` rewrites the thesis study and its plot from the behavioural model, with matplotlib from the registry, in about two minutes. `make sizing` runs the characterisation benches with `signoff sim` and rewrites cells/sizing.json, doc/sizing.md and the sized schematics, in about eight minutes. The locked specification names three crossings of its range as corners (ss at 1.62 V and 0 C, ff and fs at 1.98 V and 85 C), signoff/cdac7.toml adds four more at which the block once missed a row, and signoff/crossings.toml holds the others for runs with `signoff sim` outside CI (doc/crossings.md). CI runs `bash .ci/run`, which installs the Debian packages it needs, checks for the tools above, prints signoff/pending, and calls both commands.
 
 ## Sign-off
 
@@ -75,7 +75,7 @@ rsync -rl --exclude pending ../shared/lock/ .
 | shimtile/build.py | the list of signoff cells and the GDS writer |
 | cells/ | schematics, one SPICE subcircuit for each cell; the array schematics are written by cells/carray7_spice.py from the unit counts, and the strip's by cells/cdac7_strip_spice.py from the sizing |
 | benches/ | ngspice benches run by signoff, the commands linearity.py (bit gains of the extracted block and the behavioural model on them) and energy.py (one conversion against the hand count), words.py that writes the word sequences of transitions.sp and settling.sp, and studies/ with their own runners |
-| signoff/ | cdac7.toml, crossings.toml (crossing corners for signoff sim), the locked limits and the pending list |
+| signoff/ | cdac7.toml, crossings.toml (crossing corners for signoff sim), the locked limits of cdac7 and of the next release, sar8 (a copy, not read yet), and the pending list |
 | tests/ | pytest cases, tests/cases (the project's own test inputs) and tests/faults (planted faults that signoff applies to a copy) |
 | doc/ | design review table (design_review.rst), sampling switch, capacitor array, linearity, dynamics and crossings of the block, thesis study with its DNL and INL plot, sizing |
 

@@ -2,7 +2,7 @@
 
 The corners of the specification are the CI corners of signoff/cdac7.limits.toml. Its range (0 to 85 C, 1.62 to 1.98 V, every process and passive corner) also holds crossings that no CI corner takes: ss at 0 C, ff at 85 C, the slow and fast passives against the opposite transistors, and the skewed processes sf and fs. Each bench of the block was run once at each of these crossings, in its CI form, on the extracted block.
 
-The crossings at which the block once missed a row, and ss at 1.62 V and 0 C, which binds the sampling switch, are now corners of signoff/cdac7.toml, so every row of the specification holds there on every CI run. The others are corners of signoff/crossings.toml, which includes the project's configuration and is read only by `signoff sim`. `signoff sim --at` sets only the supply, the temperature and parameters, so the skewed processes and the swapped passives are given as corners of their own. The passives follow the process of each corner as in the limits: high with ss, low with ff, typical with sf and fs, except for the two corners with swapped passives.
+Three crossings are corners of the locked specification itself: ss at 1.62 V and 0 C, which binds tracking, and ff and fs at 1.98 V and 85 C, which bind the hold droop. The other crossings at which the block once missed a row are corners of signoff/cdac7.toml, so every row of the specification is judged there on every CI run. The others are corners of signoff/crossings.toml, which includes the project's configuration and is read only by `signoff sim`. `signoff sim --at` sets only the supply, the temperature and parameters, so the skewed processes and the swapped passives are given as corners of their own. The passives follow the process of each corner as in the limits: high with ss, low with ff, typical with sf and fs, except for the two corners with swapped passives.
 
 ## Results
 
@@ -34,7 +34,7 @@ With half-size dummies the pedestal missed at six of the crossings, all at 1.98 
 
 The 1 ns edge on `sample` moves the pedestal by more than the 0.1 LSB of design review DR11 at ff_1v98 (0.128 LSB), at ff, 1.98 V, 85 C (0.123 LSB) and at sf, 1.98 V, 0 C (0.122 LSB). No row reads this difference. It is open in the design review table.
 
-The off pfet_01v8_lvt of the switch leaks when its source and gate sit at vdd, most at ff and 85 C. No bench of the block sees it, because each holds vin near the top plate. Measured on tgate_lvt_w10 and scaled to the block, a conversion of an input near vdd at ff, 1.98 V, 85 C would lose about 7.6 LSB (doc/switch.md). The finding is listed in signoff/pending (crossings:hold_droop) and was not mended.
+The off pfet_01v8_lvt of the switch leaks when its source and gate sit at vdd, most at ff and 85 C. No bench of the block sees it, because each holds vin near the top plate. Measured on tgate_lvt_w10 and scaled to the block, a conversion of an input near vdd at ff, 1.98 V, 85 C would lose about 7.6 LSB (doc/switch.md). The specification now holds a hold_droop row at every corner, so the finding is listed in signoff/pending as cdac7:spec:hold_droop until the hold_droop bench exists and the gate is mended.
 
 ## Commands
 

@@ -80,7 +80,7 @@ The bench `droop_lvt` (benches/droop_lvt.sp) holds the top plate of tgate_lvt_w1
 | tgate_lvt_w10, ff_1v62 (0 C) | 1.5 | 1.6 | | | 12.7 |
 | tgate_lvt_w10, tt | 0.5 | 0.6 | | | 14.1 |
 
-The leak is the subthreshold current of the off pfet_01v8_lvt. With the top plate at half of vdd it is large only when vin is at vdd, where the pfet's source sits at vdd under a gate at vdd, and nearly nothing with vin at vss, where the nfet is off alone. The low-threshold gate leaks about ten times more than the plain gate. Scaled to the sized switch of 80.7 um on the block's top plate of 4.7 pF, a conversion of an input near vdd at ff, 1.98 V, 85 C would lose about 118 mV, 7.6 LSB, while the top plate hovers near half of vref. No row of the specification sees it, because every bench of the block holds vin near the top plate, so the finding is listed in signoff/pending (crossings:hold_droop).
+The leak is the subthreshold current of the off pfet_01v8_lvt. With the top plate at half of vdd it is large only when vin is at vdd, where the pfet's source sits at vdd under a gate at vdd, and nearly nothing with vin at vss, where the nfet is off alone. The low-threshold gate leaks about ten times more than the plain gate. Scaled to the sized switch of 80.7 um on the block's top plate of 4.7 pF, a conversion of an input near vdd at ff, 1.98 V, 85 C would lose about 118 mV, 7.6 LSB, while the top plate hovers near half of vref. The benches of the block hold vin near the top plate, so none of them sees it. The specification now bounds it with the hold_droop row, which is listed in signoff/pending (cdac7:spec:hold_droop) until its bench exists.
 
 ## Sized switch on an ideal array
 
