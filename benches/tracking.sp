@@ -16,6 +16,10 @@ vd0 d0 0 0
 vvin vin 0 pulse(0 0 1n 10p 10p 100n 200n)
 vsample sample 0 pulse({vdd} 0 11n 20p 20p 100n 200n)
 
+* middle nodes of the split LSB and the termination with no charge at vin = vdd / 2. Starting them again at
+* each input takes a reset, which adds a third or more to the run time and moves no figure by 0.01 LSB
+.ic v(xdut.xarray.mid)={vdd / 4} v(xdut.xarray.mid_t)={vdd / 4}
+
 .control
 set num_threads=1
 let supply = @vsupply[dc]
@@ -26,28 +30,44 @@ set track_worst = 0
 foreach percent 2 10 30 50 70 90 98
   let level = $percent / 100 * $supply
   let far = 0
+  let moved = level - 0.1 * $supply
   if $percent < 50
     let far = $supply
+    let moved = level + 0.1 * $supply
   end
   set level = $&level
   set far = $&far
+  set moved = $&moved
+
   * 10 ns of tracking from the far rail
   alter @vvin[pulse] = [ $far $level 1n 10p 10p 100n 200n ]
   tran 10p 14n
-  meas tran tracked find v(top) at=10.99n
-  meas tran held find v(top) at=13.5n
-  set tracked_short = $&tracked
-  set held_short = $&held
+  meas tran start_short find v(top) at=0.99n
+  meas tran tracked_short find v(top) at=10.99n
+  meas tran held_short find v(top) at=13.5n
+  set start_short = $&start_short
+  set tracked_short = $&tracked_short
+  set held_short = $&held_short
   destroy all
-  * long tracking at the same input
-  alter @vvin[pulse] = [ $level $level 1n 10p 10p 100n 200n ]
-  tran 10p 14n
-  meas tran tracked find v(top) at=10.99n
-  meas tran held find v(top) at=13.5n
+
+  * long tracking at the same input, then vin moves by 0.1 vdd toward mid-range after the hold
+  alter @vvin[pulse] = [ $level $moved 13.6n 100p 100p 100n 200n ]
+  tran 10p 15n
+  meas tran held_long find v(top) at=13.5n
+  meas tran after_long find v(top) at=14.9n
   let gap = abs($tracked_short - $level) / $lsb
-  let step = abs($held_short - held) / $lsb
+  let step = abs($held_short - held_long) / $lsb
   let track = max(gap, step)
+
+  * the plate must travel at least half way from the far rail, and must not follow more than half of
+  * the 12.8 LSB move of vin after the hold
+  let distance = abs($level - $far) / $lsb
+  let travel = abs($tracked_short - $start_short) / $lsb
+  let move = abs(after_long - held_long) / $lsb
+  let track = max(track, (travel lt distance / 2) * (distance - travel))
+  let track = max(track, (move gt 6.4) * move)
   echo "track_lsb_at_$percent = $&track"
+  echo "track_move_lsb_at_$percent = $&move"
   let track_worst = max($track_worst, track)
   set track_worst = $&track_worst
   destroy all

@@ -18,9 +18,13 @@ vd1 d1 0 pwl(0n 0 12n 0 12.05n 0 18n 0 18.05n {vdd} 24n {vdd} 24.05n {vdd} 30n {
 vd0 d0 0 pwl(0n 0 12n 0 12.05n 0 18n 0 18.05n {vdd} 24n {vdd} 24.05n {vdd} 30n {vdd} 30.05n 0 36n 0 36.05n {vdd} 42n {vdd} 42.05n 0 48n 0 48.05n {vdd} 54n {vdd} 54.05n 0)
 * end
 
+* middle nodes of the split LSB and the termination with no charge
+.ic v(xdut.xarray.mid)={vdd / 4} v(xdut.xarray.mid_t)={vdd / 4}
+
 .control
 set num_threads=1
 tran 10p 60.0n
+let lsb = @vsupply[dc] / 128
 meas tran word0 find v(top) at=17.5n
 meas tran word127 find v(top) at=23.5n
 meas tran word31 find v(top) at=29.5n
@@ -30,12 +34,16 @@ meas tran word64 find v(top) at=47.5n
 meas tran word95 find v(top) at=53.5n
 meas tran word96 find v(top) at=59.5n
 let mean = (word127 - word0) / 127
+let span = abs(word127 - word0) / lsb
 let dnl_31 = (word32 - word31) / mean - 1
 let dnl_63 = (word64 - word63) / mean - 1
 let dnl_95 = (word96 - word95) / mean - 1
 let worst = max(abs(dnl_31), max(abs(dnl_63), abs(dnl_95)))
+* a span under half of full scale, as from a switch that never opened, reads its shortfall
+let worst = max(worst, (span lt 63.5) * (127 - span))
 let mean_mv = mean * 1000
 echo "mean_step_mv = $&mean_mv"
+echo "span_lsb = $&span"
 echo "dnl_31_lsb = $&dnl_31"
 echo "dnl_63_lsb = $&dnl_63"
 echo "dnl_95_lsb = $&dnl_95"

@@ -11,17 +11,26 @@ PFET = "sky130_fd_pr__pfet_01v8"
 # surface potential for the body effect, a textbook value
 PHI_S = 0.8
 
+# Every band below spans less than a factor of 2 from end to end, so a hand
+# figure that is off by 2 either way falls outside it.
+
 # simulated over hand on-resistance that a correct netlist gives; the hand
 # figure leaves out the diffusion resistance and the short-channel terms of
-# the model, so the simulation reads about 1.5 times higher, and a factor of
-# 2 either way falls outside the band
-RON_BAND = (1.0, 2.0)
+# the model, so the simulation reads about 1.5 times higher (1.49 on
+# tgate_w10 at tt_1v62, 1.55 on bpdrv_large at tt)
+RON_BAND = (1.15, 1.95)
 
-# simulated over hand pedestal; the pedestal is the small difference between
-# the charge that the switch leaves on top and the charge that its dummies
-# take back, so no direction of error is known and agreement is within a
-# factor of 2 either way
-PEDESTAL_BAND = (0.5, 2.0)
+# simulated over hand pedestal at the worst input, by cell and corner. The
+# pedestal is the small difference between the charge that the switch leaves
+# on top and the charge that its dummies take back, and the hand figure leaves
+# out the coupling of ng and pg to top through the wiring, so each comparison
+# has its own band around the ratio that it reads: 0.61 and 0.81 on tgate_w10
+# near vss, 1.28 on the block at 90 % of vdd
+PEDESTAL_BANDS = {
+    ("tgate_w10", "tt_1v62"): (0.45, 0.85),
+    ("tgate_w10", "tt_1v98"): (0.6, 1.1),
+    ("cdac7", "tt_1v62"): (0.95, 1.7),
+}
 
 
 def _numbers(**values):

@@ -4,6 +4,7 @@ import argparse
 import math
 import re
 import sys
+from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -14,6 +15,11 @@ from shimtile import tech
 GDS_HEADER = b"\x00\x06\x00\x02"
 BIT = re.compile(r"b([1-6])")
 
+# units in each group of a 7-bit array; the split LSB and the termination
+# make up the group lsb of the centroid figure
+COUNTS = {f"bit{bit}": 2 ** (bit - 1) for bit in range(1, 7)}
+SERIES = {"split_lsb": 2, "termination": 2}
+
 # conductors in the order they stack, with the cut between each pair
 STACK = [("tap", "licon", "li1"), ("li1", "mcon", "met1"), ("met1", "via", "met2"),
          ("met2", "via2", "met3")]
@@ -22,24 +28,38 @@ USAGE = """\
 Prints one "name = number" line for each figure:
 
   cap_area_ratio     capm area, dummies included, over the cell's bounding box
-  centroid_error_um  largest distance of a group's centroid from the array centre
-  dummy_ring         1 when every functional unit is surrounded by plates and
-                     the outermost plate of every row and column is a dummy
+  centroid_error_um  largest distance of a group's centroid from the array
+                     centre, or inf when a group is missing or malformed
+  dummy_ring         1 when every functional unit has a plate beside it on
+                     each of its four sides, so that every row and column of
+                     plates ends in a dummy
   guard_ring         1 when a closed p+ tap ring on vss encloses every capm
 
-followed by comment lines that start with "#": "# worst_group: NAME" (bit1 to
-bit6, lsb, or none) and one line for each group with its units and error.
+followed by information lines that start with "#" and hold no " = ", so no
+row can read them: "# worst_group: NAME" (the group that sets the centroid
+figure, or none), "# problem: ..." for each missing or malformed group, and
+one line for each group with its units and its distance from the centre, to
+which the lines of the split LSB and the termination add their offsets.
+
 Groups come from the nets of each capm plate and of the met3 under it: both
-on vss is a dummy, capm on top with met3 on bK is bit K, and every other unit
-is in lsb (the split LSB with its termination). Nets are named by the text
+on vss is a dummy, and capm on top with met3 on bK is bit K, which must have
+2^(K-1) units. The split LSB is a unit with met3 on b0 whose capm is an
+unlabelled node, with the unit that has capm on top and met3 on that node.
+The termination is a unit with capm on vss and met3 on an unlabelled node,
+with the unit that has capm on top and met3 on that node. Each must have 2
+units, and together they are the group lsb of the centroid figure, while
+their own lines (split_lsb, termination) are for information only. Any other
+unit joins no group. A missing bit, a wrong count or a unit in no group is a
+problem, and the centroid figure is then inf. Nets are named by the text
 labels of the checked cell itself on li1 to met4 (datatypes 20, 5 and 16).
 
-Every readable GDS gets every figure. With no functional unit the centroid
-error is inf and dummy_ring is 0. The exit status is 2, with no figures, for
-a file that is missing, unreadable or not a GDS, for an unknown --cell, and
-for a GDS with no top cell or, without --cell, several. With --netlist the
-cell is the first subcircuit of that netlist, and a netlist that is missing
-or holds no subcircuit is an error too.
+Every readable GDS gets every figure. With no unit in any group the centroid
+error is inf and the worst group none, and with no functional unit dummy_ring
+is 0. The exit status is 2, with no figures, for a file that is missing,
+unreadable or not a GDS, for an unknown --cell, and for a GDS with no top
+cell or, without --cell, several. With --netlist the cell is the first
+subcircuit of that netlist, and a netlist that is missing or holds no
+subcircuit is an error too.
 """
 
 
@@ -52,6 +72,8 @@ class Unit:
     x: float
     y: float
     group: str
+    capm: str = ""
+    met3: str = ""
 
 
 @dataclass
@@ -63,6 +85,9 @@ class Figures:
     worst_group: str
     groups: dict = field(default_factory=dict)
     dummies: int = 0
+    series: dict = field(default_factory=dict)
+    problems: list = field(default_factory=list)
+    unassigned: int = 0
 
 
 def subcircuit(path):
@@ -149,6 +174,11 @@ class Nets:
         net = self.extractor.probe_net(self.regions[layer], point)
         return net.name if net is not None else ""
 
+    def key(self, layer, point):
+        """The net's name, "$N" for an unnamed net, "" where there is none."""
+        net = self.extractor.probe_net(self.regions[layer], point)
+        return net.expanded_name() if net is not None else ""
+
 
 def inside(polygon):
     """A point inside a polygon: the vertex mean of its first convex piece."""
@@ -158,40 +188,83 @@ def inside(polygon):
                     round(sum(p.y for p in points) / len(points)))
 
 
-def group_of(capm_net, met3_net):
+def unnamed(net):
+    return net.startswith("$")
+
+
+def group_of(capm_net, met3_net, split_nodes=(), termination_nodes=()):
     if capm_net == "vss" and met3_net == "vss":
         return "dummy"
     bit = BIT.fullmatch(met3_net)
     if capm_net == "top" and bit:
         return f"bit{bit.group(1)}"
-    return "lsb"
+    if (capm_net == "top" and met3_net in split_nodes) or (met3_net == "b0" and capm_net in split_nodes):
+        return "split_lsb"
+    if capm_net in ("top", "vss") and met3_net in termination_nodes:
+        return "termination"
+    return "unassigned"
 
 
 def units(nets):
-    found = []
     dbu = nets.layout.dbu
+    plates = []
     for polygon in nets.regions["capm"].each():
         point = inside(polygon)
         centre = polygon.bbox().center()
-        group = group_of(nets.name("capm", point), nets.name("met3", point))
-        found.append(Unit(centre.x * dbu, centre.y * dbu, group))
-    return found
+        plates.append((centre.x * dbu, centre.y * dbu, nets.key("capm", point), nets.key("met3", point)))
+
+    # middle nodes of the series units carry no label
+    split_nodes = {capm for _, _, capm, met3 in plates if met3 == "b0" and unnamed(capm)}
+    termination_nodes = {met3 for _, _, capm, met3 in plates if capm == "vss" and unnamed(met3)}
+    return [Unit(x, y, group_of(capm, met3, split_nodes, termination_nodes), capm, met3)
+            for x, y, capm, met3 in plates]
 
 
-def centroids(found, box):
-    """Each functional group's (units, distance from the array centre) in um."""
+def centroids(found, box, fold=True):
+    """Each functional group's (units, distance, dx, dy) from the array centre, in um.
+
+    fold puts the split LSB and the termination into one group, lsb.
+    """
     centre_x, centre_y = box.center().x, box.center().y
     groups = {}
     for unit in found:
-        if unit.group != "dummy":
-            groups.setdefault(unit.group, []).append(unit)
+        if unit.group in ("dummy", "unassigned"):
+            continue
+        name = "lsb" if fold and unit.group in SERIES else unit.group
+        groups.setdefault(name, []).append(unit)
     errors = {}
     for name, members in sorted(groups.items()):
-        x = sum(unit.x for unit in members) / len(members)
-        y = sum(unit.y for unit in members) / len(members)
+        dx = sum(unit.x for unit in members) / len(members) - centre_x
+        dy = sum(unit.y for unit in members) / len(members) - centre_y
         # rounded so that equal errors tie exactly and the first group is named
-        errors[name] = (len(members), round(math.hypot(x - centre_x, y - centre_y), 9))
+        errors[name] = (len(members), round(math.hypot(dx, dy), 9), round(dx, 9), round(dy, 9))
     return errors
+
+
+def count_of(count):
+    return f"{count} unit" if count == 1 else f"{count} units"
+
+
+def describe(net):
+    if not net:
+        return "no net"
+    return "an unlabelled net" if unnamed(net) else net
+
+
+def problems(found):
+    """(group, words) for each missing or malformed group, bits first."""
+    counts = Counter(unit.group for unit in found)
+    found_problems = []
+    for name, wanted in {**COUNTS, **SERIES}.items():
+        if counts[name] == 0:
+            found_problems.append((name, f"{name} has no units"))
+        elif counts[name] != wanted:
+            found_problems.append((name, f"{name} has {count_of(counts[name])}, not {wanted}"))
+
+    strays = Counter((describe(unit.capm), describe(unit.met3)) for unit in found if unit.group == "unassigned")
+    for (capm, met3), count in sorted(strays.items()):
+        found_problems.append(("unassigned", f"{count_of(count)} in no group (capm on {capm}, met3 on {met3})"))
+    return found_problems
 
 
 def lattice(values, tolerance):
@@ -231,16 +304,6 @@ def dummy_ring(found, tolerance):
         for step in ((1, 0), (-1, 0), (0, 1), (0, -1)):
             if (column + step[0], row + step[1]) not in sites:
                 return 0
-
-    lines = {}
-    for column, row in sites:
-        lines.setdefault(("row", row), []).append(column)
-        lines.setdefault(("column", column), []).append(row)
-    for (kind, at), along in lines.items():
-        for end in (min(along), max(along)):
-            site = (end, at) if kind == "row" else (at, end)
-            if sites[site] != "dummy":
-                return 0
     return 1
 
 
@@ -250,7 +313,7 @@ def guard_ring(nets):
         return 0
     ptap = (nets.regions["tap"] & nets.region("psdm")).merged()
     for polygon in ptap.each():
-        if polygon.holes() == 0 or nets.name("tap", inside(polygon)) != "vss":
+        if nets.name("tap", inside(polygon)) != "vss":
             continue
         for hole in range(polygon.holes()):
             opening = db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
@@ -266,18 +329,26 @@ def check(layout, cell):
     area_ratio = capm.area() / box.area() if not box.empty() and box.area() else 0.0
 
     found = units(nets)
-    groups = centroids(found, capm.bbox().to_dtype(layout.dbu))
-    if groups:
+    centre = capm.bbox().to_dtype(layout.dbu)
+    groups = centroids(found, centre)
+    series = {name: value for name, value in centroids(found, centre, fold=False).items() if name in SERIES}
+    wrong = problems(found)
+    if not groups:
+        worst, error = "none", math.inf
+    elif wrong:
+        worst, error = wrong[0][0], math.inf
+    else:
         worst = max(groups, key=lambda name: groups[name][1])
         error = groups[worst][1]
-    else:
-        worst, error = "none", math.inf
 
     # plates of one row or column lie within half the least plate width
     widths = [min(polygon.bbox().width(), polygon.bbox().height()) for polygon in capm.each()]
     tolerance = min(widths, default=0) * layout.dbu / 2
     dummies = sum(unit.group == "dummy" for unit in found)
-    return Figures(area_ratio, error, dummy_ring(found, tolerance), guard_ring(nets), worst, groups, dummies)
+    unassigned = sum(unit.group == "unassigned" for unit in found)
+    return Figures(area_ratio, error, dummy_ring(found, tolerance), guard_ring(nets), worst,
+                   {name: value[:2] for name, value in groups.items()}, dummies,
+                   series, [words for _, words in wrong], unassigned)
 
 
 def report(figures):
@@ -286,8 +357,13 @@ def report(figures):
              f"dummy_ring = {figures.dummy_ring}",
              f"guard_ring = {figures.guard_ring}",
              f"# worst_group: {figures.worst_group}"]
+    lines += [f"# problem: {words}" for words in figures.problems]
     for name, (count, error) in figures.groups.items():
         lines.append(f"# {name}: units {count}, off centre {error:.6f} um")
+    for name, (count, error, dx, dy) in figures.series.items():
+        lines.append(f"# {name}: units {count}, off centre {error:.6f} um, dx {dx:.6f} um, dy {dy:.6f} um")
+    if figures.unassigned:
+        lines.append(f"# unassigned: units {figures.unassigned}")
     lines.append(f"# dummy: units {figures.dummies}")
     return "\n".join(lines)
 

@@ -3,12 +3,15 @@
 The array is a network of capacitors. Bottom plates are driven, and the top
 plate and the middle nodes of series pairs float with their charge held. The
 model reduces the network to one gain per bit, the step of the top plate in
-units of vref when that bit's bottom plate moves from vss to vref, which is
-also what the linearity bench measures on the extracted netlist.
+units of vref when that bit's bottom plate moves from vss to vref. On a linear
+plate this equals the charge that the bit moves with the top plate held at the
+threshold, over the plate's capacitance there and vref, which is what the
+linearity bench measures on the extracted netlist.
 
 Conversion follows the sampling scheme of cdac7: the MSB is high while the
 top plate tracks the input, the comparator threshold is vref / 2, a rejected
 bit returns to vss, and the output code is 2^n - 1 minus the final word.
+The held charge, when given, maps each code edge back to the input.
 """
 
 import math
@@ -284,8 +287,53 @@ class Converter:
             found.append(above)
         return found
 
-    def linearity(self):
-        return linearity(self.transitions())
+    def linearity(self, held=None):
+        """DNL and INL from the weights alone, or against the input through a HeldCharge."""
+        transitions = self.transitions()
+        if held is not None:
+            transitions = held.inputs_at(transitions)
+        return linearity(transitions)
+
+
+@dataclass
+class HeldCharge:
+    """Charge that the top plate holds after sampling, against the input.
+
+    inputs are in units of vref and must rise. charges are the held charge
+    less the charge at the threshold, with the bit word of the sampling
+    phase, in units of the plate's capacitance at the threshold times vref.
+    A linear plate without pedestal gives input - 0.5.
+    """
+
+    inputs: list
+    charges: list
+
+    def __post_init__(self):
+        self.inputs, self.charges = list(self.inputs), list(self.charges)
+        if len(self.inputs) != len(self.charges):
+            raise ModelError("a held-charge table needs one charge for each input")
+        if len(self.inputs) < 2:
+            raise ModelError("a held-charge table needs at least two inputs")
+        for value in self.inputs + self.charges:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ModelError(f"{value!r} in the held-charge table is not a number")
+        if any(b <= a for a, b in zip(self.inputs, self.inputs[1:])):
+            raise ModelError("the inputs of the held-charge table do not rise")
+        if any(b <= a for a, b in zip(self.charges, self.charges[1:])):
+            raise ModelError("the held charge does not rise with the input")
+
+    def levels(self):
+        """The held charge as the input level that the SAR loop compares, in vref."""
+        return [0.5 + charge for charge in self.charges]
+
+    def inputs_at(self, levels):
+        """Inputs whose held charge equals each level, linear between the rows of the table."""
+        table = self.levels()
+        outside = [level for level in levels if not table[0] <= level <= table[-1]]
+        if outside:
+            raise ModelError(f"the held-charge table spans {table[0]:.6g} to {table[-1]:.6g} vref, "
+                             f"not the code edge at {outside[0]:.6g}")
+        return [float(value) for value in numpy.interp(levels, table, self.inputs)]
 
 
 def linearity(transitions):
@@ -343,3 +391,24 @@ def read_gains(path, bits=None):
         raise ModelError(f"weight file {path} holds {len(gains)} gains, not {bits}")
     Converter(gains)
     return gains
+
+
+def read_held(path):
+    """A held-charge table: an input and a charge on each line, as HeldCharge takes them; '#' starts a comment."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"held-charge table {path} is missing")
+    inputs, charges = [], []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split("#", 1)[0].split()
+        if not fields:
+            continue
+        problem = ModelError(f"{path}:{number}: {line!r} is not an input and a charge")
+        if len(fields) != 2:
+            raise problem
+        try:
+            inputs.append(float(fields[0]))
+            charges.append(float(fields[1]))
+        except ValueError:
+            raise problem from None
+    return HeldCharge(inputs, charges)

@@ -134,12 +134,24 @@ def matching_bound(mim, sides, yield_of=msb_yield):
 
 # switch and drivers
 
-def worst(figures):
-    """Name and value of the largest figure; ties go to the first name."""
+def pick(figures, largest):
+    """Name and value of the largest or the smallest figure; ties go to the first name."""
     if not figures:
-        raise SizingError("no figure to choose a worst from")
-    name = max(figures, key=lambda key: (figures[key], -list(figures).index(key)))
+        raise SizingError("no figure to choose from")
+    for name, value in figures.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SizingError(f"figure {name} of {value!r} is not a number")
+    sign = 1 if largest else -1
+    name = max(figures, key=lambda key: sign * figures[key])
     return name, figures[name]
+
+
+def worst(figures):
+    return pick(figures, largest=True)
+
+
+def least(figures):
+    return pick(figures, largest=False)
 
 
 def settling_bound(step_lsb=64, limit_lsb=0.5, time_ns=STEP_NS):
@@ -221,27 +233,23 @@ def first_stage(wn, finger):
 
 def least_block(points, least_ratio):
     """The point of least block area whose ratio meets the bound, or None."""
-    meeting = [p for p in points if p["ratio"] >= least_ratio]
-    return min(meeting, key=lambda p: p["area_um2"]) if meeting else None
+    meeting = {index: point["area_um2"] for index, point in enumerate(points) if point["ratio"] >= least_ratio}
+    return points[least(meeting)[0]] if meeting else None
 
 
 # energy
 
-def hand_energy(array, vin):
+def hand_energy(array, vin, joined=False, gains=None):
     """vref times the charge into the plates on vref over one cycle, in units of Cu vref^2.
 
     The cycle starts with the top plate tracking vin with the MSB on vref,
     tries every bit, and ends back in the tracking state for the same input.
+    A rejected bit returns to vss in a step of its own, or, when joined, in
+    the step that tries the next bit, as the energy bench drives the block.
+    The words are those that a converter on gains picks, by default the
+    array's own.
     """
-    converter = model.Converter(array.gains())
-    sampled = converter.sampled()
-    states = [(sampled, True)]
-    for tried, decided in converter.trials(vin):
-        states.append((tried, False))
-        if decided != tried:
-            states.append((decided, False))
-    states.append((sampled, True))
-
+    states = cycle_states(array.gains() if gains is None else gains, vin, joined)
     solver = Solver(array, vin)
     energy = 0.0
     before = solver.charges(*states[0])
@@ -251,6 +259,21 @@ def hand_energy(array, vin):
         energy += sum(after[k] - before[k] for k in on_vref)
         before = after
     return energy
+
+
+def cycle_states(gains, vin, joined=False):
+    """Words of one cycle as (word, tracking), from tracking back to tracking."""
+    converter = model.Converter(gains)
+    sampled = converter.sampled()
+    states = [(sampled, True)]
+    for tried, decided in converter.trials(vin):
+        states.append((tried, False))
+        if decided != tried and not joined:
+            states.append((decided, False))
+    if joined:
+        states.append((decided, False))
+    states.append((sampled, True))
+    return states
 
 
 class Solver:
@@ -462,7 +485,7 @@ def size(measured, bounds, sides=None):
     corners = judged_corners(bounds)
     mim_nom = kit.mim("nom")
     vdds = {name: corner["vdd"] for name, corner in corners.items()}
-    low = min(c["vdd"] for c in ci.values())
+    _, low = least({name: corner["vdd"] for name, corner in ci.items()})
 
     settle = settling_bound(limit_lsb=bounds["settling"])
     budget = tracking_budget(limit_lsb=bounds["tracking"])
@@ -472,8 +495,8 @@ def size(measured, bounds, sides=None):
 
     ron = {name: figures_of(measured, name)["ron_peak_ohm"] for name in corners}
     products = {name: product(figures_of(measured, name)["pedestal_mv_max"], ron[name]) for name in corners}
-    down = max(measured["corners"][n]["r_down_ohm"] for n in ci) * DRIVER_N_W
-    up = max(measured["corners"][n]["r_up_ohm"] for n in ci) * DRIVER_P_W
+    down = worst({name: measured["corners"][name]["r_down_ohm"] for name in ci})[1] * DRIVER_N_W
+    up = worst({name: measured["corners"][name]["r_up_ohm"] for name in ci})[1] * DRIVER_P_W
 
     def sweep(sides):
         for side in sides:
@@ -482,9 +505,9 @@ def size(measured, bounds, sides=None):
                 unroutable.append(side)
                 continue
             loads = {name: track_capacitance(side, corner) for name, corner in corners.items()}
-            slowest = max(ron[name] * loads[name] for name in corners)
+            _, slowest = worst({name: ron[name] * loads[name] for name in corners})
             cu_high = kit.mim("high").capacitance(side, side)
-            best = None
+            candidates = []
             for tau_driver in taus:
                 tau_switch = total - tau_driver
                 switch_w = SWITCH_W * slowest / (tau_switch * 1e-9)
@@ -507,17 +530,18 @@ def size(measured, bounds, sides=None):
                                   "tau_driver_ns": tau_driver, "tau_switch_ns": tau_switch,
                                   "cu_f": mim_nom.capacitance(side, side), "pedestal_lsb": pedestals,
                                   "pedestal_met": all(v <= bounds["pedestal"] for v in pedestals.values())})
-                    if best is None or (point["pedestal_met"], point["ratio"]) > (best["pedestal_met"], best["ratio"]):
-                        best = point
-            points.append(best)
+                    candidates.append(point)
+            # the highest ratio among the points that hold the pedestal, or among all when none does
+            pool = [point for point in candidates if point["pedestal_met"]] or candidates
+            points.append(pool[worst({index: point["ratio"] for index, point in enumerate(pool)})[0]])
 
     points, unroutable = [], []
     coarse = sides or [round(2.5 + COARSE_STEP * i, 2) for i in range(15)]
     sweep(coarse)
     # between the last side that misses the row and the first that meets it, in finer steps
-    meeting = [p["side_um"] for p in points if p["pedestal_met"] and p["ratio"] >= bounds["cap_area"]]
+    meeting = {index: p["side_um"] for index, p in enumerate(points) if p["pedestal_met"] and p["ratio"] >= bounds["cap_area"]}
     if meeting and not sides:
-        first = min(meeting)
+        _, first = least(meeting)
         sweep([round(first - step * FINE_STEP, 3) for step in range(1, round(COARSE_STEP / FINE_STEP))])
         points.sort(key=lambda p: p["side_um"])
     if not points:
@@ -528,7 +552,7 @@ def size(measured, bounds, sides=None):
     # no width holds tracking and the pedestal at every corner: the least block
     # that tracks is drawn, and its pedestal misses are reported, never hidden
     tracking_only = None if chosen else least_block(points, bounds["cap_area"])
-    closest = chosen or tracking_only or max(points, key=lambda p: p["ratio"])
+    closest = chosen or tracking_only or points[worst({index: p["ratio"] for index, p in enumerate(points)})[0]]
     tau_driver, tau_switch = closest["tau_driver_ns"], closest["tau_switch_ns"]
     side, width = closest["side_um"], closest["switch_w_um"]
 

@@ -116,3 +116,86 @@ def draw(path, rows, w=4.0, shifts=None, shared=(), ring="vss", name="array"):
 
     layout.write(str(path))
     return layout
+
+
+# series units, wired by draw_series: u over l is the split LSB (top, mid, b0)
+# and v over w the termination (top, mid_t, vss)
+CODES.update({"u": ("top", None), "l": (None, "b0"), "v": ("top", None), "w": ("vss", None)})
+SERIES_PAIRS = [(("u", "l"), 1), (("v", "w"), -1)]
+
+# malformed units: an unsplit LSB unit, and an MSB unit with its capm on vss
+CODES.update({"z": ("top", "b0"), "x": ("vss", "b6")})
+
+
+def draw_series(path, rows, w=4.0, name="array", **options):
+    """draw, with the middle nodes of the split LSB and the termination wired.
+
+    Each node drops to met1 in the column gap beside its two units, right of
+    the split LSB and left of the termination, and runs straight between them,
+    so the two units of a pair must share a row or a column.
+    """
+    layout = draw(path, rows, w, name=name, **options)
+    cell = layout.cell(name)
+
+    def box(layer, x, y, half_x, half_y):
+        cell.shapes(layout.layer(*tech.layer(layer))).insert(db.Box(x - half_x, y - half_y, x + half_x, y + half_y))
+
+    placed = sites(rows)
+    step, half = to_dbu(pitch(w)), to_dbu(w) // 2
+    gap = step // 2 // 5 * 5
+    for (upper, lower), side in SERIES_PAIRS:
+        ends = sorted((code, site) for site, code in placed.items() if code in (upper, lower))
+        if not ends:
+            continue
+        if [code for code, _ in ends] != sorted((upper, lower)):
+            raise ValueError(f"{upper} and {lower} are placed {len(ends)} times, not once each")
+        (_, first), (_, second) = ends
+        if first[0] != second[0] and first[1] != second[1]:
+            raise ValueError(f"{upper} at {first} and {lower} at {second} share no row or column")
+
+        points = []
+        for code, (i, j) in ends:
+            x, y = i * step + side * gap, j * step
+            points.append((x, y))
+            for layer, size in (("met1", 150), ("via", 75), ("met2", 150), ("via2", 100)):
+                box(layer, x, y, size, size)
+            if code == "l":
+                # the lower unit's capm: met3 island, via3 and a met4 arm onto its cover
+                box("met3", x, y, 200, 200)
+                box("via3", x, y, 100, 100)
+                arm = i * step + side * (half - 500)
+                box("met4", (arm + x) // 2, y, abs(x - arm) // 2 + 200, 150)
+            else:
+                tab = i * step + side * half
+                box("met3", (tab + x) // 2, y, abs(x - tab) // 2 + 200, 200)
+        (x1, y1), (x2, y2) = points
+        box("met1", (x1 + x2) // 2, (y1 + y2) // 2, abs(x2 - x1) // 2 + 150, abs(y2 - y1) // 2 + 150)
+
+    layout.write(str(path))
+    return layout
+
+
+def add_units(path, layout, points, name="array"):
+    """Places more of the array's units at (x, y) um and writes it again."""
+    cell = layout.cell(name)
+    unit = next(cell.each_child_cell())
+    for x, y in points:
+        cell.insert(db.CellInstArray(unit, db.Trans(db.Point(to_dbu(x), to_dbu(y)))))
+    layout.write(str(path))
+    return layout
+
+
+def unlabel(source, target, *texts):
+    """Copies a GDS without the top cell's labels that read one of texts."""
+    layout = db.Layout()
+    layout.read(str(source))
+    cell = layout.top_cell()
+    removed = 0
+    for index in layout.layer_indexes():
+        shapes = cell.shapes(index)
+        doomed = [shape for shape in shapes.each(db.Shapes.STexts) if shape.text_string in texts]
+        for shape in doomed:
+            shapes.erase(shape)
+        removed += len(doomed)
+    layout.write(str(target))
+    return removed

@@ -71,8 +71,8 @@ def test_pedestal_against_hand_figure(corner, vdd):
     simulated, edges = pedestals(corner)
     worst = max(simulated, key=lambda percent: abs(simulated[percent]))
     figure_v = hand_pedestal(vdd, worst, edges)
-    assert figure_v > 0 and hand.agrees(simulated[worst], figure_v, hand.PEDESTAL_BAND), \
-        (worst, simulated[worst], figure_v)
+    band = hand.PEDESTAL_BANDS["tgate_w10", corner]
+    assert figure_v > 0 and hand.agrees(simulated[worst], figure_v, band), (worst, simulated[worst], figure_v)
 
 
 @pytest.mark.xfail(strict=True, reason="at 98 % of vdd and tt_1v62 the hand figure is -0.06 mV against "
@@ -81,16 +81,18 @@ def test_pedestal_against_hand_figure(corner, vdd):
 def test_pedestal_near_vdd_against_hand_figure():
     simulated, edges = pedestals("tt_1v62")
     figure_v = hand_pedestal(VDD, 98, edges)
-    assert figure_v > 0 and hand.agrees(simulated[98], figure_v, hand.PEDESTAL_BAND), \
-        (simulated[98], figure_v)
+    band = hand.PEDESTAL_BANDS["tgate_w10", "tt_1v62"]
+    assert figure_v > 0 and hand.agrees(simulated[98], figure_v, band), (simulated[98], figure_v)
 
 
-def test_pedestal_band_edges():
-    low, high = hand.PEDESTAL_BAND
-    assert hand.agrees(1e-3 * high, 1e-3, hand.PEDESTAL_BAND)
-    assert not hand.agrees(1.01e-3 * high, 1e-3, hand.PEDESTAL_BAND)
-    assert hand.agrees(1e-3 * low, 1e-3, hand.PEDESTAL_BAND)
-    assert not hand.agrees(0.99e-3 * low, 1e-3, hand.PEDESTAL_BAND)
+@pytest.mark.parametrize("band", [hand.RON_BAND, *hand.PEDESTAL_BANDS.values()])
+def test_band_edges_and_span(band):
+    low, high = band
+    assert high / low < 2
+    assert hand.agrees(1e-3 * high, 1e-3, band)
+    assert not hand.agrees(1.01e-3 * high, 1e-3, band)
+    assert hand.agrees(1e-3 * low, 1e-3, band)
+    assert not hand.agrees(0.99e-3 * low, 1e-3, band)
 
 
 def test_dummies_take_back_most_of_the_charge():
@@ -108,14 +110,6 @@ def test_garbled_pedestal_input_fails(field, value):
     given[field] = value
     with pytest.raises(ValueError):
         hand.pedestal(**given)
-
-
-def test_band_edges():
-    low, high = hand.RON_BAND
-    assert hand.agrees(100 * high, 100)
-    assert not hand.agrees(100 * high + 1, 100)
-    assert hand.agrees(100 * low, 100)
-    assert not hand.agrees(100 * low - 1, 100)
 
 
 def test_factor_of_two_is_caught():
@@ -187,9 +181,11 @@ def test_block_pedestal_against_hand_figure():
     # the block at tt_1v62, with the gate edges of tgate_lvt_w10 and the top plate of the block: the
     # bit gains add up to about 0.91 of the 4281 fF of the extracted array's bits (doc/linearity.md)
     lines = simulate("tt_1v62", "pedestal", "switch_lvt")
+    # signoff sim shortens a long summary line, so the points are read from the run's own log
+    log = (ROOT / OUT / "spec" / "pedestal" / "tt_1v62" / "run.log").read_text()
     simulated = {int(percent): float(value) for percent, value
-                 in re.findall(r"\bpedestal_lsb_at_(\d+)=([-+0-9.eE]+)(?:,|$)", lines["pedestal"])}
-    assert len(simulated) == 11, lines["pedestal"]
+                 in re.findall(r"^pedestal_lsb_at_(\d+) = ([-+0-9.eE]+)\s*$", log, re.MULTILINE)}
+    assert len(simulated) == 11, log[-2000:]
     worst = max(simulated, key=lambda percent: abs(simulated[percent]))
     edges = {name: reported(lines["switch_lvt"], name) for name in ("ng_fall", "pg_rise", "hold_skew")}
     point = build.sized()
@@ -199,4 +195,5 @@ def test_block_pedestal_against_hand_figure():
                            dummy_nf=count // 2,
                            devices=BLOCK_DEVICES, lengths=(0.15, 0.35)) / (1.62 / 128)
     assert (figure > 0) == (simulated[worst] > 0), (worst, simulated[worst], figure)
-    assert hand.agrees(abs(simulated[worst]), abs(figure), hand.PEDESTAL_BAND), (worst, simulated[worst], figure)
+    assert hand.agrees(abs(simulated[worst]), abs(figure), hand.PEDESTAL_BANDS["cdac7", "tt_1v62"]), \
+        (worst, simulated[worst], figure)

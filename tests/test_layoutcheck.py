@@ -8,19 +8,30 @@ import pytest
 
 import arrays
 from conftest import ROOT
-from shimtile import layoutcheck, tech
+from shimtile import build, layoutcheck, tech
 from shimtile.cells import guardring, unitcap
 from shimtile.draw import Drawing, new_layout
 
 FIGURES = ["cap_area_ratio", "centroid_error_um", "dummy_ring", "guard_ring"]
 
 
+def report(path, capsys, *options):
+    """Exit status and printed lines; information lines must not read as figures."""
+    status = layoutcheck.main([str(path), *options])
+    lines = capsys.readouterr().out.splitlines()
+    for line in lines:
+        if line.startswith("# "):
+            assert " = " not in line, line
+        else:
+            assert line.split(" = ")[0] in FIGURES, line
+    return status, lines
+
+
 def run(path, capsys, *options):
     """Exit status, figures and the worst group's name from the printed report."""
-    status = layoutcheck.main([str(path), *options])
-    out = capsys.readouterr().out
+    status, lines = report(path, capsys, *options)
     figures, worst = {}, None
-    for line in out.splitlines():
+    for line in lines:
         if line.startswith("# worst_group:"):
             worst = line.split(":", 1)[1].strip()
         elif not line.startswith("#"):
@@ -35,10 +46,34 @@ def small(tmp_path, capsys, **options):
     return run(path, capsys)
 
 
+def placement(tmp_path, change=None, **options):
+    """The carray7 placement with its series units wired, sites changed by {(i, j): code}."""
+    case = arrays.case("layoutcheck_placement.json")
+    placed = arrays.sites(case["rows"])
+    placed.update(change or {})
+    rows = ["".join(placed.get((i, j), ".") for i in range(-5, 6)) for j in range(5, -6, -1)]
+    path = tmp_path / "placement.gds"
+    arrays.draw_series(path, rows, case["w"], **options)
+    return path
+
+
+def problems(lines):
+    return [line.removeprefix("# problem: ") for line in lines if line.startswith("# problem: ")]
+
+
+def group_line(lines, name):
+    return next(line for line in lines if line.startswith(f"# {name}: "))
+
+
 def test_carray7_placement(tmp_path, capsys):
-    case = arrays.case("carray7.json")
+    case = arrays.case("layoutcheck_carray7.json")
+    original = arrays.sites(arrays.case("carray7.json")["rows"])
+    recoded = {site: (original[site], code) for site, code in arrays.sites(case["rows"]).items()
+               if code != original[site]}
+    assert recoded == {(1, 3): ("s", "u"), (2, 3): ("0", "l"), (-2, -3): ("t", "w"), (-1, -3): ("s", "v")}
+
     path = tmp_path / "carray7.gds"
-    layout = arrays.draw(path, case["rows"], case["w"])
+    layout = arrays.draw_series(path, case["rows"], case["w"])
     status, figures, _ = run(path, capsys)
     assert status == 0
     assert list(figures) == FIGURES
@@ -53,13 +88,41 @@ def test_carray7_placement(tmp_path, capsys):
     result = layoutcheck.check(*layoutcheck.load(path))
     counts = {name: count for name, (count, _) in result.groups.items()}
     assert counts == {"bit6": 32, "bit5": 16, "bit4": 8, "bit3": 4, "bit2": 2, "bit1": 1, "lsb": 4}
-    assert result.dummies == 54
+    assert result.dummies == 54 and result.unassigned == 0 and result.problems == []
+    pitch = arrays.pitch(case["w"])
+    assert result.series["split_lsb"][2:] == pytest.approx((1.5 * pitch, 3 * pitch), abs=1e-9)
+    assert result.series["termination"][2:] == pytest.approx((-1.5 * pitch, -3 * pitch), abs=1e-9)
+
+
+def test_unwired_series_units(tmp_path, capsys):
+    # carray7.json leaves the middle nodes of s, 0 and t open, so only the unit on b0 is found
+    case = arrays.case("carray7.json")
+    path = tmp_path / "carray7.gds"
+    arrays.draw(path, case["rows"], case["w"])
+    status, lines = report(path, capsys)
+    assert status == 0
+    assert "centroid_error_um = inf" in lines and "dummy_ring = 1" in lines and "guard_ring = 1" in lines
+    assert "# worst_group: split_lsb" in lines
+    assert problems(lines) == ["split_lsb has 1 unit, not 2", "termination has no units",
+                               "1 unit in no group (capm on an unlabelled net, met3 on vss)",
+                               "2 units in no group (capm on top, met3 on an unlabelled net)"]
+    assert "# unassigned: units 3" in lines
+
+
+def test_placement_as_built(tmp_path, capsys):
+    status, lines = report(placement(tmp_path), capsys)
+    assert status == 0 and problems(lines) == []
+    assert lines[1:4] == ["centroid_error_um = 0.000000", "dummy_ring = 1", "guard_ring = 1"]
+    assert group_line(lines, "lsb") == "# lsb: units 4, off centre 0.000000 um"
+    for name in ("split_lsb", "termination"):
+        assert group_line(lines, name) == f"# {name}: units 2, off centre 0.000000 um, dx 0.000000 um, dy 0.000000 um"
 
 
 @pytest.mark.parametrize("shift,passes", [(0.011, False), (0.009, True)])
 def test_centroid_limit(tmp_path, capsys, shift, passes):
     # one of bit 2's two units moved along x
-    _, figures, worst = small(tmp_path, capsys, shifts={(1, 0): (shift, 0)})
+    path = placement(tmp_path, shifts={(0, 2): (shift, 0)})
+    _, figures, worst = run(path, capsys)
     assert figures["centroid_error_um"] == pytest.approx(shift / 2, abs=1e-9)
     assert (figures["centroid_error_um"] <= 0.005) == passes
     assert worst == "bit2"
@@ -68,17 +131,121 @@ def test_centroid_limit(tmp_path, capsys, shift, passes):
 @pytest.mark.parametrize("bit2_shift,bit3_shift,worst_group,error", [
     (0.02, 0.06, "bit3", 0.015),
     (0.04, 0.04, "bit2", 0.02),
+    (0.02, 0.04, "bit2", 0.01),
 ])
 def test_worst_group_named(tmp_path, capsys, bit2_shift, bit3_shift, worst_group, error):
-    shifts = {(1, 0): (bit2_shift, 0), (0, 1): (0, bit3_shift)}
-    _, figures, worst = small(tmp_path, capsys, shifts=shifts)
+    # the last case ties at 10 nm, and the first group in order is named
+    shifts = {(0, 2): (bit2_shift, 0), (-2, 1): (0, bit3_shift)}
+    _, figures, worst = run(placement(tmp_path, shifts=shifts), capsys)
     assert worst == worst_group
     assert figures["centroid_error_um"] == pytest.approx(error, abs=1e-9)
 
 
+@pytest.mark.parametrize("bit2_shift,worst_group,error", [(0.02, "lsb", 0.02), (0.1, "bit2", 0.05)])
+def test_series_units_in_the_figure(tmp_path, capsys, bit2_shift, worst_group, error):
+    # the termination's upper unit moved up by 80 nm moves the group lsb by 20 nm
+    shifts = {(0, 3): (0, 0.08), (0, 2): (bit2_shift, 0)}
+    _, lines = report(placement(tmp_path, shifts=shifts), capsys)
+    assert f"centroid_error_um = {error:.6f}" in lines
+    assert f"# worst_group: {worst_group}" in lines
+    assert group_line(lines, "termination").endswith("dx 0.000000 um, dy 0.040000 um")
+
+
+def test_series_units_swapped(tmp_path, capsys):
+    # the split LSB's lower unit trades sites with the termination's
+    case = arrays.case("layoutcheck_series_swap.json")
+    sites = arrays.sites(arrays.case(case["array"])["rows"])
+    (i, j), (other_i, other_j) = case["swap"]
+    path = placement(tmp_path, {(i, j): sites[other_i, other_j], (other_i, other_j): sites[i, j]})
+    status, lines = report(path, capsys)
+    pitch = arrays.pitch(arrays.case(case["array"])["w"])
+    assert status == 0 and problems(lines) == []
+    assert "centroid_error_um = 0.000000" in lines
+    for name, dy in (("split_lsb", -pitch), ("termination", pitch)):
+        assert group_line(lines, name).endswith(f"off centre {pitch:.6f} um, dx 0.000000 um, dy {dy:.6f} um")
+
+
+@pytest.mark.parametrize("label,worst_group,named", [
+    ("b6", "bit6", ["bit6 has no units", "32 units in no group (capm on top, met3 on an unlabelled net)"]),
+    ("top", "bit1", [f"bit{bit} has no units" for bit in range(1, 7)]
+     + ["split_lsb has 1 unit, not 2", "termination has 1 unit, not 2"]),
+    ("b0", "split_lsb", ["split_lsb has no units"]),
+])
+def test_missing_label(tmp_path, capsys, label, worst_group, named):
+    path = placement(tmp_path)
+    _, labelled, _ = run(path, capsys)
+    copy = tmp_path / "unlabelled.gds"
+    assert arrays.unlabel(path, copy, label) == 1
+    status, lines = report(copy, capsys)
+    assert status == 0
+    assert "centroid_error_um = inf" in lines
+    assert f"# worst_group: {worst_group}" in lines
+    assert problems(lines)[:len(named)] == named
+    figures = dict(line.split(" = ") for line in lines if not line.startswith("#"))
+    assert {name: float(figures[name]) for name in FIGURES if name != "centroid_error_um"} == \
+        {name: value for name, value in labelled.items() if name != "centroid_error_um"}
+
+
+BIT3 = [(-2, 1), (2, 1), (-2, -1), (2, -1)]
+BIT4 = [(-3, 2), (-1, 2), (1, 2), (3, 2), (-3, -2), (-1, -2), (1, -2), (3, -2)]
+
+
+@pytest.mark.parametrize("change,worst_group,named", [
+    ({(-1, 2): "d"}, "bit4", ["bit4 has 7 units, not 8"]),
+    ({(-4, 0): "5"}, "bit5", ["bit5 has 17 units, not 16", "bit6 has 31 units, not 32"]),
+    (dict.fromkeys(BIT3, "4") | dict.fromkeys(BIT4, "3"), "bit3",
+     ["bit3 has 8 units, not 4", "bit4 has 4 units, not 8"]),
+    ({(0, 1): "z", (0, -1): "z"}, "split_lsb",
+     ["split_lsb has no units", "2 units in no group (capm on top, met3 on b0)"]),
+    ({(-4, 0): "x"}, "bit6", ["bit6 has 31 units, not 32", "1 unit in no group (capm on vss, met3 on b6)"]),
+    ({site: "s" for site in arrays.sites(arrays.case("layoutcheck_placement.json")["rows"])}, "none",
+     [f"bit{bit} has no units" for bit in range(1, 7)]
+     + ["split_lsb has no units", "termination has no units",
+        "121 units in no group (capm on top, met3 on an unlabelled net)"]),
+])
+def test_group_counts(tmp_path, capsys, change, worst_group, named):
+    # bits 3 and 4 traded have counts that are powers of two, an unsplit LSB has
+    # both units on b0, and an array of units in no group has no worst group
+    _, lines = report(placement(tmp_path, change), capsys)
+    assert "centroid_error_um = inf" in lines
+    assert f"# worst_group: {worst_group}" in lines
+    assert problems(lines) == named
+
+
+def test_small_array_lacks_groups(tmp_path, capsys):
+    path = tmp_path / "small.gds"
+    arrays.draw(path, arrays.case("small.json")["rows"])
+    status, lines = report(path, capsys)
+    assert status == 0
+    assert "centroid_error_um = inf" in lines and "# worst_group: bit4" in lines
+    assert problems(lines) == ["bit4 has no units", "bit5 has no units", "bit6 has no units",
+                               "split_lsb has 1 unit, not 2", "termination has no units",
+                               "1 unit in no group (capm on top, met3 on an unlabelled net)"]
+
+
+@pytest.fixture(scope="module")
+def cdac7(tmp_path_factory):
+    return build.build_cell("cdac7", tmp_path_factory.mktemp("gds"))
+
+
+@pytest.mark.parametrize("label,worst_group", [(None, "bit1"), ("b6", "bit6"), ("top", "bit1")])
+def test_cdac7_labels(cdac7, tmp_path, capsys, label, worst_group):
+    path = tmp_path / "cdac7.gds"
+    assert arrays.unlabel(cdac7, path, label) == (label is not None)
+    status, lines = report(path, capsys)
+    assert status == 0
+    assert ("centroid_error_um = 0.000000" in lines) == (label is None)
+    assert ("centroid_error_um = inf" in lines) == (label is not None)
+    assert f"# worst_group: {worst_group}" in lines
+    assert lines[2:4] == ["dummy_ring = 1", "guard_ring = 1"]
+    if label == "b6":
+        assert problems(lines)[0] == "bit6 has no units"
+
+
 def test_swap_across_the_centre(tmp_path, capsys):
     case = arrays.case("swapped_units.json")
-    array = arrays.case(case["array"])
+    assert case["array"] == "carray7.json"
+    array = arrays.case("layoutcheck_carray7.json")
     placed = arrays.sites(array["rows"])
     p, q = (tuple(site) for site in case["swap"])
     assert placed[p] == "2" and placed[q] == "6" and q != (-p[0], -p[1])
@@ -88,7 +255,7 @@ def test_swap_across_the_centre(tmp_path, capsys):
     for (i, j), code in ((p, "6"), (q, "2")):
         rows[half - j][half + i] = code
     path = tmp_path / "swapped.gds"
-    arrays.draw(path, ["".join(row) for row in rows], array["w"])
+    arrays.draw_series(path, ["".join(row) for row in rows], array["w"])
     _, figures, worst = run(path, capsys)
 
     hand = math.hypot(q[0] - p[0], q[1] - p[1]) / 2 * arrays.pitch(array["w"])
@@ -98,7 +265,8 @@ def test_swap_across_the_centre(tmp_path, capsys):
 
 def test_shared_plate_pair(tmp_path, capsys):
     case = arrays.case("shared_pair.json")
-    array = arrays.case(case["array"])
+    assert case["array"] == "carray7.json"
+    array = arrays.case("layoutcheck_carray7.json")
     (i, j), (next_i, _) = case["pair"]
     saving = case["saving_um"]
 
@@ -109,7 +277,7 @@ def test_shared_plate_pair(tmp_path, capsys):
             shifts[site] = (-saving, 0)
     pairs = [((i, j), (next_i, j)), ((-next_i, -j), (-i, -j))]
     path = tmp_path / "shared.gds"
-    arrays.draw(path, array["rows"], array["w"], shifts=shifts, shared=pairs)
+    arrays.draw_series(path, array["rows"], array["w"], shifts=shifts, shared=pairs)
     _, figures, worst = run(path, capsys)
     assert figures["centroid_error_um"] == pytest.approx(0.32, abs=0.005)
     assert worst == "bit2"
@@ -132,9 +300,51 @@ def test_dummy_ring(tmp_path, capsys, change, ring):
     assert run(path, capsys)[1]["dummy_ring"] == ring
 
 
+def rows_of(placed):
+    columns = range(min(i for i, _ in placed), max(i for i, _ in placed) + 1)
+    lines = range(max(j for _, j in placed), min(j for _, j in placed) - 1, -1)
+    return ["".join(placed.get((i, j), ".") for i in columns) for j in lines]
+
+
+@pytest.mark.parametrize("hole", [(1, 0), (-1, 0), (0, 1), (0, -1)])
+def test_unit_beside_a_hole(tmp_path, capsys, hole):
+    # the hole is inside the ring, so every row and column still ends in a dummy
+    placed = {(i, j): "d" for i in range(-2, 3) for j in range(-2, 3)}
+    placed[(0, 0)] = "1"
+    path = tmp_path / "hole.gds"
+    arrays.draw(path, rows_of(placed))
+    assert run(path, capsys)[1]["dummy_ring"] == 1
+    del placed[hole]
+    arrays.draw(path, rows_of(placed))
+    assert run(path, capsys)[1]["dummy_ring"] == 0
+
+
+@pytest.mark.parametrize("rows", [
+    ["dd.dd", "dd.dd", "d1.1d", "dd.dd", "dd.dd"],
+    ["ddddd", "dd1dd", ".....", "dd1dd", "ddddd"],
+    ["ddd", "ddd", "ddd"],
+])
+def test_dummy_ring_fails(tmp_path, capsys, rows):
+    # an empty column or row of sites leaves the units beside it without a
+    # neighbour, and an array of dummies has no functional unit
+    path = tmp_path / "gap.gds"
+    arrays.draw(path, rows)
+    assert run(path, capsys)[1]["dummy_ring"] == 0
+
+
 @pytest.mark.parametrize("ring,found", [("vss", 1), ("cut", 0), ("open", 0), ("ntap", 0), (None, 0)])
 def test_guard_ring(tmp_path, capsys, ring, found):
     assert small(tmp_path, capsys, ring=ring)[1]["guard_ring"] == found
+
+
+@pytest.mark.parametrize("x,y", [(-22.0, 0.0), (22.0, 0.0), (13.16, -15.66)])
+def test_guard_ring_misses_a_unit(tmp_path, capsys, x, y):
+    # the last unit lies in the ring's opening but for 0.2 um of its plate over the ring
+    path = tmp_path / "stray.gds"
+    layout = arrays.draw(path, arrays.case("small.json")["rows"])
+    assert run(path, capsys)[1]["guard_ring"] == 1
+    arrays.add_units(path, layout, [(x, y)])
+    assert run(path, capsys)[1]["guard_ring"] == 0
 
 
 def test_area_against_hand_count(tmp_path, capsys):

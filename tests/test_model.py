@@ -1,5 +1,8 @@
+import tomllib
+
 import pytest
 
+from conftest import ROOT
 from shimtile import model
 
 IDEAL = [2 ** k / 128 for k in range(7)]
@@ -46,6 +49,69 @@ def test_msb_error_just_past_half_lsb():
     assert past.msb_dnl > 0.5 and past.msb_pass == 0
     # the error lands on code 64, not on 63
     assert abs(past.dnl_at(64)) > 0.5 > abs(past.dnl_at(63))
+
+
+def from_widths(widths):
+    transitions = [1.0]
+    for width in widths:
+        transitions.append(transitions[-1] + width)
+    return model.linearity(transitions)
+
+
+def row_limit(name):
+    rows = tomllib.loads((ROOT / "signoff" / "cdac7.limits.toml").read_text())["spec"]
+    return next(row["max"] for row in rows if row["name"] == name)
+
+
+def bowed(step, sign):
+    # as much added at codes 10 to 12 as is taken at 100 to 102, so the line
+    # through T1 and T127 stays put and the INL is the running sum of the DNL
+    widths = [1.0] * 126
+    for code in (10, 11, 12):
+        widths[code - 1] += sign * step
+    for code in (100, 101, 102):
+        widths[code - 1] -= sign * step
+    return from_widths(widths)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_inl_of_a_bow(sign):
+    result = bowed(0.1, sign)
+    assert result.lsb == pytest.approx(1.0, abs=1e-12)
+    assert result.dnl_at(10) == pytest.approx(sign * 0.1, abs=1e-9)
+    assert result.dnl_at(100) == pytest.approx(-sign * 0.1, abs=1e-9)
+    assert result.dnl_max == pytest.approx(0.1, abs=1e-9)
+    assert result.inl[12] == pytest.approx(sign * 0.3, abs=1e-9)
+    assert result.inl[-1] == pytest.approx(0.0, abs=1e-9)
+    assert result.inl_max == pytest.approx(0.3, abs=1e-9)
+    assert result.inl_max <= row_limit("inl")
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_inl_just_past_the_row(sign):
+    result = bowed(0.17, sign)
+    assert result.dnl_max == pytest.approx(0.17, abs=1e-9)
+    assert result.inl_max == pytest.approx(0.51, abs=1e-9)
+    assert result.inl_max > row_limit("inl")
+
+
+def msb_case(code, width):
+    widths = [1.0] * 126
+    widths[code - 1] = width
+    widths[0] += 1.0 - width
+    return from_widths(widths)
+
+
+@pytest.mark.parametrize("code", [63, 64])
+@pytest.mark.parametrize("error", [0.5, -0.5])
+def test_msb_figure_at_exactly_half_an_lsb(code, error):
+    # every width is a multiple of 2^-20, so the transitions, the LSB and the
+    # DNL are exact in binary and the row's 0.5 is met with no tolerance
+    exact = msb_case(code, 1.0 + error)
+    assert exact.lsb == 1.0 and exact.dnl_at(code) == error
+    assert exact.msb_dnl == 0.5 and exact.msb_pass == 1
+    past = msb_case(code, 1.0 + error + (2 ** -20 if error > 0 else -2 ** -20))
+    assert past.msb_dnl == 0.5 + 2 ** -20 and past.msb_pass == 0
 
 
 def test_dropped_msb_unit():

@@ -1,3 +1,4 @@
+import itertools
 import json
 
 import pytest
@@ -25,15 +26,39 @@ def test_product_just_past_the_limit():
     assert sizing.Reserve("tt_1v62", 11.41, 11.4).reserve_mv_ns == pytest.approx(-0.01)
 
 
-@pytest.mark.parametrize("figures", [{"tt_1v62": 5500.0, "ss_1v62": 4300.0},
-                                     {"ss_1v62": 4300.0, "tt_1v62": 5500.0}])
-def test_worst_corner_in_both_orders(figures):
+RON = {"tt_1v62": 5500.0, "ss_1v62": 4300.0, "ff_1v98": 2100.0}
+
+
+@pytest.mark.parametrize("order", [("tt_1v62", "ss_1v62"), ("ss_1v62", "tt_1v62")])
+def test_worst_and_least_of_two_corners_in_both_orders(order):
+    figures = {name: RON[name] for name in order}
     assert sizing.worst(figures) == ("tt_1v62", 5500.0)
+    assert sizing.least(figures) == ("ss_1v62", 4300.0)
 
 
-def test_worst_of_nothing_fails():
+@pytest.mark.parametrize("order", list(itertools.permutations(RON)))
+def test_worst_and_least_of_three_corners_in_every_order(order):
+    figures = {name: RON[name] for name in order}
+    assert sizing.worst(figures) == ("tt_1v62", 5500.0)
+    assert sizing.least(figures) == ("ff_1v98", 2100.0)
+
+
+def test_tie_goes_to_the_first_name():
+    assert sizing.worst({"tt": 1.0, "ss": 1.0})[0] == "tt"
+    assert sizing.least({"ss": 1.0, "tt": 1.0})[0] == "ss"
+
+
+@pytest.mark.parametrize("pick", [sizing.worst, sizing.least])
+@pytest.mark.parametrize("value", [None, "5500", float("nan"), float("inf"), True])
+def test_missing_or_garbled_figure_fails(pick, value):
+    with pytest.raises(sizing.SizingError, match="ss_1v62"):
+        pick({"tt_1v62": 5500.0, "ss_1v62": value})
+
+
+@pytest.mark.parametrize("pick", [sizing.worst, sizing.least])
+def test_pick_of_nothing_fails(pick):
     with pytest.raises(sizing.SizingError):
-        sizing.worst({})
+        pick({})
 
 
 @pytest.mark.parametrize("reverse", [False, True])

@@ -74,7 +74,7 @@ rsync -rl --exclude pending ../shared/lock/ .
 | shimtile/pending.py | the check of the project's rows in signoff/pending |
 | shimtile/build.py | the list of signoff cells and the GDS writer |
 | cells/ | schematics, one SPICE subcircuit for each cell; the array schematics are written by cells/carray7_spice.py from the unit counts, and the strip's by cells/cdac7_strip_spice.py from the sizing |
-| benches/ | ngspice benches run by signoff, the commands linearity.py (bit gains of the extracted block and the behavioural model on them) and energy.py (one conversion against the hand count), words.py that writes the word sequences of transitions.sp and settling.sp, and studies/ with their own runners |
+| benches/ | ngspice benches run by signoff, the commands linearity.py (bit charges and held charge of the extracted block, folded into the behavioural model's code edges) and energy.py (one conversion against the hand count), words.py that writes the word sequences of transitions.sp and settling.sp, and studies/ with their own runners |
 | signoff/ | cdac7.toml, crossings.toml (crossing corners for signoff sim), the locked limits of cdac7 and of the next release, sar8 (a copy, not read yet), and the pending list |
 | tests/ | pytest cases, tests/cases (the project's own test inputs) and tests/faults (planted faults that signoff applies to a copy) |
 | doc/ | design review table (design_review.rst), sampling switch, capacitor array, linearity, dynamics and crossings of the block, thesis study with its DNL and INL plot, sizing |

@@ -38,7 +38,7 @@ The top node is the capm plate of each unit, joined by a via3 array to a met4 co
 | carray7_4p3 | 5.78 / 6.045 | 63.73 x 66.645 | 0.5268 | 0 | 1 | 1 |
 | carray7_2p5 | 3.98 / 4.245 | 43.93 x 46.88 | 0.3672 | 0 | 1 | 1 |
 
-The layout figures are read by shimtile/layoutcheck.py from each GDS's own connectivity, and the project's rows in signoff/cdac7.toml (benches layout_array and layout_array_2p5) hold the centroid to 5 nm and the dummy and guard rings to 1. The area ratio of carray7_4p3 equals the hand count of 121 x 4.3^2 um2 over the drawn box, which tests/test_array.py checks. The planted faults swapped_units (a bit-2 unit at (0, 2) traded with an MSB unit at (1, 3)) and deleted_guard_ring are caught by those rows. The swap reads 4.182 um, which is the hand figure (q - p) / 2, half a pitch in x and in y, sqrt(2.89^2 + 3.0225^2) um.
+The layout figures are read by shimtile/layoutcheck.py from each GDS's own connectivity. A unit belongs to a group by the nets of its two plates: bit k has its capm plate on top and its met3 plate on bk, a dummy has both on vss, the split LSB is the pair in series from b0 to top and the termination the pair from vss to top. The split LSB and the termination form one group, as the specification defines the centroid, and each one's own centroid is printed as an information line. When a bit has no units, a group holds other than its own count (2^(k-1) units for bit k, 2 for the split LSB and for the termination), or a unit belongs to no group, as happens when a label is missing, the centroid figure reads inf and a line names the group, while the other figures are still printed. The project's rows in signoff/cdac7.toml (benches layout_array and layout_array_2p5) hold the centroid to 5 nm and the dummy and guard rings to 1. The area ratio of carray7_4p3 equals the hand count of 121 x 4.3^2 um2 over the drawn box, which tests/test_array.py checks. The planted faults swapped_units (a bit-2 unit at (0, 2) traded with an MSB unit at (1, 3)) and deleted_guard_ring are caught by those rows. The swap reads 4.182 um, which is the hand figure (q - p) / 2, half a pitch in x and in y, sqrt(2.89^2 + 3.0225^2) um.
 
 The sizing's floor plan (doc/sizing.md) still assumes a pitch of W + 1.48 um in both directions, while the drawn array is W + 1.745 um up and adds the bit buses below the bottom ring row.
 

@@ -6,29 +6,29 @@ Three crossings are corners of the locked specification itself: ss at 1.62 V and
 
 ## Results
 
-The figures of the CI crossings come from a whole `signoff run`, and those of the others from one `signoff sim` each, all with the strip's nfet dummy at 0.35 of the switch. Every row holds at every crossing.
+The figures of the crossings in the limits and in signoff/cdac7.toml come from a whole `signoff run signoff/cdac7.toml`, and those of the others from one `signoff sim signoff/crossings.toml BENCH --corner CROSSING` each, all with the strip's nfet dummy at 0.35 of the switch, the linearity bench's charge method with the held charge folded in (doc/linearity.md), and the pedestal with the plate's movement after the hold (doc/dynamics.md). Every row holds at every crossing except inl, which misses at every corner and crossing (cdac7:spec:inl). The hand column is the energy bench's own count in its order of steps.
 
-| Crossing | Kept | dnl (LSB) | inl (LSB) | dnl_transitions (LSB) | settling (LSB) | tracking (LSB) | pedestal (LSB) | edge difference (LSB) | energy (pJ) |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss, 1.62 V, 0 C | CI | 0.112 | 0.063 | 0.089 | 0.0000 | 0.0003 | 0.282 | 0.033 | 9.95 |
-| ff, 1.62 V, 85 C | once | 0.085 | 0.068 | 0.111 | 0.0026 | 0.0003 | 0.210 | 0.074 | 7.91 |
-| ff, 1.98 V, 85 C | CI | 0.094 | 0.071 | 0.110 | 0.0005 | 0.0085 | 0.307 | 0.123 | 11.89 |
-| ss, 1.62 V, 85 C, low passives | once | 0.080 | 0.069 | 0.114 | 0.0001 | 0.0003 | 0.215 | 0.034 | 7.85 |
-| ff, 1.98 V, 0 C, high passives | CI | 0.064 | 0.081 | 0.087 | 0.0001 | 0.0138 | 0.277 | 0.096 | 14.84 |
-| sf, 1.62 V, 0 C | once | 0.255 | 0.131 | 0.103 | 0.0000 | 0.0004 | 0.259 | 0.043 | 8.83 |
-| sf, 1.62 V, 85 C | once | 0.070 | 0.054 | 0.101 | 0.0001 | 0.0002 | 0.176 | 0.070 | 8.85 |
-| sf, 1.98 V, 0 C | CI | 0.070 | 0.060 | 0.102 | 0.0001 | 0.0012 | 0.310 | 0.122 | 13.19 |
-| sf, 1.98 V, 85 C | CI | 0.073 | 0.087 | 0.100 | 0.0001 | 0.0003 | 0.232 | 0.099 | 13.22 |
-| fs, 1.62 V, 0 C | once | 0.086 | 0.097 | 0.097 | 0.0000 | 0.0003 | 0.265 | 0.057 | 8.85 |
-| fs, 1.62 V, 85 C | once | 0.081 | 0.061 | 0.094 | 0.0086 | 0.0004 | 0.189 | 0.045 | 8.88 |
-| fs, 1.98 V, 0 C | CI | 0.079 | 0.077 | 0.096 | 0.0001 | 0.0003 | 0.155 | 0.072 | 13.21 |
-| fs, 1.98 V, 85 C | CI | 0.086 | 0.063 | 0.094 | 0.0018 | 0.0015 | 0.212 | 0.091 | 13.28 |
+| Crossing | Kept | dnl (LSB) | inl (LSB) | dnl_transitions (LSB) | settling (LSB) | tracking (LSB) | pedestal (LSB) | edge difference (LSB) | energy (pJ) | hand (pJ) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ss, 1.62 V, 0 C | limits | 0.088 | 0.503 | 0.089 | 0.0000 | 0.0003 | 0.356 | 0.033 | 9.95 | 8.30 |
+| ff, 1.62 V, 85 C | once | 0.113 | 0.769 | 0.111 | 0.0026 | 0.0003 | 0.305 | 0.074 | 7.91 | 6.19 |
+| ff, 1.98 V, 85 C | limits | 0.115 | 0.869 | 0.110 | 0.0005 | 0.0085 | 0.419 | 0.123 | 11.89 | 9.25 |
+| ss, 1.62 V, 85 C, low passives | once | 0.113 | 0.783 | 0.114 | 0.0000 | 0.0003 | 0.309 | 0.034 | 7.85 | 6.19 |
+| ff, 1.98 V, 0 C, high passives | CI | 0.089 | 0.820 | 0.087 | 0.0000 | 0.0041 | 0.350 | 0.096 | 14.84 | 12.39 |
+| sf, 1.62 V, 0 C | once | 0.102 | 0.673 | 0.103 | 0.0000 | 0.0004 | 0.343 | 0.043 | 8.83 | 7.20 |
+| sf, 1.62 V, 85 C | once | 0.102 | 0.801 | 0.101 | 0.0001 | 0.0002 | 0.260 | 0.070 | 8.85 | 7.20 |
+| sf, 1.98 V, 0 C | CI | 0.105 | 1.018 | 0.102 | 0.0000 | 0.0003 | 0.396 | 0.122 | 13.19 | 10.75 |
+| sf, 1.98 V, 85 C | CI | 0.103 | 0.954 | 0.100 | 0.0001 | 0.0003 | 0.317 | 0.099 | 13.22 | 10.75 |
+| fs, 1.62 V, 0 C | once | 0.096 | 0.597 | 0.097 | 0.0000 | 0.0003 | 0.349 | 0.057 | 8.85 | 7.20 |
+| fs, 1.62 V, 85 C | once | 0.097 | 0.575 | 0.094 | 0.0085 | 0.0004 | 0.272 | 0.045 | 8.88 | 7.20 |
+| fs, 1.98 V, 0 C | CI | 0.099 | 0.756 | 0.096 | 0.0000 | 0.0003 | 0.240 | 0.072 | 13.21 | 10.75 |
+| fs, 1.98 V, 85 C | limits | 0.098 | 0.637 | 0.094 | 0.0017 | 0.0015 | 0.336 | 0.091 | 13.28 | 10.75 |
 
-msb_dnl_yield is run at the typical corner only, as the specification asks, and the layout rows do not depend on the corner.
+msb_dnl_yield is run at the typical corner only, as the specification asks, and the layout rows do not depend on the corner. hold_droop has no bench yet (cdac7:spec:hold_droop).
 
 ## What was mended
 
-With half-size dummies the pedestal missed at six of the crossings, all at 1.98 V: 0.71 LSB at ff, 85 C, 0.63 LSB at ff with high passives, 0.72 and 0.65 LSB at sf at 0 C and 85 C, and 0.53 and 0.51 LSB at fs at 0 C and 85 C, each at the lowest input. The cause is the one found at the CI corners tt_1v98 and ff_1v98 (doc/dynamics.md): the pedestal is positive over the whole range, so the nfet dummy takes back more channel charge than the switch leaves on the top plate, most at 1.98 V, where the channel holds the most charge. The strip now draws the nfet dummy at 0.35 of the switch width, and the largest pedestal over every corner and crossing is 0.38 LSB, at ff_1v98. No limit was eased and the switch width was kept.
+With half-size dummies the pedestal missed at six of the crossings, all at 1.98 V: 0.71 LSB at ff, 85 C, 0.63 LSB at ff with high passives, 0.72 and 0.65 LSB at sf at 0 C and 85 C, and 0.53 and 0.51 LSB at fs at 0 C and 85 C, each at the lowest input. The cause is the one found at the CI corners tt_1v98 and ff_1v98 (doc/dynamics.md): the pedestal is positive over the whole range, so the nfet dummy takes back more channel charge than the switch leaves on the top plate, most at 1.98 V, where the channel holds the most charge. The strip now draws the nfet dummy at 0.35 of the switch width, and the largest held step over every corner and crossing is 0.38 LSB, at ff_1v98, or 0.47 LSB with the plate's movement after the hold that the pedestal figure now counts. No limit was eased and the switch width was kept.
 
 ## What stays open
 

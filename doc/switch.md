@@ -101,11 +101,11 @@ At ss, 1.62 V, 0 C the plain 10 um gate peaks at 27 kOhm, which is about 30 time
 
 ## Hand check
 
-At tt_1v62 with `vin` = 0.1 V the pfet is off, and the nfet alone sets the resistance. The hand figure is R = Leff / (u0 Cox Weff (vgs - vth)) + rdsw / Weff. Its u0, vth0, k1 and rdsw are binned from the kit's model (nshort_model.32) at one 2.5 um by 0.15 um finger, with Leff = L - 2 lint and Weff = W - 2 wint. The other inputs are vgs = 1.52 V and the body effect of vsb = 0.1 V with a surface potential of 0.8 V. It gives 63.7 ohm, against 94.7 ohm simulated, a ratio of 1.49. The hand figure leaves out the diffusion resistance and the model's short-channel terms. tests/test_hand.py repeats this comparison on every test run and accepts a ratio from 1.0 to 2.0, so a factor of 2 in either direction fails.
+At tt_1v62 with `vin` = 0.1 V the pfet is off, and the nfet alone sets the resistance. The hand figure is R = Leff / (u0 Cox Weff (vgs - vth)) + rdsw / Weff. Its u0, vth0, k1 and rdsw are binned from the kit's model (nshort_model.32) at one 2.5 um by 0.15 um finger, with Leff = L - 2 lint and Weff = W - 2 wint. The other inputs are vgs = 1.52 V and the body effect of vsb = 0.1 V with a surface potential of 0.8 V. It gives 63.7 ohm, against 94.7 ohm simulated, a ratio of 1.49. The hand figure leaves out the diffusion resistance and the model's short-channel terms. tests/test_hand.py repeats this comparison on every test run and accepts a ratio from 1.15 to 1.95, a band narrower than a factor of 2, so a hand figure off by 2 in either direction fails.
 
 The pull-down of the driver's output stage is compared the same way. For the 8 um nfet of bpdrv_large in four fingers at vgs = 1.8 V the hand figure is 62.8 ohm, against 97.5 ohm simulated by the bench `driver` at tt, a ratio of 1.55 inside the same band. The pull-up has no hand figure, because the first-order pfet figure from the binned vth0 and u0 reads 624 ohm against 209 ohm simulated, and a usable one needs the model's field-dependent mobility.
 
-The pedestal of tgate_w10 (bench `hold`, 13 inputs from 2 to 98 % of vdd on 0.5 pF) is compared with a hand figure from the channel and overlap charge of the switch and its dummies (shimtile/hand.py). The top-plate error follows C dV/dt = i - g V over the two gate ramps, with the measured ng fall, pg rise and hold skew of the same run. Each main device gives half its channel charge and its overlap to the top plate while it conducts, each dummy takes its whole channel charge and both overlaps, and g is the conductance of the two devices still on. The dummies cancel about 93 % of the error of the bare switch, so the residual is sensitive to the skew, and the band is 0.5 to 2 at the worst input.
+The pedestal of tgate_w10 (bench `hold`, 13 inputs from 2 to 98 % of vdd on 0.5 pF) is compared with a hand figure from the channel and overlap charge of the switch and its dummies (shimtile/hand.py). The top-plate error follows C dV/dt = i - g V over the two gate ramps, with the measured ng fall, pg rise and hold skew of the same run. Each main device gives half its channel charge and its overlap to the top plate while it conducts, each dummy takes its whole channel charge and both overlaps, and g is the conductance of the two devices still on. The dummies cancel about 93 % of the error of the bare switch, so the residual is sensitive to the skew. Each corner has its own band at the worst input, 0.45 to 0.85 at tt_1v62 and 0.6 to 1.1 at tt_1v98, each narrower than a factor of 2.
 
 | Corner | Worst input | Simulated (mV) | Hand (mV) | Ratio |
 | --- | --- | --- | --- | --- |
