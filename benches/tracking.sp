@@ -20,6 +20,10 @@ vsample sample 0 pulse({vdd} 0 11n 20p 20p 100n 200n)
 * each input takes a reset, which adds a third or more to the run time and moves no figure by 0.01 LSB
 .ic v(xdut.xarray.mid)={vdd / 4} v(xdut.xarray.mid_t)={vdd / 4}
 
+* dense = 1 sweeps the input every 2% of vdd, a run outside CI (signoff sim ... --at dense=1)
+.param dense = 0
+.csparam dense = {dense}
+
 .control
 set num_threads=1
 let supply = @vsupply[dc]
@@ -27,7 +31,44 @@ let lsb = supply / 128
 set supply = $&supply
 set lsb = $&lsb
 set track_worst = 0
-foreach percent 2 10 30 50 70 90 98
+
+* the input where the switch conducts least: vin ramps over 200 ns with the switch closed, and the
+* plate lags vin most where the on-resistance peaks
+alter @vvin[pulse] = [ 0 $supply 1n 200n 10p 300n 600n ]
+alter @vsample[pulse] = [ $supply 0 300n 20p 20p 100n 600n ]
+tran 50p 201n
+linearize
+let lag = v(vin) - v(top)
+let level = v(vin)
+let largest = 0
+let peak_level = 0
+let index = 0
+* inside the bench's range of 2 to 98% of vdd
+while index < length(lag)
+  if lag[index] > largest & level[index] ge 0.02 * $supply & level[index] le 0.98 * $supply
+    let largest = lag[index]
+    let peak_level = level[index]
+  end
+  let index = index + 1
+end
+let peak_percent = floor(peak_level / $supply * 100 + 0.5)
+let lag_mv = largest * 1000
+echo "track_peak_percent = $&peak_percent"
+echo "track_peak_lag_mv = $&lag_mv"
+set peak_percent = $&peak_percent
+destroy all
+alter @vsample[pulse] = [ $supply 0 11n 20p 20p 100n 200n ]
+
+set inputs = ( 2 10 30 50 70 90 98 $peak_percent )
+if dense > 0
+  set inputs = ( 2 )
+  let next = 4
+  while next < 99
+    set inputs = ( $inputs $&next )
+    let next = next + 2
+  end
+end
+foreach percent $inputs
   let level = $percent / 100 * $supply
   let far = 0
   let moved = level - 0.1 * $supply

@@ -1,7 +1,9 @@
 """Hand figures that simulated figures are compared with once."""
 
 import math
+import re
 from dataclasses import dataclass
+from pathlib import Path
 
 from shimtile import kit
 
@@ -177,3 +179,57 @@ def within(simulated, hand, fraction):
     """True when simulated lies within the fraction of hand on either side."""
     agrees(simulated, hand, (0.0, math.inf))
     return abs(simulated / hand - 1) <= fraction
+
+
+def capacitance_between(netlist, first, second, cell="cdac7"):
+    """Sum in F of the capacitors between two nets of one subcircuit of a netlist, in either order."""
+
+    path = Path(netlist)
+    if not path.is_file():
+        raise ValueError(f"netlist {netlist} is missing")
+    body = re.search(rf"^\.subckt\s+{re.escape(cell)}\s(.*?)^\.ends", path.read_text(),
+                     re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if body is None:
+        raise ValueError(f"{netlist} holds no subcircuit {cell}")
+    pair = {first.lower(), second.lower()}
+    total = 0.0
+    count = 0
+    for line in body.group(1).splitlines():
+        fields = line.split()
+        if not fields or not fields[0].lower().startswith("c") or {field.lower() for field in fields[1:3]} != pair:
+            continue
+        try:
+            value = float(fields[3])
+        except (IndexError, ValueError):
+            raise ValueError(f"{netlist}: no value in F on '{line.strip()}'") from None
+        _numbers(capacitance=value)
+        if value <= 0:
+            raise ValueError(f"{netlist}: '{line.strip()}' is no capacitor")
+        total += value
+        count += 1
+    if count == 0:
+        raise ValueError(f"{netlist} has no capacitor between {first} and {second} in {cell}")
+    return total
+
+
+def _positive(**values):
+    _numbers(**values)
+    for what, value in values.items():
+        if value <= 0:
+            raise ValueError(f"{what} = {value!r} must be positive")
+
+
+def feedthrough(coupling, step, total):
+    """Top-plate step in V when vin steps by step V through coupling F onto a plate of total F."""
+    _numbers(step=step)
+    _positive(coupling=coupling, total=total)
+    if coupling >= total:
+        raise ValueError(f"coupling {coupling} F is not a part of the plate's {total} F")
+    return coupling * step / total
+
+
+def leak_droop(current, time, total):
+    """Top-plate change in V from a leak of current A over time s on a plate of total F."""
+    _numbers(current=current)
+    _positive(time=time, total=total)
+    return current * time / total

@@ -264,3 +264,35 @@ def test_pedestal_with_a_switch_that_never_opens(bench):
         assert abs(found[f"pedestal_lsb_at_{percent}"]) < 0.001
         assert abs(found[f"pedestal_move_lsb_at_{percent}"]) > 10
         assert abs(found[f"pedestal_slow_move_lsb_at_{percent}"]) > 10
+
+
+# tracking at the input where the switch conducts least
+
+def test_tracking_finds_the_peak_between_its_fixed_inputs(bench):
+    found = bench("tracking", ron=300, bump=3, bump_at=0.62)
+    assert found["track_peak_percent"] == pytest.approx(62, abs=1)
+    peak = round(found["track_peak_percent"])
+    errors = {percent: found[f"track_lsb_at_{percent}"] for percent in PERCENTS["tracking"] + [peak]}
+    assert max(errors, key=errors.get) == peak
+    assert found["track_error_lsb"] == pytest.approx(errors[peak], abs=PRINTED)
+    assert errors[peak] > 10 * max(errors[percent] for percent in PERCENTS["tracking"])
+
+
+@pytest.mark.parametrize("place", [0.36, 0.84])
+def test_tracking_peak_on_either_side_of_mid_range(bench, place):
+    found = bench("tracking", ron=300, bump=3, bump_at=place)
+    assert found["track_peak_percent"] == pytest.approx(place * 100, abs=1)
+
+
+def test_tracking_without_a_peak_picks_a_rail(bench):
+    found = bench("tracking", ron=300, slope=0.3)
+    assert found["track_peak_percent"] < 10
+
+
+def test_dense_tracking_sweeps_every_two_percent(tmp_path):
+    deck = (BENCHES / "tracking.sp").read_text().replace(".param dense = 0", ".param dense = 1")
+    found = figures(simulate(tmp_path, "tracking", deck=deck, ron=300, bump=3, bump_at=0.62))
+    inputs = sorted(int(name.rsplit("_", 1)[1]) for name in found if name.startswith("track_lsb_at_"))
+    assert inputs == list(range(2, 100, 2))
+    worst = max(found[f"track_lsb_at_{percent}"] for percent in inputs)
+    assert found["track_error_lsb"] == pytest.approx(worst, abs=PRINTED)

@@ -9,6 +9,8 @@
 
 * switch: on resistance, its fall from vss to vdd as a share, off conductance, gate held on (1) or off (-1)
 .param stub_ron=100 stub_slope=0 stub_leak=1e-12 stub_stuck=0
+* a peak of the on resistance: its height as a share of stub_ron, where it stands as a share of vdd, its width
+.param stub_bump=0 stub_bump_at=0.6 stub_bump_width=0.03
 
 * turn-off charge: injection capacitance, its rise from vss to vdd as a share, delays of the gate and the kick
 .param stub_inject=0 stub_inject_slope=0 stub_gate_tau=0 stub_kick_tau=0
@@ -43,7 +45,7 @@ xarray top b6 b5 b4 b3 b2 b1 b0 vss stub_array
 * sampling switch
 rgate sample gate 1k
 cgate gate vss {max(stub_gate_tau, 1e-15) / 1k}
-bswitch vin top i = (v(vin) - v(top)) * (stub_leak + 0.5 * (1 + tanh((v(gate) + stub_stuck * v(vdd) - v(vdd) / 2) / 0.01)) / (stub_ron * (1 - stub_slope * ((v(vin) + v(top)) / (2 * v(vdd)) - 0.5))))
+bswitch vin top i = (v(vin) - v(top)) * (stub_leak + 0.5 * (1 + tanh((v(gate) + stub_stuck * v(vdd) - v(vdd) / 2) / 0.01)) / (stub_ron * (1 - stub_slope * ((v(vin) + v(top)) / (2 * v(vdd)) - 0.5)) * (1 + stub_bump * exp(-pow(((v(vin) + v(top)) / (2 * v(vdd)) - stub_bump_at) / stub_bump_width, 2)))))
 bleak top vss i = stub_plate_leak * (v(top) - v(vdd) / 2)
 
 * turn-off charge

@@ -8,6 +8,7 @@ The dynamic rows of cdac7 are judged on the extracted block, through its own swi
 | settling | settling | from vin = 0.62 vdd, where every word below keeps the top plate between 0.1 and 0.9 of vref, applies 63, 64, 63, 0, 64, 0, 64, 96, 64 and 32 for 25 ns each, and reads the top plate 5 ns after the steps 63 to 64, 64 to 63, 0 to 64, 64 to 0, 64 to 96 and 64 to 32 against its value 24.5 ns after them; the plate is also read before each 64 and 32 LSB step (step_X_lsb), and a step that moves it by less than half its size reads its shortfall as the settling error |
 | tracking | tracking | at seven inputs from 2 to 98 % of vdd, tracks for 10 ns from the far rail and opens the switch, then does the same at a settled input; the figure is the larger of the held difference and |top - vin| at 10 ns (second review, case 2); the plate must have left the far rail by half the distance 0.99 ns into the step, and must not follow a 0.1 vdd move of vin after the long run's hold by more than half of it (track_move_lsb_at_P), or the point reads the shortfall or the movement |
 | pedestal | pedestal | at eleven inputs from 2 to 98 % of vdd, held minus tracked top plate at a fall time of 20 ps on `sample`, and again at 1 ns; after each hold vin moves by 0.1 vdd toward mid-range and the plate's movement 0.8 ns later (pedestal_move_lsb_at_P) is added to that edge's step; the figure is the worst sum, and edge_difference_lsb the largest difference between the two steps (design review DR11) |
+| hold_droop | hold_droop | tracks vdd / 2 with the tracking word, which stays on through the run, opens the switch on a 20 ps edge, moves vin in 100 ps to vdd (and in a second run to vss) 1 ns later, and reads the plate 0.6 ns and 35 ns after the move began; the step is the change from the held value to the first reading, the drift the rest, and droop_lsb the larger total of the two runs; a plate held more than 2 LSB from vdd / 2 reads that offset instead |
 | energy | switch_energy, switch_energy_hand | at eight inputs, one conversion of the scheme from the start of one tracking phase to the next, with the trial words of the behavioural model, a rejected bit returning to vss in the step that tries the next bit; the charge drawn from vref times vref, and the hand count of design review DR12 in the same order from the drawn units at the corner's passives |
 
 The words of transitions.sp and settling.sp are written by benches/words.py, whose command each deck names.
@@ -61,6 +62,29 @@ The difference is 2.033 pJ. The coupling between plates is its largest part, bec
 The rest, 0.142 pJ, was not separated. The hand count steps from one settled state to the next, while in the block the plates leave and take their rails through the drivers as the top plate moves, and a plate that is still on vref while the top plate moves draws or returns charge that the count does not hold. For this reason the stand-in blocks of the tests take each plate off its rail before it takes the other, and close the sampling switch last. The order of the edges in the block was not measured.
 
 tests/test_energy.py runs the bench and the parts at tt through signoff sim, in about a minute each. It holds the energy between 1.0 and 1.6 times the hand count, every part above zero and the rest within 10% of the difference, and keeps DR12's 15% as an expected failure.
+
+## Hold droop
+
+The hold_droop row bounds the top plate's change while the converter decides and vin keeps moving. The bench (benches/hold_droop.sp) was run at every corner of signoff/cdac7.toml with `signoff sim signoff/cdac7.toml hold_droop --corner CORNER`. All figures are in LSB, and the run to vss gives the step and drift with a minus sign.
+
+| Corner | droop_lsb | step to vdd | drift to vdd | step to vss | drift to vss |
+| --- | --- | --- | --- | --- | --- |
+| tt | 0.441 | 0.418 | 0.023 | -0.414 | -0.000 |
+| tt_1v62 | 0.442 | 0.419 | 0.024 | -0.414 | 0.000 |
+| tt_1v98 | 0.440 | 0.417 | 0.023 | -0.414 | -0.000 |
+| ss_1v62 | 0.422 | 0.368 | 0.054 | -0.362 | -0.001 |
+| ss_1v98 | 0.419 | 0.368 | 0.051 | -0.363 | -0.001 |
+| ff_1v62 | 0.558 | 0.478 | 0.080 | -0.472 | -0.000 |
+| ff_1v98 | 0.555 | 0.477 | 0.078 | -0.472 | -0.000 |
+| ss_1v62_0c | 0.372 | 0.372 | -0.000 | -0.370 | 0.001 |
+| ff_1v98_85c | 5.268 | 0.553 | 4.715 | -0.462 | -0.023 |
+| fs_1v98_85c | 9.490 | 0.580 | 8.909 | -0.410 | -0.001 |
+| ff_1v98_highpass | 0.429 | 0.369 | 0.060 | -0.366 | -0.000 |
+| sf_1v98_0c | 0.420 | 0.420 | -0.000 | -0.418 | 0.000 |
+| sf_1v98_85c | 0.438 | 0.419 | 0.019 | -0.407 | -0.009 |
+| fs_1v98_0c | 0.721 | 0.422 | 0.299 | -0.415 | 0.000 |
+
+The row misses at five corners and is listed in signoff/pending (cdac7:spec:hold_droop). Two causes add. The step is the feedthrough of the wiring: the extraction holds one capacitor of 30.93 fF between vin and top, and 30.93 fF times vdd / 2 over the top plate's 4,119 fF at ff_1v98 gives 0.481 LSB by hand against 0.477 LSB simulated. The same run on the schematic (`--schematic`) reads a step of 0.013 LSB or less, so the devices' own overlap adds little. The drift is the subthreshold current of the off pfet_01v8_lvt when vin is at vdd: one 10.09 um finger of 0.35 um with gate and source at vdd and drain at vdd / 2 draws 2.53 uA at fs_1v98_85c, and eight fingers over the 34.4 ns after the step on 4,719 fF give 9.55 LSB by hand against 8.91 simulated. The current falls as the plate rises, so the simulation reads lower. tests/test_hold_droop.py holds the step within 0.8 to 1.25 and the drift within 0.7 to 1.2 of their hand figures.
 
 ## Hand checks
 
