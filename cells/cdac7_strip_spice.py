@@ -6,10 +6,8 @@ FOLDER = Path(__file__).resolve().parent
 NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
 NFET_LVT, PFET_LVT = "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt"
 N_LENGTH, P_LENGTH = 0.15, 0.35
-# final ng inverter nfet over the switch width; the pg path carries the gate
-# area ratio of its load, (0.35 + 0.15 / 2) / (0.15 + 0.35 / 2)
+# final ng inverter nfet over the switch width
 DRIVER = 0.6
-BALANCE = (P_LENGTH + N_LENGTH / 2) / (N_LENGTH + P_LENGTH / 2)
 # nfet and pfet dummies as shares of the switch width
 DUMMY_N, DUMMY_P = 0.35, 0.5
 
@@ -20,6 +18,11 @@ def fingered(width, finger):
     step = count * 5
     nm = max(math.ceil(round(width * 1000, 6) / step) * step, 420 * count)
     return nm / 1000, count
+
+
+def balance(p_length):
+    """The pg path over the ng path: gate area of its load, (L + 0.15 / 2) / (0.15 + L / 2) with half-size dummies."""
+    return (p_length + N_LENGTH / 2) / (N_LENGTH + p_length / 2)
 
 
 def device(name, drain, gate, source, body, model, width, count, length=0.15):
@@ -39,6 +42,8 @@ def text(point):
     dummy_count = max(1, count // 2)
     dummy_n, dummy_p = (round(width * share / (dummy_count * 0.005)) * dummy_count * 0.005
                         for share in (DUMMY_N, DUMMY_P))
+    p_length = point.get("p_length_um", P_LENGTH)
+    ratio = balance(p_length)
     stage, pass_gate = point["stage_um"], point["pass_gate_um"]
     pass_n, pass_count = fingered(pass_gate, finger)
     pass_p, pass_p_count = fingered(2 * pass_n, finger)
@@ -50,16 +55,16 @@ def text(point):
     lines += inverter("1", "sample", "s1", stage, finger)
     lines += [device("xnt", "t1", "vdd", "s1", "vss", NFET, pass_n, pass_count),
               device("xpt", "t1", "vss", "s1", "vdd", PFET, pass_p, pass_p_count)]
-    lines += inverter("2", "s1", "s2", stage * BALANCE, finger)
+    lines += inverter("2", "s1", "s2", stage * ratio, finger)
     lines.append("* final inverters of ng and pg")
     lines += inverter("a", "t1", "ng", width * DRIVER, finger)
-    lines += inverter("b", "s2", "pg", width * DRIVER * BALANCE, finger)
+    lines += inverter("b", "s2", "pg", width * DRIVER * ratio, finger)
     lines += ["* dummies on top",
               device("xnd", "top", "pg", "top", "vss", NFET_LVT, dummy_n, dummy_count, N_LENGTH),
-              device("xpd", "top", "ng", "top", "vdd", PFET_LVT, dummy_p, dummy_count, P_LENGTH),
+              device("xpd", "top", "ng", "top", "vdd", PFET_LVT, dummy_p, dummy_count, p_length),
               "* switch",
               device("xns", "top", "ng", "vin", "vss", NFET_LVT, width, count, N_LENGTH),
-              device("xps", "top", "pg", "vin", "vdd", PFET_LVT, width, count, P_LENGTH)]
+              device("xps", "top", "pg", "vin", "vdd", PFET_LVT, width, count, p_length)]
     for bit, ((wn, wp, out_count), (wn1, nf1, wp1, pf1)) in enumerate(zip(point["drivers"], point["first_stages"])):
         lines += [f"* bottom-plate driver of bit {bit}",
                   device(f"xn1_{bit}", f"dn{bit}", f"d{bit}", "vss", "vss", NFET, wn1, nf1),

@@ -87,7 +87,22 @@ def plain_driver(bit):
 def sized_strip(layout, name):
     point = sized()
     return strip.draw(layout, name, point["switch_w_um"], point["switch_nf"], point["finger_um"], point["drivers"],
-                      point["first_stages"], point["stage_um"], point["pass_gate_um"])
+                      point["first_stages"], point["stage_um"], point["pass_gate_um"],
+                      p_length=point.get("p_length_um", 0.35), wiring=point.get("switch_wiring", "plate"))
+
+
+# the low-threshold switch cells; cells/tgate_lvt_spice.py writes their schematics from its own copy of these sizes
+LVT_SWITCHES = {
+    "tgate_lvt_w10": {"w": 10.0, "stage": 2.5, "pass_gate": 2.5},
+    "tgate_lvt_w40": {"w": 40.0, "stage": 10.0, "pass_gate": 10.0},
+    "tgate_lvt_l0p5_w10": {"w": 10.0, "stage": 2.5, "pass_gate": 2.5, "p_length": 0.5},
+    "tgate_lvt_l0p7_w10": {"w": 10.0, "stage": 2.5, "pass_gate": 2.5, "p_length": 0.7},
+    "tgate_lvt_l0p5_w10_comb": {"w": 10.0, "stage": 2.5, "pass_gate": 2.5, "p_length": 0.5, "wiring": "comb"},
+}
+
+
+def lvt_switch(name):
+    return lambda layout, cell_name: tgate.draw(layout, cell_name, flavour="lvt", **LVT_SWITCHES[name])
 
 
 def sized_block(layout, name):
@@ -103,8 +118,7 @@ CELLS = {
     "wellcap_4x4": ringcap(4.0, 4.0, rings=("n", "p")),
     "tgate_w10": lambda layout, name: tgate.draw(layout, name, w=10.0),
     "tgate_w40": lambda layout, name: tgate.draw(layout, name, w=40.0, stage=2.5, pass_gate=1.9),
-    "tgate_lvt_w10": lambda layout, name: tgate.draw(layout, name, w=10.0, flavour="lvt", stage=2.5, pass_gate=2.5),
-    "tgate_lvt_w40": lambda layout, name: tgate.draw(layout, name, w=40.0, flavour="lvt", stage=10.0, pass_gate=10.0),
+    **{name: lvt_switch(name) for name in LVT_SWITCHES},
     "bpdrv_small": lambda layout, name: bpdrv.draw(layout, name, wn1=0.42, wp1=0.84, wn2=0.42, wp2=0.84),
     "bpdrv_large": lambda layout, name: bpdrv.draw(layout, name, wn1=0.84, wp1=1.68, wn2=8.0, wp2=16.0, nf2=4),
     "unitcap_cdac7": sized_unit,

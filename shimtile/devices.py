@@ -3,7 +3,10 @@
 Gates run vertically and share diffusion. Even diffusion strips are sources,
 odd ones drains. The gates are strapped by a poly bar above the diffusion
 and brought to a met1 bar; the sources join on a met1 bar below, and the
-drains on a met2 plate over the device.
+drains on a met2 plate over the device. A comb drain instead leaves each
+drain strip through a row of via pads to a met3 finger, and the fingers
+join on a met3 bar at the gate end, so that source and drain face each
+other on met1 only in the pads.
 """
 
 import math
@@ -24,6 +27,12 @@ KINDS = {
 
 # shortest model bin where it is longer than poly.1a
 LENGTH_RULES = {"pfet_lvt": "pfet_01v8_lvt.l"}
+
+DRAINS = ("plate", "comb")
+# a comb's li1 carries drain current at most PAD_REACH to a via pad, which adds
+# a few ohm to a 10 um drain strip while the pads cover an eighth of it
+PAD_REACH = 1300
+COMB_BAR = 370
 
 
 def polarity(kind):
@@ -64,6 +73,7 @@ class Mos:
     source_bar: db.Box
     drain_plate: db.Box
     gates: list
+    drains: str = "plate"
 
     @property
     def cell(self):
@@ -87,18 +97,27 @@ def check(kind, w, l, nf):
     finger_dbu = check_size(round(finger, 9), width_rule(kind), f"finger width w / nf = {w} / {nf}")
     if finger_dbu * nf != to_dbu(w, "w"):
         raise RuleError("x.1b", f"w = {w} um does not split into {nf} fingers on the grid")
+    return finger_dbu, check_length(kind, l)
+
+
+def check_length(kind, l):
+    """Length in dbu, or a RuleError naming poly.1a or the kind's shortest model bin."""
     l_dbu = check_size(l, "poly.1a", "l")
     if kind in LENGTH_RULES:
         check_size(l, LENGTH_RULES[kind], f"l of {KINDS[kind][0]}")
-    return finger_dbu, l_dbu
+    return l_dbu
 
 
-def draw(layout, kind, w, l, nf=1, name=None, pins=True, well=True, shorted=False):
-    """A device of total width w um, length l um and nf fingers.
+def draw(layout, kind, w, l, nf=1, name=None, pins=True, well=True, shorted=False, drains="plate"):
+    """A device of total width w um, length l um and nf fingers, its drains on a plate or a comb.
 
     A shorted device (a dummy) has its sources on the drain plate as well.
     """
     finger, length = check(kind, w, l, nf)
+    if drains not in DRAINS:
+        raise ValueError(f"drain wiring {drains!r} is none of {', '.join(DRAINS)}")
+    if drains == "comb" and shorted:
+        raise ValueError("a shorted device has its sources on the drain plate and takes no comb")
     drawing = Drawing(layout, name or f"{kind}_w{w:g}_l{l:g}_nf{nf}".replace(".", "p"))
 
     contact = r("licon.1")
@@ -175,31 +194,66 @@ def draw(layout, kind, w, l, nf=1, name=None, pins=True, well=True, shorted=Fals
     li_low, li_high = -r("li.5") + r("licon.5c"), finger + r("li.5") - r("licon.5c")
     source_top = -r("m1.2") + li_low
     source_bar = db.Box(0, source_top - (2 * metal), x, source_top)
-    drains = []
+    plates = []
     for index, centre in enumerate(columns):
         column = db.Box(centre - strip, 0, centre + strip, finger)
         drawing.cuts("licon", column, enclosure=(0, r("licon.5c")))
         drawing.box("li1", centre - strip, li_low, centre + strip, li_high)
-        drawing.cuts("mcon", column, enclosure=(0, r("licon.5c")))
         if index % 2 == 0:
+            drawing.cuts("mcon", column, enclosure=(0, r("licon.5c")))
             drawing.box("met1", centre - metal, source_bar.bottom, centre + metal, li_high)
             if shorted:
                 strip_box = db.Box(centre - metal, li_low, centre + metal, li_high)
                 drawing.cuts("via", strip_box, enclosure=(r("via.4a"), r("via.5a")))
-                drains.append(strip_box)
+                plates.append(strip_box)
+        elif drains == "comb":
+            plates.append(_comb_finger(drawing, centre, metal, li_low, li_high))
         else:
+            drawing.cuts("mcon", column, enclosure=(0, r("licon.5c")))
             strip_box = drawing.box("met1", centre - metal, li_low, centre + metal, li_high)
             drawing.cuts("via", strip_box, enclosure=(r("via.4a"), r("via.5a")))
-            drains.append(strip_box)
+            plates.append(strip_box)
     drawing.box("met1", source_bar.left, source_bar.bottom, source_bar.right, source_bar.top)
-    plate = db.Box(drains[0].left, drains[0].bottom, drains[-1].right, drains[-1].top)
-    drawing.box("met2", plate.left, plate.bottom, plate.right, plate.top)
+    plate = db.Box(plates[0].left, plates[0].bottom, plates[-1].right, plates[-1].top)
+    if drains == "comb":
+        overhang = r("via2.1a") // 2 + r("m3.4") - metal
+        bar = widen_to_area(db.Box(plate.left - overhang, plate.top - COMB_BAR, plate.right + overhang, plate.top),
+                            "m3.6")
+        drawing.box("met3", bar.left, bar.bottom, bar.right, bar.top)
+    else:
+        drawing.box("met2", plate.left, plate.bottom, plate.right, plate.top)
 
     if pins:
         drawing.pin("met1", "g", gate_bar)
         drawing.pin("met1", "s", source_bar)
-        drawing.pin("met2", "d", plate)
-    return Mos(drawing, kind, w, l, nf, diff, gate_bar, source_bar, plate, gates)
+        drawing.pin("met2" if drains == "plate" else "met3", "d", plate)
+    return Mos(drawing, kind, w, l, nf, diff, gate_bar, source_bar, plate, gates, drains)
+
+
+def pad_centres(low, high):
+    """Heights of a comb's via pads along a strip from low to high, each in the middle of an equal share."""
+    count = max(1, -(-(high - low) // (2 * PAD_REACH)))
+    return [low + round((high - low) * (2 * share + 1) / (2 * count) / 5) * 5 for share in range(count)]
+
+
+def _comb_finger(drawing, centre, metal, low, high):
+    """One drain strip of a comb: a stack from li1 to met3 at each pad, and the met3 finger from them to high.
+
+    Returns the strip's box.
+    """
+    pad1 = r("via.1a") // 2 + r("via.5a")
+    cut2 = r("via2.1a") // 2
+    pad2_x, pad2_y = max(metal, cut2 + r("via2.4")), cut2 + r("via2.5")
+    finger = cut2 + r("m3.4")
+    heights = pad_centres(low, high)
+    for y in heights:
+        pad = drawing.box("met1", centre - metal, y - pad1, centre + metal, y + pad1)
+        drawing.cuts("mcon", pad, enclosure=(0, (pad.height() - r("ct.1")) // 2))
+        drawing.cuts("via", pad, enclosure=(r("via.4a"), r("via.5a")))
+        drawing.box("met2", centre - pad2_x, y - pad2_y, centre + pad2_x, y + pad2_y)
+        drawing.box("via2", centre - cut2, y - cut2, centre + cut2, y + cut2)
+    drawing.box("met3", centre - finger, heights[0] - pad2_y, centre + finger, high)
+    return db.Box(centre - metal, low, centre + metal, high)
 
 
 def fingered(width, finger=2.5, least=0.42):

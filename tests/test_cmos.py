@@ -1,10 +1,12 @@
+import klayout.db as db
 import pytest
 
 from conftest import region, um
 from shimtile import devices
 from shimtile.cells import bpdrv, cmos, tgate
 from shimtile.cells.cmos import Column, Device
-from shimtile.draw import RuleError
+from shimtile.draw import Drawing, RuleError
+from shimtile.draw import rule_dbu as r
 
 
 def test_inverter_pair_draws(layout):
@@ -87,3 +89,46 @@ def test_straps_of_two_nets_end_to_end(gap):
         cmos._check_spans([(0, 0, 100, "a"), (0, 100 + gap, 200 + gap, "b")])
     cmos._check_spans([(0, 0, 100, "a"), (0, 400, 500, "b")])
     cmos._check_spans([(0, 0, 100, "a"), (0, 100, 200, "a")])
+
+
+def probe(x, y):
+    return db.Region(db.Box(x - 5, y - 5, x + 5, y + 5))
+
+
+@pytest.mark.parametrize("p_length,bridged", [(0.35, False), (0.5, True), (0.7, True)])
+def test_drops_of_the_switch_share_one_met3_shape(layout, p_length, bridged):
+    # the switch drains of a longer pfet stand further right than the nfet's, and their drops to
+    # top's track come too close for two straps and too far apart for one
+    cell = tgate.draw(layout, "switch", w=10.0, flavour="lvt", stage=2.5, pass_gate=2.5, p_length=p_length)
+    drops = sorted({t.x for t in cell.terminals if t.net == "top"})
+    low, high = drops[-2], drops[-1]
+    assert 0 < high - low < cmos.STRAP + r("m3.2")
+    y = cell.tracks["top"]
+    met3 = region(layout, cell.drawing.cell, "met3")
+    assert met3.interacting(probe(low, y)).interacting(probe(high, y)).count() == 1
+
+    half = cmos.STRAP // 2
+    bridge = db.Box(low - half, y - half, high + half, y + half)
+    drawn = [shape.box for shape in cell.drawing.shapes("met3").each()]
+    assert (bridge in drawn) == bridged
+
+    cuts = region(layout, cell.drawing.cell, "via2") & db.Region(db.Box(low - 1000, y - half, high + 1000, y + half))
+    assert not cuts.is_empty() and (cuts - met3).is_empty()
+
+
+def test_via_stack_from_met3(layout):
+    drawing = Drawing(layout, "stack")
+    cmos.via_stack(drawing, 1000, 1000, "met3")
+    for name in ("met1", "via", "met2", "via2"):
+        assert region(layout, drawing.cell, name).is_empty(), name
+    assert region(layout, drawing.cell, "met3").bbox() == db.Box(1000 - cmos.STRAP // 2, 1000 - cmos.STRAP // 2,
+                                                                  1000 + cmos.STRAP // 2, 1000 + cmos.STRAP // 2)
+
+
+def test_comb_drains_land_on_met3(layout):
+    columns = [Column(n=Device("nfet", 4.0, gate="a", drain="b", source="vss", nf=2, drains="comb"),
+                      p=Device("pfet", 4.0, gate="a", drain="b", source="vdd", nf=2))]
+    cell = cmos.build(layout, "inverter", columns, ("a", "b"))
+    layers = {t.row: t.layer for t in cell.terminals if t.net == "b"}
+    assert layers == {"ndrain": "met3", "pdrain": "met2"}
+    assert all(t.layer == "met1" for t in cell.terminals if t.net != "b")

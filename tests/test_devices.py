@@ -1,10 +1,12 @@
 import re
 
+import klayout.db as db
 import pytest
 
 from conftest import ROOT, region, um
 from shimtile import build, devices, kit, tech
 from shimtile.draw import RuleError
+from shimtile.draw import rule_dbu as r
 
 SHORTEST = {"nfet": 0.15, "pfet": 0.15, "nfet_lvt": 0.15, "pfet_lvt": 0.35}
 
@@ -36,6 +38,22 @@ def test_least_length_of_the_lvt_pfet(layout, length):
     with pytest.raises(RuleError) as error:
         devices.draw(layout, "pfet_lvt", 1.0, length)
     assert error.value.rule == "pfet_01v8_lvt.l"
+
+
+@pytest.mark.parametrize("kind,length,rule", [("pfet_lvt", 0.345, "pfet_01v8_lvt.l"), ("nfet_lvt", 0.145, "poly.1a"),
+                                              ("pfet", 0.145, "poly.1a"), ("pfet_lvt", None, "x.1b")])
+def test_length_check_names_the_rule(kind, length, rule):
+    with pytest.raises(RuleError) as error:
+        devices.check_length(kind, length)
+    assert error.value.rule == rule
+
+
+@pytest.mark.parametrize("length", [0.35, 0.5, 0.7])
+def test_longer_lvt_pfets(layout, length):
+    assert devices.check_length("pfet_lvt", length) == um(length)
+    mos = devices.draw(layout, "pfet_lvt", 10.0, length, 4)
+    gates = region(layout, mos.cell, "poly") & region(layout, mos.cell, "diff")
+    assert gates.area() == um(10.0) * um(length)
 
 
 @pytest.mark.parametrize("kind", list(devices.KINDS))
@@ -128,11 +146,104 @@ def schematic_area(name):
     return total
 
 
-@pytest.mark.parametrize("name", ["tgate_w10", "tgate_w40", "tgate_lvt_w10", "tgate_lvt_w40",
-                                  "bpdrv_small", "bpdrv_large",
+@pytest.mark.parametrize("name", ["tgate_w10", "tgate_w40", "tgate_lvt_w10", "tgate_lvt_w40", "tgate_lvt_l0p5_w10",
+                                  "tgate_lvt_l0p7_w10", "tgate_lvt_l0p5_w10_comb", "bpdrv_small", "bpdrv_large",
                                   "tgate_cdac7", "bpdrv_cdac7_b0", "bpdrv_cdac7_b6", "cdac7_strip"])
 def test_cell_gate_area_matches_schematic(layout, name):
     build.CELLS[name](layout, name)
     cell = layout.cell(name)
     gates = region(layout, cell, "poly") & region(layout, cell, "diff")
     assert gates.area() == round(schematic_area(name) * 1e6)
+
+
+COMBS = [("nfet_lvt", 10.0, 0.15, 4), ("pfet_lvt", 10.0, 0.5, 4), ("nfet_lvt", 80.72, 0.15, 8),
+         ("pfet_lvt", 2.0, 0.7, 2), ("nfet", 0.84, 0.15, 2)]
+
+
+def drain_metal(layout, mos):
+    """Per layer, the metal over the device that does not touch its source bar or gate bar."""
+    met1 = region(layout, mos.cell, "met1")
+    sources = met1.interacting(db.Region(mos.source_bar))
+    gates = met1.interacting(db.Region(mos.gate_bar))
+    return {"met1": met1 - sources - gates, "sources": sources,
+            "met2": region(layout, mos.cell, "met2"), "met3": region(layout, mos.cell, "met3")}
+
+
+@pytest.mark.parametrize("kind,w,l,nf", COMBS)
+def test_comb_draws_the_same_device(layout, kind, w, l, nf):
+    plate = devices.draw(layout, kind, w, l, nf)
+    comb = devices.draw(layout, kind, w, l, nf, drains="comb")
+    for name in ("diff", "poly", "licon", "li1"):
+        assert (region(layout, plate.cell, name) ^ region(layout, comb.cell, name)).is_empty(), name
+    assert comb.drains == "comb" and plate.drains == "plate"
+
+
+@pytest.mark.parametrize("kind,w,l,nf", COMBS)
+def test_comb_drains_meet_the_sources_only_in_pads(layout, kind, w, l, nf):
+    mos = devices.draw(layout, kind, w, l, nf, drains="comb")
+    metal = drain_metal(layout, mos)
+    pad = (r("via.1a") + 2 * r("via.5a")) * (r("via.1a") + 2 * r("via.4a"))
+    pads = metal["met1"].merged()
+    assert all(polygon.area() == pad for polygon in pads.each())
+    finger = mos.diff.height()
+    per_strip = pads.count() // (nf // 2 + nf % 2)
+    assert pads.count() % (nf // 2 + nf % 2) == 0
+    if finger >= 2500:
+        assert 3 * per_strip * (r("via.1a") + 2 * r("via.5a")) < finger
+    assert (metal["met2"] & metal["sources"]).is_empty()
+    bar = metal["met3"] & metal["sources"]
+    assert bar.is_empty() or bar.bbox().bottom >= mos.drain_plate.top - devices.COMB_BAR
+
+
+@pytest.mark.parametrize("kind,w,l,nf", [comb for comb in COMBS if comb[1] / comb[3] >= 1.0])
+def test_comb_bar_at_the_gate_end(layout, kind, w, l, nf):
+    mos = devices.draw(layout, kind, w, l, nf, drains="comb")
+    met3 = region(layout, mos.cell, "met3")
+    assert met3.count() == 1
+    middle = mos.diff.center().y
+    lower = met3 & db.Region(db.Box(mos.diff.left - 1000, mos.source_bar.bottom - 1000, mos.diff.right + 1000, middle))
+    assert all(polygon.bbox().width() == r("via2.1a") + 2 * r("m3.4") for polygon in lower.each())
+    assert mos.gate_bar.bottom > middle > mos.source_bar.top
+    assert mos.drain_plate.top - devices.COMB_BAR > middle
+
+
+def test_plate_lies_over_the_sources(layout):
+    mos = devices.draw(layout, "nfet_lvt", 10.0, 0.15, 4)
+    metal = drain_metal(layout, mos)
+    assert not (metal["met2"] & metal["sources"]).is_empty()
+
+
+def test_comb_pin_on_met3(layout):
+    mos = devices.draw(layout, "nfet_lvt", 10.0, 0.15, 4, drains="comb")
+    pins = region(layout, mos.cell, "met3").interacting(db.Region(mos.drain_plate))
+    assert not pins.is_empty()
+    labels = [shape.text.string for shape in mos.cell.shapes(layout.layer(*tech.layer("met3", "label"))).each()]
+    assert labels == ["d"]
+
+
+def test_comb_takes_no_shorted_device(layout):
+    with pytest.raises(ValueError):
+        devices.draw(layout, "nfet_lvt", 5.0, 0.15, 2, shorted=True, drains="comb")
+
+
+@pytest.mark.parametrize("drains", ["nokit", None, ""])
+def test_unknown_drain_wiring(layout, drains):
+    with pytest.raises(ValueError):
+        devices.draw(layout, "nfet", 1.0, 0.15, drains=drains)
+
+
+def test_pad_centres():
+    reach = devices.PAD_REACH
+
+    # one pad in the middle until the strip is longer than twice the reach
+    assert devices.pad_centres(0, 460) == [230]
+    assert devices.pad_centres(-20, 2 * reach - 20) == [reach - 20]
+    assert devices.pad_centres(0, 2 * reach + 5) == [650, 1955]
+
+    # each pad in the middle of its own share, no share longer than twice the reach
+    for low, high in ((-20, 2520), (-20, 5060), (-20, 10150), (100, 100 + 6 * reach + 5)):
+        centres = devices.pad_centres(low, high)
+        assert len(centres) == -(-(high - low) // (2 * reach))
+        share = (high - low) / len(centres)
+        for index, centre in enumerate(centres):
+            assert abs(centre - (low + share * (index + 0.5))) <= 5 and centre % 5 == 0

@@ -5,8 +5,8 @@ import pytest
 
 from conftest import ROOT, region, um
 from shimtile import build, devices, tech
-from shimtile.cells import strip
-from shimtile.draw import new_layout
+from shimtile.cells import strip, tgate
+from shimtile.draw import RuleError, new_layout
 
 
 def arguments(point):
@@ -111,3 +111,52 @@ def test_seven_drivers_needed():
     with pytest.raises(ValueError):
         strip.columns(point["switch_w_um"], point["switch_nf"], point["finger_um"], point["drivers"][:6],
                       point["first_stages"][:6], point["stage_um"], point["pass_gate_um"])
+
+
+@pytest.mark.parametrize("p_length", [0.5, 0.7])
+def test_length_and_wiring_reach_the_switch(p_length):
+    point = build.sized()
+    listed = [device for column in strip.columns(*arguments(point), p_length=p_length, wiring="comb")
+              for device in (column.n, column.p)]
+    assert sorted((d.kind, d.shorted) for d in listed if d.l == p_length) == [("pfet_lvt", False), ("pfet_lvt", True)]
+    assert {d.l for d in listed if d.l != p_length} == {0.15}
+    assert sorted((d.kind, d.drains) for d in listed if d.drains != "plate") == [("nfet_lvt", "comb"), ("pfet_lvt", "comb")]
+
+
+def test_short_pfet_fails():
+    with pytest.raises(RuleError) as error:
+        strip.columns(*arguments(build.sized()), p_length=0.3)
+    assert error.value.rule == "pfet_01v8_lvt.l"
+
+
+def test_comb_keeps_the_strip_box():
+    point = build.sized()
+    assert strip.size(*arguments(point), wiring="comb") == strip.size(*arguments(point))
+
+
+@pytest.mark.parametrize("p_length", [0.35, 0.5, 0.7])
+def test_schematic_follows_the_length(p_length):
+    point = dict(build.sized(), p_length_um=p_length)
+    text = writer().text(point)
+    models = {model: kind for kind, (model, _, _) in devices.KINDS.items()}
+    written = Counter()
+    for line in text.splitlines():
+        if line.startswith("x"):
+            fields = dict(field.split("=") for field in line.split()[6:])
+            written[(models[line.split()[5]], float(fields["w"]), float(fields["l"]), int(fields["nf"]))] += 1
+    columns = strip.columns(*arguments(point), p_length=p_length)
+    drawn = Counter((device.kind, device.w, device.l, device.nf) for column in columns for device in (column.n, column.p))
+    assert written == drawn
+    assert writer().balance(p_length) == pytest.approx(tgate.load_ratio("lvt", p_length=p_length))
+
+
+def test_sized_strip_reads_the_point(monkeypatch):
+    point = dict(build.sized(), p_length_um=0.5, switch_wiring="comb")
+    monkeypatch.setattr(build, "sized", lambda: point)
+    layout = new_layout()
+    cell = build.CELLS["cdac7_strip"](layout, "cdac7_strip")
+    drains = {t.layer for t in cell.terminals if t.net == "top"}
+    assert drains == {"met2", "met3"}
+    gates = region(layout, cell.drawing.cell, "poly") & region(layout, cell.drawing.cell, "diff")
+    columns = strip.columns(*arguments(point), p_length=0.5)
+    assert gates.area() == sum(um(d.w) * um(d.l) for column in columns for d in (column.n, column.p))

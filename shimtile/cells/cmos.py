@@ -39,6 +39,7 @@ class Device:
     nf: int = 1
     l: float = 0.15
     shorted: bool = False
+    drains: str = "plate"
 
 
 @dataclass
@@ -54,6 +55,7 @@ class Terminal:
     y: int
     row: str
     box: db.Box = None
+    layer: str = "met1"
 
 
 @dataclass
@@ -65,21 +67,22 @@ class Cell:
 
 
 def via_stack(drawing, x, y, bottom):
-    """Cuts from met1 (bottom = "met1") or met2 up to met3, centred on (x, y)."""
+    """Cuts from met1, met2 or met3 (bottom) up to a met3 landing, centred on (x, y)."""
     if bottom == "met1":
         half = PAD1 // 2
         drawing.box("met1", x - half, y - half, x + half, y + half)
         drawing.cuts("via", db.Box(x - half, y - half, x + half, y + half), "via.5a")
-    half = PAD2 // 2
-    pad = drawing.box("met2", x - half, y - half, x + half, y + half)
-    drawing.cuts("via2", pad, "via2.5")
+    if bottom in ("met1", "met2"):
+        half = PAD2 // 2
+        pad = drawing.box("met2", x - half, y - half, x + half, y + half)
+        drawing.cuts("via2", pad, "via2.5")
     half = STRAP // 2
     drawing.box("met3", x - half, y - half, x + half, y + half)
 
 
 def place_device(drawing, device, name, x, y, mirror):
     mos = devices.draw(drawing.layout, device.kind, device.w, device.l, device.nf,
-                       name=name, pins=False, well=False, shorted=device.shorted)
+                       name=name, pins=False, well=False, shorted=device.shorted, drains=device.drains)
     trans = db.Trans(db.Trans.M0, x, y) if mirror else db.Trans(x, y)
     drawing.cell.insert(db.CellInstArray(mos.cell.cell_index(), trans))
     return mos, trans
@@ -230,7 +233,8 @@ def _place_column(cell, column, number, x, p_origin):
         plate = trans * mos.drain_plate
         drain_x = plate.left + 130
         drain_y = plate.top - PAD2 // 2 if not mirror else plate.bottom + PAD2 // 2
-        cell.terminals.append(Terminal(device.drain, drain_x, drain_y, row + "drain"))
+        cell.terminals.append(Terminal(device.drain, drain_x, drain_y, row + "drain",
+                                       layer="met2" if device.drains == "plate" else "met3"))
 
         if not device.shorted:
             bar = trans * mos.source_bar
@@ -269,8 +273,7 @@ def _wire(cell, ports):
     for key, terminals in by_net.items():
         net = terminals[0].net
         for terminal in terminals:
-            bottom = "met1" if terminal.row.endswith(("gate", "source", "ring")) else "met2"
-            via_stack(drawing, terminal.x, terminal.y, bottom)
+            via_stack(drawing, terminal.x, terminal.y, terminal.layer)
         if net in cell.tracks:
             y = cell.tracks[net]
             xs = [t.x for t in terminals]
@@ -281,7 +284,14 @@ def _wire(cell, ports):
                 drawing.box("met3", terminal.x - half, low - half, terminal.x + half, high + half)
             # drops less than a cut pitch apart share one array, so their cuts never touch
             for low, high in _clusters(sorted({t.x for t in terminals}), PAD2 + r("via2.2")):
-                drawing.cuts("via2", db.Box(low - PAD2 // 2, y - TRACK // 2, high + PAD2 // 2, y + TRACK // 2), "via2.4")
+                span = db.Box(low - PAD2 // 2, y - TRACK // 2, high + PAD2 // 2, y + TRACK // 2)
+                if span.width() - 2 * r("via2.4") < 2 * r("via2.1a") + r("via2.2"):
+                    drawing.cuts("via2", span, "via2.4")
+                    continue
+                # drops this far apart leave a met3 gap under the space rule and cannot enclose
+                # two cuts between them, so a met3 bridge over the track joins them and holds the cuts
+                bridge = drawing.box("met3", low - half, y - half, high + half, y + half)
+                drawing.cuts("via2", bridge, enclosure=(r("via2.5"), r("m3.4")))
             cell.straps[net] = track
             if net in ports:
                 drawing.pin("met2", net, track)

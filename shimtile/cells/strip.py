@@ -18,30 +18,35 @@ PORTS = (("vin", "top", "sample") + tuple(f"d{bit}" for bit in range(BITS))
          + tuple(f"b{bit}" for bit in range(BITS)) + ("vref", "vdd", "vss"))
 
 
-def columns(switch_w, nf, finger, drivers, first_stages, stage, pass_gate, flavour="lvt"):
+def columns(switch_w, nf, finger, drivers, first_stages, stage, pass_gate, flavour="lvt", p_length=0.35,
+            wiring="plate"):
     """Switch columns, then two columns for each driver from bit 0.
 
     drivers holds (wn, wp, nf) of each output stage and first_stages
     (wn, nf, wp, pf) of each input inverter, as cells/sizing.json does.
+    p_length and wiring are those of tgate.columns.
     """
     if len(drivers) != BITS or len(first_stages) != BITS:
         raise ValueError(f"the strip needs {BITS} drivers and first stages, got {len(drivers)} and {len(first_stages)}")
     found = tgate.columns(w=switch_w, nf=nf, finger=finger, stage=stage, pass_gate=pass_gate, flavour=flavour,
-                          dummy=DUMMIES)
+                          dummy=DUMMIES, p_length=p_length, wiring=wiring)
     for bit, ((wn, wp, count), (wn1, nf1, wp1, pf1)) in enumerate(zip(drivers, first_stages)):
         found += bpdrv.columns(wn1=wn1, wp1=wp1, wn2=wn, wp2=wp, nf2=count, nf1=nf1, pf1=pf1,
                                suffix=str(bit), out=f"b{bit}")
     return found
 
 
-def draw(layout, name, switch_w, nf, finger, drivers, first_stages, stage, pass_gate, flavour="lvt"):
+def draw(layout, name, switch_w, nf, finger, drivers, first_stages, stage, pass_gate, flavour="lvt", p_length=0.35,
+         wiring="plate"):
     """The strip as one cell, sizes as for columns()."""
-    return cmos.build(layout, name, columns(switch_w, nf, finger, drivers, first_stages, stage, pass_gate, flavour),
-                      PORTS, probes=tgate.PROBES)
+    found = columns(switch_w, nf, finger, drivers, first_stages, stage, pass_gate, flavour, p_length, wiring)
+    return cmos.build(layout, name, found, PORTS, probes=tgate.PROBES)
 
 
-def size(switch_w, nf, finger, drivers, first_stages, stage, pass_gate, flavour="lvt"):
+def size(switch_w, nf, finger, drivers, first_stages, stage, pass_gate, flavour="lvt", p_length=0.35,
+         wiring="plate"):
     """Width and height in um of the strip's bounding box."""
-    cell = draw(new_layout(), "strip", switch_w, nf, finger, drivers, first_stages, stage, pass_gate, flavour)
+    cell = draw(new_layout(), "strip", switch_w, nf, finger, drivers, first_stages, stage, pass_gate, flavour,
+                p_length, wiring)
     box = cell.drawing.cell.dbbox()
     return box.width(), box.height()

@@ -4,8 +4,8 @@ The nfet gate (ng) is driven with the pfet dummy gate, and the pfet gate (pg)
 with the nfet dummy gate. The path to ng goes through an always-on pass gate
 where the path to pg has an inverter, so both lines switch together after
 the first inverter. In the lvt flavour the switch and its dummies are
-nfet_01v8_lvt and pfet_01v8_lvt, and the pfets are 0.35 um long, so pg
-carries more gate than ng and its inverters are scaled up to match.
+nfet_01v8_lvt and pfet_01v8_lvt, and the pfets are 0.35 um long or longer,
+so pg carries more gate than ng and its inverters are scaled up to match.
 """
 
 from shimtile import devices
@@ -36,9 +36,10 @@ def sized(w, finger=2.5):
     return devices.fingered(w, finger)
 
 
-def load_ratio(flavour="plain", dummy=0.5):
+def load_ratio(flavour="plain", dummy=0.5, p_length=None):
     """Gate area on pg over gate area on ng: each line drives one switch device and the opposite dummy."""
-    (_, n_length), (_, p_length) = FLAVOURS[flavour]
+    (_, n_length), (_, shortest) = FLAVOURS[flavour]
+    p_length = shortest if p_length is None else p_length
     return (p_length + dummy * n_length) / (n_length + dummy * p_length)
 
 
@@ -48,7 +49,7 @@ def draw(layout, name, **sizes):
 
 
 def columns(w=10.0, dummy=0.5, driver=None, stage=0.84, pass_gate=0.63, nf=None, finger=2.5,
-            flavour="plain", balance=None):
+            flavour="plain", balance=None, p_length=None, wiring="plate"):
     """Switch of width w um per device and dummies of dummy * w, or of (nfet, pfet) shares of w.
 
     The final inverter of ng has an nfet of driver * w, the first inverter
@@ -57,10 +58,18 @@ def columns(w=10.0, dummy=0.5, driver=None, stage=0.84, pass_gate=0.63, nf=None,
     their gate loads with half-size dummies. Every pfet of the buffer is twice its nfet. In the
     plain flavour the pass gate is the weaker because its path to ng has the
     less wiring.
+
+    p_length sets the length of the switch pfet and its dummy, by default
+    the flavour's own. wiring is the drain wiring of the two switch devices,
+    "plate" or "comb" (devices.DRAINS); the dummies keep their plates.
     """
     if flavour not in FLAVOURS:
         raise ValueError(f"switch flavour {flavour!r} is none of {', '.join(FLAVOURS)}")
-    (n_kind, n_length), (p_kind, p_length) = FLAVOURS[flavour]
+    if wiring not in devices.DRAINS:
+        raise ValueError(f"switch wiring {wiring!r} is none of {', '.join(devices.DRAINS)}")
+    (n_kind, n_length), (p_kind, shortest) = FLAVOURS[flavour]
+    p_length = shortest if p_length is None else p_length
+    devices.check_length(p_kind, p_length)
     width_rule = devices.width_rule(n_kind)
     check_size(w, width_rule, "switch width")
     nf = nf or fingers(w, finger)
@@ -69,7 +78,7 @@ def columns(w=10.0, dummy=0.5, driver=None, stage=0.84, pass_gate=0.63, nf=None,
     dummy_n, dummy_p = (round(w * share / (dummy_nf * 0.005)) * dummy_nf * 0.005 for share in (dummy_n, dummy_p))
     if min(dummy_n, dummy_p) / dummy_nf < 0.42:
         raise RuleError(width_rule, f"dummy of {min(dummy_n, dummy_p)} um in {dummy_nf} fingers is below 0.42 um")
-    balance = load_ratio(flavour) if balance is None else balance
+    balance = load_ratio(flavour, p_length=p_length) if balance is None else balance
     driver = DRIVERS[flavour] if driver is None else driver
 
     check_size(stage, "nfet_01v8.w", "stage width")
@@ -99,6 +108,6 @@ def columns(w=10.0, dummy=0.5, driver=None, stage=0.84, pass_gate=0.63, nf=None,
                         shorted=True),
                p=Device(p_kind, dummy_p, gate="ng", drain="top", source="top", nf=dummy_nf, l=p_length,
                         shorted=True)),
-        Column(n=Device(n_kind, w, gate="ng", drain="top", source="vin", nf=nf, l=n_length),
-               p=Device(p_kind, w, gate="pg", drain="top", source="vin", nf=nf, l=p_length)),
+        Column(n=Device(n_kind, w, gate="ng", drain="top", source="vin", nf=nf, l=n_length, drains=wiring),
+               p=Device(p_kind, w, gate="pg", drain="top", source="vin", nf=nf, l=p_length, drains=wiring)),
     ]
