@@ -17,6 +17,8 @@ Every layout is drawn by the project's own generators on the 5 nm grid. No kit P
 | tgate_w40 | the same switch at 40 um | vin, top, sample, vdd, vss |
 | tgate_lvt_w10 | the sampling switch of 10 um nfet_01v8_lvt and pfet_01v8_lvt (0.35 um long), with half-size dummies and its sample buffer | vin, top, sample, vdd, vss |
 | tgate_lvt_w40 | the same low-threshold switch at 40 um | vin, top, sample, vdd, vss |
+| tgate_lvt_l0p5_w10, tgate_lvt_l0p7_w10 | the low-threshold switch of 10 um in 2.5 um fingers with its pfet and pfet dummy 0.5 or 0.7 um long, the buffer's pg path scaled to the longer gate | vin, top, sample, vdd, vss |
+| tgate_lvt_l0p5_w10_comb | the 0.5 um switch with its drains on a met3 comb at the gate end and vin on met1 at the source end, which halves the extracted coupling from vin to top | vin, top, sample, vdd, vss |
 | bpdrv_small | bottom-plate driver, two inverters of least size, the second on vref | d, out, vref, vdd, vss |
 | bpdrv_large | bottom-plate driver with an 8 / 16 um output stage of four fingers | d, out, vref, vdd, vss |
 | unitcap_cdac7 | the unit at the size that the sizing chose (doc/sizing.md) | top, bot |
@@ -73,7 +75,7 @@ rsync -rl --exclude pending ../shared/lock/ .
 | shimtile/floorplan.py | the arrangement of cdac7: the array above the strip, a wiring channel and one guard ring, which the sizing and the block share |
 | shimtile/pending.py | the check of the project's rows in signoff/pending |
 | shimtile/build.py | the list of signoff cells and the GDS writer |
-| cells/ | schematics, one SPICE subcircuit for each cell; the array schematics are written by cells/carray7_spice.py from the unit counts, and the strip's by cells/cdac7_strip_spice.py from the sizing |
+| cells/ | schematics, one SPICE subcircuit for each cell; the array schematics are written by cells/carray7_spice.py from the unit counts, the strip's by cells/cdac7_strip_spice.py from the sizing, and those of the low-threshold switches by cells/tgate_lvt_spice.py |
 | benches/ | ngspice benches run by signoff, the commands linearity.py (bit charges and held charge of the extracted block, folded into the behavioural model's code edges) and energy.py (one conversion against the hand count), words.py that writes the word sequences of transitions.sp and settling.sp, and studies/ with their own runners |
 | signoff/ | cdac7.toml, crossings.toml (crossing corners for signoff sim), the locked limits of cdac7 and of the next release, sar8 (a copy, not read yet), and the pending list |
 | tests/ | pytest cases, tests/cases (the project's own test inputs) and tests/faults (planted faults that signoff applies to a copy) |
