@@ -144,3 +144,134 @@ signoff sim signoff/cdac7.toml driver --corner tt
 ```
 
 These benches are not specification rows, and `signoff run` does not run them. tests/test_hand.py runs switch, hold and driver again on every test run.
+
+## Length, finger width and width
+
+The pfet length, the finger width and the width of the switch are chosen together against the tracking, pedestal and hold_droop rows (design review DR18 and DR19). A longer pfet leaks less onto the held plate, but it needs more width to track, and more width couples more of the input's move onto the plate. The study in benches/studies/switch/ sizes the switch on the kit's models outside the block and writes its table, with the command that ran it, to benches/studies/switch/result.json.
+
+### Study deck
+
+Each finger of the switch is its own instance of sky130_fd_pr__nfet_01v8_lvt (0.15 um) or sky130_fd_pr__pfet_01v8_lvt, as Magic extracts the drawn switch, with no nf= and no m=, and with the junctions of an inner finger (ad = 0.14 w, pd = w + 0.28 um). Each dummy has half as many fingers as the switch and the length of its own device, as the strip draws it. The finger count is the width over the nominal finger, rounded, so a drawn finger can differ from the nominal one by a few percent. Everything else in the deck is ideal.
+
+| Element | Model in the study |
+| --- | --- |
+| gate drive | complementary linear ramps of 90 ps on ng and pg (72 ps from 10 to 90 %) without skew, near the slowest gate edge of the switch_lvt bench |
+| vin | ideal source |
+| top plate | the block's own at each corner, top_capacitance_ff of the linearity bench, from 4.12 pF at the ff corners to 5.35 pF at ss_1v98, and 5.30 pF at ss_1v62_0c |
+| bottom-plate drivers | 90 % of the plate behind a series resistance that adds 0.193 ns to the tracking time constant |
+| wiring | a capacitor between vin and top of the coupling per um times the switch width |
+| models | the include lines of signoff's run.sp for each corner, with its temperature and vdd |
+
+The drivers' share is the 0.173 ns that the bench tracking_tau measured at tt_1v62 (Dynamics, Hand checks), scaled by the pull-up resistance of bpdrv_large from tt_1v62 to ss_1v62_0c (238.5 to 265.7 ohm, bench driver), and one resistance serves every corner. The plate figures of the linearity bench already hold the drawn switch and its dummies, which the deck adds again, so the study's plate is larger than the block's by a few percent, which was not measured. Every width per pF below is per pF of the 5.30 pF plate of ss_1v62_0c.
+
+| Figure | Corners | How it is read |
+| --- | --- | --- |
+| tracking | ss_1v62_0c | at every 2 % of vdd from 2 to 98 %, 10 ns from the far rail and then the hold, the larger of abs(top - vin) at 10 ns and the held difference against a run that starts settled, as the tracking bench reads it |
+| width | ss_1v62_0c | the least width whose tracking is within 0.25 LSB, bisected to 1 % of width on the inputs within 10 points of the worst input of a full sweep, with each width that the bisection ends on swept in full again |
+| pedestal | the 14 corners of signoff/cdac7.toml | at the pedestal bench's eleven inputs, held minus tracked plate plus the plate's movement 0.8 ns after vin moves by 0.1 vdd toward mid-range |
+| dummy shares | the same | the nfet and pfet shares, each from 0.30 to 0.60 in steps of 0.01, with the least worst pedestal, from a fit linear in each share through three simulated pairs (0.35 / 0.5, 0.55 / 0.5 and 0.35 / 0.3), after which the pedestal is simulated again at the shares chosen |
+| feedthrough | ff_1v98_85c, fs_1v98_85c | the plate is held at vdd / 2 and vin moves to either rail in 100 ps, 1 ns after the hold, as in the hold_droop row, and the feedthrough is the plate's step 0.5 ns after the move ends |
+| drift | the same | the plate's change over the following 34.4 ns |
+| hold droop | the same | the plate's change from before the move to 35 ns after it |
+| peak Ron input | ss_1v62_0c, and every corner at the chosen point | dc sweep of vin in 5 mV steps with top held 1 mV below vin |
+| gate area | | width times length of the switch's nfet and pfet and of both dummies |
+
+The fit of the dummies predicts the simulated worst pedestal within 0.016 LSB at every point. The feedthrough of the 0.35 um points holds part of their drift, because their plate moves by about 0.1 LSB in the 0.6 ns before it is read.
+
+Two figures tie the deck to other measurements. The drawn switch, 80.72 um in eight fingers of 10.09 um with dummies of 0.35 and 0.5, reads 0.013 LSB at 70 % of vdd with a 0.5 um pfet and 0.138 LSB with 0.7 um, where a trial copy of the block with the same lengths read 0.012 and 0.123 LSB on the tracking bench at ss_1v62_0c. At ff_1v98_85c the 0.5 um switch in 10 um fingers drifts 0.318 LSB, which is 8.7 nA per um over 34.4 ns on 4.12 pF, against 9.3 nA per um measured with 0.99 V across a single finger (Design review of the cdac7 plan, DR19).
+
+| pfet L (um) | Drawn switch at 70 % (LSB) | Worst (LSB) | Worst input (% of vdd) |
+| --- | --- | --- | --- |
+| 0.35 | 0.0003 | 0.0074 | 58 |
+| 0.5 | 0.0131 | 0.1224 | 60 |
+| 0.7 | 0.1376 | 0.5010 | 60 |
+| 1.0 | 0.6911 | 1.2506 | 62 |
+
+The worst input lies between 58 and 62 % of vdd, where the on-resistance peaks and the tracking bench has no input of its own (DR18). There the drawn switch with a 0.7 um pfet reads 0.50 LSB, 3.6 times its figure at 70 %.
+
+### Coupling of the source and drain wiring
+
+The drawn strip couples vin to top with 30.9 fF (extracted cdac7_strip), 0.38 fF per um of switch. Nearly all of it lies inside the device rows, between the li1 and met1 strips of neighbouring source and drain columns and from the met2 drain plate to the met1 source strips under it. benches/studies/switch/coupling.py draws one row of each device, 80.72 um in 8 fingers, with the project's device generator, and extracts it with Magic and the kit's technology file, once as drawn and once with the drains on met2. In that trial layout each drain column keeps its li1 strip and its contacts, has met1 only in a landing pad every 1 or 2 um, and carries a met2 strip, and the met2 strips join in a bar above the gates. vin then runs on met1 and top on met2, and no drain plate covers the sources.
+
+| Device | L (um) | As drawn (fF per um) | Drains on met2, pads every 1 um (fF per um) | Drains on met2, pads every 2 um (fF per um) |
+| --- | --- | --- | --- | --- |
+| nfet_01v8_lvt | 0.15 | 0.210 | 0.143 | 0.130 |
+| pfet_01v8_lvt | 0.35 | 0.162 | 0.096 | 0.087 |
+| pfet_01v8_lvt | 0.5 | 0.143 | 0.076 | 0.068 |
+| pfet_01v8_lvt | 0.7 | 0.127 | 0.059 | 0.052 |
+| pfet_01v8_lvt | 1.0 | 0.114 | 0.044 | 0.039 |
+
+The drawn rows add up to 30.0 fF at 0.35 um, so the straps outside them add 0.93 fF, or 0.012 fF per um. With the straps, the trial layout with a pad every 1 um couples 0.251, 0.231, 0.214 and 0.199 fF per um with a pfet of 0.35, 0.5, 0.7 and 1.0 um, and the study runs these as the coupling named trial. The li1 between pads adds about 0.6 ohm to each drain column by hand (12.8 ohm per square), which the study leaves out. The trial rows were extracted only. They were not checked for DRC or LVS and are not drawn in the strip.
+
+### Results
+
+Widths are for the 5.30 pF plate of ss_1v62_0c. Pedestal, feedthrough and hold droop are given with the drawn coupling (0.38 fF per um) and with the trial one, and the drift differs between the two by less than 0.02 LSB. A point meets when its tracking is within 0.25 LSB and its pedestal and hold droop within 0.5 LSB, and the last column names the couplings at which it does.
+
+| L (um) | Finger (um) | Width (um) | Width per pF (um) | Peak Ron input (% of vdd) | Tracking (LSB) | Pedestal, drawn / trial (LSB) | Dummies n / p | Drift (LSB) | Feedthrough, drawn / trial (LSB) | Hold droop, drawn / trial (LSB) | Gate area (um2) | Meets |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 0.35 | 2.5 | 46.74 in 19 | 8.82 | 56 | 0.246 at 58 % | 0.136 / 0.118 at ff_1v98_85c | 0.45 / 0.46 | 8.012 at fs_1v98_85c | 0.379 / 0.301 | 8.391 / 8.329 at fs_1v98_85c | 34.1 | no |
+| 0.35 | 5 | 42.80 in 9 | 8.08 | 56 | 0.243 at 58 % | 0.126 / 0.110 at ff_1v98_85c | 0.44 / 0.46 | 5.227 at fs_1v98_85c | 0.310 / 0.238 | 5.537 / 5.475 at fs_1v98_85c | 31.1 | no |
+| 0.35 | 10 | 40.44 in 4 | 7.63 | 57 | 0.242 at 60 % | 0.112 / 0.097 at ff_1v98 | 0.45 / 0.46 | 4.493 at fs_1v98_85c | 0.286 / 0.217 | 4.778 / 4.718 at fs_1v98_85c | 29.5 | no |
+| 0.35 | 20 | 40.04 in 2 | 7.56 | 57 | 0.244 at 60 % | 0.111 / 0.096 at ff_1v98 | 0.45 / 0.46 | 4.414 at fs_1v98_85c | 0.282 / 0.215 | 4.696 / 4.637 at fs_1v98_85c | 29.2 | no |
+| 0.5 | 2.5 | 77.66 in 31 | 14.66 | 56 | 0.248 at 58 % | 0.245 / 0.212 at ff_1v98 | 0.44 / 0.45 | 1.872 at fs_1v98_85c | 0.427 / 0.261 | 2.263 / 2.123 at fs_1v98_85c | 73.1 | no |
+| 0.5 | 5 | 71.89 in 14 | 13.57 | 57 | 0.246 at 60 % | 0.224 / 0.193 at ff_1v98_85c | 0.43 / 0.45 | 1.126 at fs_1v98_85c | 0.398 / 0.243 | 1.487 / 1.354 at fs_1v98_85c | 67.5 | no |
+| 0.5 | 10 | 67.69 in 7 | 12.78 | 57 | 0.250 at 60 % | 0.192 / 0.162 at ff_1v98_85c | 0.43 / 0.44 | 0.835 at fs_1v98_85c | 0.375 / 0.229 | 1.172 / 1.046 at fs_1v98_85c | 63.3 | no |
+| 0.5 | 20 | 67.05 in 3 | 12.65 | 57 | 0.249 at 60 % | 0.190 / 0.162 at ff_1v98_85c, fs_1v98_85c | 0.43 / 0.44 | 0.813 at fs_1v98_85c | 0.372 / 0.227 | 1.147 / 1.022 at fs_1v98_85c | 62.7 | no |
+| 0.7 | 2.5 | 115.46 in 46 | 21.79 | 57 | 0.245 at 60 % | 0.395 / 0.342 at ff_1v98 | 0.44 / 0.45 | 0.765 at fs_1v98_85c | 0.585 / 0.325 | 1.280 / 1.054 at fs_1v98_85c | 142.2 | no |
+| 0.7 | 5 | 104.58 in 21 | 19.74 | 58 | 0.250 at 60 % | 0.344 / 0.303 at fs_1v98_85c | 0.42 / 0.45 | 0.468 at fs_1v98_85c | 0.543 / 0.304 | 0.948 / 0.739 at fs_1v98_85c | 128.4 | no |
+| 0.7 | 10 | 100.30 in 10 | 18.93 | 58 | 0.249 at 60 % | 0.310 / 0.263 at ff_1v98 | 0.43 / 0.45 | 0.339 at fs_1v98_85c | 0.525 / 0.294 | 0.802 / 0.600 at fs_1v98_85c | 123.3 | no |
+| 0.7 | 20 | 99.20 in 5 | 18.72 | 58 | 0.250 at 60 % | 0.308 / 0.262 at ff_1v98 | 0.43 / 0.45 | 0.333 at fs_1v98_85c | 0.520 / 0.292 | 0.791 / 0.591 at fs_1v98_85c | 122.0 | no |
+| 1 | 2.5 | 167.50 in 67 | 31.61 | 58 | 0.247 at 60 % | 0.613 / 0.552 at fs_1v98_85c | 0.44 / 0.46 | 0.393 at fs_1v98_85c | 0.769 / 0.394 | 1.059 / 0.727 at fs_1v98_85c | 280.7 | no |
+| 1 | 5 | 145.29 in 29 | 27.42 | 59 | 0.248 at 60 % | 0.530 / 0.474 at fs_1v98_85c | 0.43 / 0.46 | 0.239 at fs_1v98_85c | 0.695 / 0.360 | 0.848 / 0.551 at fs_1v98_85c | 243.3 | no |
+| 1 | 10 | 141.33 in 14 | 26.67 | 59 | 0.249 at 62 % | 0.482 / 0.426 at fs_1v98_85c | 0.43 / 0.46 | 0.173 at fs_1v98_85c | 0.682 / 0.354 | 0.774 / 0.483 at fs_1v98_85c | 236.6 | trial |
+| 1 | 20 | 140.25 in 7 | 26.47 | 59 | 0.248 at 62 % | 0.475 / 0.419 at fs_1v98_85c | 0.43 / 0.46 | 0.171 at fs_1v98_85c | 0.677 / 0.352 | 0.768 / 0.480 at fs_1v98_85c | 234.8 | trial |
+
+With the drawn wiring no point meets all three rows. At 0.35 um the drift alone is 4.4 to 8.0 LSB, and at 0.5 um 0.8 to 1.9 LSB. At 0.7 and 1.0 um the feedthrough alone, 0.52 to 0.77 LSB at ff_1v98_85c, is over the row, because those lengths need 19 to 32 um per pF to track. The drift is largest at fs_1v98_85c at every point, 1.7 to 3.0 times that at ff_1v98_85c, and it is largest with vin at vdd, where the off pfet has its gate at its source. Narrow fingers lose on every figure. At 2.5 um a point needs 15 to 19 % more width than at 10 um and drifts 1.8 to 2.3 times as much, while 20 um fingers gain about 1 % of width over 10 um fingers.
+
+With the trial wiring the 1.0 um pfet in 10 and 20 um fingers meets all three rows, and 0.7 um misses the hold droop by 0.09 LSB or more. Of the two, 1.0 um in 20 um fingers has the least gate area, 234.8 um2 against 236.6 um2, and it is the study's chosen point. Its margins are thin, 0.020 LSB of hold droop and 0.081 LSB of pedestal, both at fs_1v98_85c.
+
+| Chosen point | Value |
+| --- | --- |
+| pfet length | 1.0 um |
+| switch | 140.25 um in 7 fingers of 20.035 um, 26.47 um per pF |
+| dummy shares, nfet / pfet | 0.43 / 0.46 |
+| tracking at ss_1v62_0c | 0.248 LSB at 62 % of vdd |
+| pedestal, trial coupling | 0.419 LSB at fs_1v98_85c |
+| hold droop, trial coupling | 0.480 LSB at fs_1v98_85c, of which 0.171 LSB drift |
+| halved gate, 70.12 um in the same 7 fingers | 1.732 LSB at 64 % of vdd, over the 0.5 LSB row |
+
+The least worst pedestal falls at nfet shares of 0.42 to 0.45 and pfet shares of 0.44 to 0.46 at every point. At the drawn shares of 0.35 and 0.5 the worst pedestal grows with the pfet length, from 0.25 LSB at 0.35 um in 10 um fingers to 1.19 LSB at the chosen point, so the dummies must be redrawn with the length.
+
+The peak on-resistance of the chosen switch lies at these inputs, which the CI form of the tracking bench would add to its fixed points for this switch:
+
+| Corner | Peak Ron (ohm) | At vin (V) | At vin (% of vdd) |
+| --- | --- | --- | --- |
+| tt | 148 | 1.190 | 66 |
+| tt_1v62 | 216 | 1.025 | 63 |
+| tt_1v98 | 113 | 1.365 | 69 |
+| ss_1v62 | 252 | 1.025 | 63 |
+| ss_1v98 | 139 | 1.365 | 69 |
+| ff_1v62 | 167 | 1.055 | 65 |
+| ff_1v98 | 90 | 1.400 | 71 |
+| ss_1v62_0c | 396 | 0.955 | 59 |
+| ff_1v98_85c | 99 | 1.465 | 74 |
+| fs_1v98_85c | 108 | 1.355 | 68 |
+| ff_1v98_highpass | 90 | 1.400 | 71 |
+| sf_1v98_0c | 128 | 1.400 | 71 |
+| sf_1v98_85c | 129 | 1.470 | 74 |
+| fs_1v98_0c | 101 | 1.290 | 65 |
+
+The study leaves out the buffer. At the chosen point the ng line carries 85.5 um2 of gate (the nfets and the pfet dummy) and the pg line 149.3 um2 (the pfets and the nfet dummy), against 26.2 and 32.5 um2 at the drawn switch, so the final stages must be redrawn to keep the gate edges near 72 ps and the hold skew small (DR11, DR16). The block was not run at any point of the study, and the trial wiring stands only as extracted rows.
+
+### Commands of the study
+
+Every figure of this section, other than those of the trial copy of the block, was made from the project's root with these commands, the models and plate figures coming from the last `signoff run signoff/cdac7.toml`:
+
+```
+taskset -c 2-7 build/venv/bin/python benches/studies/switch/run.py --couplings drawn=0.38 trial=0.35:0.251,0.5:0.231,0.7:0.214,1:0.199
+taskset -c 2-7 build/venv/bin/python benches/studies/switch/coupling.py
+signoff sim signoff/cdac7.toml driver --corner ss_1v62_0c
+build/venv/bin/python -m pytest -q tests/test_switch_study.py
+```
+
+The study made 630 ngspice runs, 1,533 s of ngspice time and 780 s of wall time with two runs at once. `--lengths 0.35 0.5 0.7 --fingers 2.5 5 10` runs the nine points of the issue alone. The decks and logs are kept in build/studies/switch. tests/test_switch_study.py checks the study's bisection, picks and netlist writer, the coupling script's reading of an extracted row and its trial row, and runs two small tracking decks.
