@@ -14,10 +14,14 @@ CHANNEL_TRACKS = 10
 CLEARANCE = 0.5
 
 
+def track_pitch():
+    """Pitch in dbu of the channel's met3 tracks: a wire wide enough to enclose a via2 (m3.4 on each side), and m3.2."""
+    return to_dbu(tech.rule("via2.1a") + 2 * tech.rule("m3.4") + tech.rule("m3.2"))
+
+
 def channel():
     """Height in dbu of the wiring channel between the array and the strip."""
-    pitch = tech.rule("m3.1") + tech.rule("m3.2")
-    return to_dbu(round(CHANNEL_TRACKS * pitch / tech.GRID_UM) * tech.GRID_UM)
+    return CHANNEL_TRACKS * track_pitch()
 
 
 def ring_margin():

@@ -32,7 +32,7 @@ def labels(layout, cell):
 
 def tracks(strip_box):
     """Centre heights of the channel's met3 tracks, from the strip up."""
-    pitch = r("m3.1") + r("m3.2")
+    pitch = floorplan.track_pitch()
     return [strip_box.top + index * pitch + pitch // 2 for index in range(floorplan.CHANNEL_TRACKS)]
 
 
@@ -43,8 +43,12 @@ def ring(drawing, plan, cells):
     inner = plan.inner.enlarged(clearance, clearance)
     guardring.draw_ring(drawing, inner, width, "p", "vss")
 
-    # the clearance is narrower than psdm.1, so the implant fills it and joins the cells' rings
+    # the clearance is narrower than psdm.1, so the implant fills it and joins the cells' rings; it also
+    # fills the inner box around the cells, where a cell narrower than the other leaves a notch below psdm.1
     drawing.ring("psdm", inner, clearance)
+    free = db.Region(plan.inner) - db.Region([box for box in cells])
+    for polygon in free.merged().each():
+        drawing.shapes("psdm").insert(polygon)
 
     # each cell's outer ring is a p+ ring of the same width, its implant on the cell's bounding box
     middle, tie = r("psd.5a") + width // 2, 500
