@@ -178,7 +178,7 @@ def output_of(corner, inputs, values):
 
 @pytest.fixture(scope="module")
 def slow_corner():
-    return study.Corner(study.TRACK_CORNER)
+    return study.corner_of(study.TRACK_CORNER)
 
 
 def test_missing_or_garbled_tracking_figure_fails(slow_corner):

@@ -1,6 +1,7 @@
 import argparse
 import json
 import math
+import subprocess
 import sys
 import time
 import tomllib
@@ -166,9 +167,10 @@ class Corner:
     """Model lines, temperature and supply of one corner, copied from signoff's own run of the block."""
 
     def __init__(self, name, root=ROOT):
-        runs = sorted(Path(root).glob(f"build/signoff/cdac7/spec/*/{name}/run.sp"))
+        runs = sorted(Path(root).glob(f"build/signoff/*/spec/*/{name}/run.sp"))
         if not runs:
-            raise StudyError(f"no signoff run.sp for corner {name}; signoff run signoff/cdac7.toml writes them")
+            raise StudyError(f"no signoff run.sp for corner {name}; signoff run signoff/cdac7.toml writes them,"
+                             " as does corner_of")
         self.name = name
         self.lines = []
         for line in runs[0].read_text().splitlines():
@@ -189,6 +191,17 @@ class Corner:
     @property
     def lsb(self):
         return self.vdd / 128
+
+
+def corner_of(name, root=ROOT):
+    """The Corner of a name, after signoff's one-second driver bench has written its deck where no run holds it."""
+    if not sorted(Path(root).glob(f"build/signoff/*/spec/*/{name}/run.sp")):
+        command = ["signoff", "sim", "signoff/cdac7.toml", "driver", "--corner", name,
+                   "--out", f"build/signoff/study_{name}", "-j", "1"]
+        result = subprocess.run(command, cwd=root, capture_output=True, text=True, timeout=300)
+        if result.returncode != 0:
+            raise StudyError(f"{' '.join(command)} failed: {result.stdout[-500:]}{result.stderr[-500:]}")
+    return Corner(name, root)
 
 
 def deck(title, corner, body, control):
@@ -476,7 +489,7 @@ class Study:
         self.couplings = [text.split("=", 1)[0] for text in couplings]
         self.coupling_sets = [coupling_set(text) for text in couplings]
         self.pool = ThreadPoolExecutor(max_workers=workers)
-        self.corners = {name: Corner(name) for name in ci_corners()}
+        self.corners = {name: corner_of(name) for name in ci_corners()}
         self.runs = 0
         self.seconds = 0.0
 
