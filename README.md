@@ -24,7 +24,7 @@ Every layout is drawn by the project's own generators on the 5 nm grid. No kit P
 | unitcap_cdac7 | the unit at the size that the sizing chose (doc/sizing.md) | top, bot |
 | tgate_cdac7 | the plain switch at the width of the first sizing, 166.6 um, kept as a library cell | vin, top, sample, vdd, vss |
 | bpdrv_cdac7_b0, bpdrv_cdac7_b6 | the drivers of the split LSB and of the MSB of the first sizing, kept as library cells | d, out, vref, vdd, vss |
-| cdac7_strip | the low-threshold switch, with an nfet dummy of 0.35 and a pfet dummy of 0.5 of its width, its buffer and the seven drivers in one pair of rows and rings, at the sized widths, switch at the vin end and drivers in bit order from bit 0 | vin, top, sample, d0 to d6, b0 to b6, vref, vdd, vss |
+| cdac7_strip | the low-threshold switch at the length, finger, width and dummy shares that the sizing takes from the switch study (a 0.5 um pfet, 67.69 um in 7 fingers, dummies of 0.43 and 0.44 of its width, drains on the comb wiring), its buffer scaled to the gate load, and the seven drivers in one pair of rows and rings, switch at the vin end and drivers in bit order from bit 0 | vin, top, sample, d0 to d6, b0 to b6, vref, vdd, vss |
 | carray7_4p3 | the 7-bit common-centroid array of 4.3 um units, 9 x 9 core in a ring of dummies, inside a p+ guard ring (doc/array.md) | top, b6 to b0, vss |
 | carray7_2p5 | the same array of 2.5 um units | top, b6 to b0, vss |
 | carray7_cdac7 | the same array at the unit size that the sizing chose, its ports in the gaps right of columns 0 to 4 so that they stand over the strip's drivers | top, b6 to b0, vss |
@@ -45,7 +45,7 @@ The machine must have python3 with venv, make, Magic, Netgen, ngspice, the sky13
 | `make` | builds every GDS into build/gds and every extracted netlist into build/extracted |
 | `make test` | runs the unit tests and `signoff run signoff/cdac7.toml` |
 
-`make test` fails when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR. `make study` rewrites the thesis study and its plot from the behavioural model, with matplotlib from the registry, in about two minutes. `make sizing` runs the characterisation benches with `signoff sim` and rewrites cells/sizing.json, doc/sizing.md and the sized schematics, in about eight minutes. The locked specification names three crossings of its range as corners (ss at 1.62 V and 0 C, ff and fs at 1.98 V and 85 C), signoff/cdac7.toml adds four more at which the block once missed a row, and signoff/crossings.toml holds the others for runs with `signoff sim` outside CI (doc/crossings.md). CI runs `bash .ci/run`, which installs the Debian packages it needs, checks for the tools above, prints signoff/pending, and calls both commands.
+`make test` fails when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR. `make study` rewrites the thesis study and its plot from the behavioural model, with matplotlib from the registry, in about two minutes. `make sizing` runs the driver bench with `signoff sim`, reads the switch study's result (benches/studies/switch/result.json) and rewrites cells/sizing.json, doc/sizing.md and the sized schematics, in about ten minutes, most of it drawing the strip at every point of the area sweep. The locked specification names three crossings of its range as corners (ss at 1.62 V and 0 C, ff and fs at 1.98 V and 85 C), signoff/cdac7.toml adds four more at which the block once missed a row, and signoff/crossings.toml holds the others for runs with `signoff sim` outside CI (doc/crossings.md). CI runs `bash .ci/run`, which installs the Debian packages it needs, checks for the tools above, prints signoff/pending, and calls both commands.
 
 ## Sign-off
 
@@ -71,7 +71,7 @@ rsync -rl --exclude pending ../shared/lock/ .
 | shimtile/layoutcheck.py | area ratio, centroid error, dummy ring and guard ring of a GDS, from its own connectivity (`python -m shimtile.layoutcheck GDS`) |
 | shimtile/hand.py | hand figures that simulated figures are compared with |
 | shimtile/model.py | behavioural model of the DAC in its SAR loop: bit gains, transitions, DNL, INL and the MSB figure |
-| shimtile/sizing.py | unit, switch and driver sizing from the kit, the limits and the characterisation benches, and the hand energy count |
+| shimtile/sizing.py | unit, switch and driver sizing from the kit, the limits, the switch study and the driver bench, and the hand energy count |
 | shimtile/floorplan.py | the arrangement of cdac7: the array above the strip, a wiring channel and one guard ring, which the sizing and the block share |
 | shimtile/pending.py | the check of the project's rows in signoff/pending |
 | shimtile/build.py | the list of signoff cells and the GDS writer |

@@ -32,6 +32,8 @@ The bench takes 16 s at tt on one thread, almost all of it in ngspice (109 ns an
 
 ## Results
 
+The tables of this page were made on the block of Release 2, with the 0.35 um switch and 5.55 um units. The block with the 0.5 um switch (doc/switch.md, "The block's switch") reads an inl of 0.97 LSB at tt and 0.66 to 1.26 LSB over the corners in its whole `signoff run signoff/cdac7.toml`, and its dnl and msb_pass rows hold; its parts were not separated again.
+
 | Corner | Kept | dnl_lsb | inl_lsb | msb_pass | inl, weights alone | inl, pedestal alone | inl, plate alone |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | tt | CI | 0.101 | 0.796 | 1 | 0.070 | 0.181 | 0.661 |

@@ -275,3 +275,56 @@ build/venv/bin/python -m pytest -q tests/test_switch_study.py
 ```
 
 The study made 630 ngspice runs, 1,533 s of ngspice time and 780 s of wall time with two runs at once. `--lengths 0.35 0.5 0.7 --fingers 2.5 5 10` runs the nine points of the issue alone. The decks and logs are kept in build/studies/switch. tests/test_switch_study.py checks the study's bisection, picks and netlist writer, the coupling script's reading of an extracted row and its trial row, and runs two small tracking decks.
+
+## The block's switch
+
+The sizing (doc/sizing.md) takes every point of the study, scales its width per pF to the plate of each unit size, and draws the strip and the array at each. No point meets tracking, pedestal, hold droop and cap_area together, so the block is drawn at the point of least hold droop whose block is no more than a tenth larger than the 9,311 um2 that Release 2 signed off. That is a pfet of 0.5 um in 10 um fingers at a 5.6 um unit: 68.915 um in 7 fingers, drains on the comb wiring, and a block of 9,438 um2 with a cap_area of 0.4021. The buffer's final ng nfet is 0.6831 times the switch width, the ratio of tgate_lvt's 0.6 to the gate area that ng drives per um, and the pg path is 1.5257 times the ng path.
+
+### Dummies on the block
+
+With the study's dummy shares (0.43 and 0.44) the extracted block read a pedestal of 0.643 LSB at ff_1v98, 0.630 at ff_1v98_85c and 0.528 at fs_1v98_85c, against 0.16 to 0.19 LSB in the study, whose gates are ideal ramps without skew. The shares were set again on the block with benches/studies/switch/dummies.py, which builds, extracts and runs the pedestal bench on a copy of the project for each pair of shares (3 dummy fingers, 5.55 um unit, buffer sized on the study's shares). The table gives the worst pedestal of six corners (ff_1v98, ff_1v98_85c, fs_1v98_85c, ss_1v62, tt_1v98, ss_1v62_0c) from benches/studies/switch/dummies.json.
+
+| nfet / pfet share | 0.30 | 0.33 | 0.35 | 0.37 | 0.40 | 0.43 |
+| --- | --- | --- | --- | --- | --- | --- |
+| 0.50 | | 0.319 | 0.312 | 0.367 | | |
+| 0.52 | 0.370 | | 0.331 | | 0.444 | 0.525 |
+| 0.54 | | 0.415 | 0.400 | 0.384 | | |
+| 0.58 | | | 0.535 | | 0.497 | |
+
+The block is drawn with 0.35 and 0.50, in 4 dummy fingers so that no dummy finger is taller than the switch's. The whole run of the drawn block reads a worst pedestal of 0.302 LSB at ss_1v62_0c.
+
+### Figures of the drawn block
+
+From `signoff run signoff/cdac7.toml` on the drawn block:
+
+| Row | Worst | At | Limit |
+| --- | --- | --- | --- |
+| tracking | 0.223 LSB at 59 % of vdd | ss_1v62_0c | 0.5 LSB |
+| pedestal | 0.302 LSB | ss_1v62_0c | 0.5 LSB |
+| hold_droop | 1.070 LSB (0.185 step, 0.885 drift) | fs_1v98_85c | 0.5 LSB |
+| hold_droop | 0.534 LSB (0.203 step, 0.331 drift) | ff_1v98_85c | 0.5 LSB |
+| inl | 1.259 LSB | ff_1v98 | 0.5 LSB |
+
+The hold droop is 0.21 LSB or less at the other twelve corners. The extracted strip holds 13.32 fF between vin and top, 0.193 fF per um of switch, against 30.9 fF on the plate wiring of Release 2, so the step that feeds through is 0.15 to 0.21 LSB at every corner. The halved gate (the planted fault halved_gate) reads 2.0 LSB of tracking at ss_1v62_0c and is caught.
+
+### Hold droop out of reach
+
+Three attempts were made on the hold droop, and none meets it together with the other rows.
+
+| Attempt | Hold droop | Why it stops |
+| --- | --- | --- |
+| pfet of 0.5 um in 10 um fingers, drawn and extracted | 1.070 LSB at fs_1v98_85c | the drift of the off pfet with vin at vdd, 0.885 LSB, is over the row by itself |
+| pfet of 0.7 um in 20 um fingers, 153.9 um at a 6.95 um unit, from the study and the sizing sweep | 0.591 LSB at fs_1v98_85c in the study | still over the row, and the block grows to 14,396 um2 with nearly twice the pfet dummy's gate area per pF of plate (5.9 against 3.2 um2 per pF), on which the inl row already misses |
+| pfet of 1.0 um in 10 or 20 um fingers, from the study and the sizing sweep | 0.480 LSB at fs_1v98_85c in the study | the switch needs 26.5 um per pF, its strip grows with the square of the unit side, and the sweep's highest cap_area is 0.3255 against 0.40 |
+
+The drift is the subthreshold current of the off pfet_01v8_lvt, whose gate sits at its source when vin is at vdd, and it falls with length only as fast as the width needed to track grows. A longer pfet alone cannot meet both rows in a block whose switch stands in one row beside the array. The rebuilt block, with the drivers under the array, frees the strip's area for the switch, and the row stays in signoff/pending (cdac7:spec:hold_droop) with its best drawn figure until then.
+
+### Commands of the block's switch
+
+```
+build/venv/bin/python -m shimtile.sizing measure
+build/venv/bin/python -m shimtile.sizing
+taskset -c 2-7 build/venv/bin/python benches/studies/switch/dummies.py --shares 0.35:0.52 0.40:0.52 0.35:0.58 0.40:0.58 0.43:0.52 0.30:0.52 --corners ff_1v98 ff_1v98_85c fs_1v98_85c ss_1v62 tt_1v98 ss_1v62_0c --jobs 6
+taskset -c 2-7 build/venv/bin/python benches/studies/switch/dummies.py --shares 0.35:0.50 0.35:0.54 0.37:0.50 0.33:0.54 0.37:0.54 0.33:0.50 --corners ff_1v98 ff_1v98_85c fs_1v98_85c ss_1v62 tt_1v98 ss_1v62_0c --jobs 6
+signoff run signoff/cdac7.toml
+```
