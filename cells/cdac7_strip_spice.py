@@ -5,11 +5,7 @@ from pathlib import Path
 FOLDER = Path(__file__).resolve().parent
 NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
 NFET_LVT, PFET_LVT = "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt"
-N_LENGTH, P_LENGTH = 0.15, 0.35
-# final ng inverter nfet over the switch width
-DRIVER = 0.6
-# nfet and pfet dummies as shares of the switch width
-DUMMY_N, DUMMY_P = 0.35, 0.5
+N_LENGTH = 0.15
 
 
 def fingered(width, finger):
@@ -18,11 +14,6 @@ def fingered(width, finger):
     step = count * 5
     nm = max(math.ceil(round(width * 1000, 6) / step) * step, 420 * count)
     return nm / 1000, count
-
-
-def balance(p_length):
-    """The pg path over the ng path: gate area of its load, (L + 0.15 / 2) / (0.15 + L / 2) with half-size dummies."""
-    return (p_length + N_LENGTH / 2) / (N_LENGTH + p_length / 2)
 
 
 def device(name, drain, gate, source, body, model, width, count, length=0.15):
@@ -39,11 +30,12 @@ def inverter(suffix, gate, out, width, finger, high="vdd"):
 
 def text(point):
     width, count, finger = point["switch_w_um"], point["switch_nf"], point["finger_um"]
-    dummy_count = max(1, count // 2)
+    dummy_count = point["dummy_nf"]
+    # the sizing gives the pfet length, the dummies' shares of the switch, the final ng nfet over the
+    # switch width (driver_ratio) and the pg path over the ng path (balance)
     dummy_n, dummy_p = (round(width * share / (dummy_count * 0.005)) * dummy_count * 0.005
-                        for share in (DUMMY_N, DUMMY_P))
-    p_length = point.get("p_length_um", P_LENGTH)
-    ratio = balance(p_length)
+                        for share in point["dummy_shares"])
+    p_length, ratio, driver = point["p_length_um"], point["balance"], point["driver_ratio"]
     stage, pass_gate = point["stage_um"], point["pass_gate_um"]
     pass_n, pass_count = fingered(pass_gate, finger)
     pass_p, pass_p_count = fingered(2 * pass_n, finger)
@@ -57,8 +49,8 @@ def text(point):
               device("xpt", "t1", "vss", "s1", "vdd", PFET, pass_p, pass_p_count)]
     lines += inverter("2", "s1", "s2", stage * ratio, finger)
     lines.append("* final inverters of ng and pg")
-    lines += inverter("a", "t1", "ng", width * DRIVER, finger)
-    lines += inverter("b", "s2", "pg", width * DRIVER * ratio, finger)
+    lines += inverter("a", "t1", "ng", width * driver, finger)
+    lines += inverter("b", "s2", "pg", width * driver * ratio, finger)
     lines += ["* dummies on top",
               device("xnd", "top", "pg", "top", "vss", NFET_LVT, dummy_n, dummy_count, N_LENGTH),
               device("xpd", "top", "ng", "top", "vdd", PFET_LVT, dummy_p, dummy_count, p_length),

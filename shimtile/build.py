@@ -88,7 +88,9 @@ def sized_strip(layout, name):
     point = sized()
     return strip.draw(layout, name, point["switch_w_um"], point["switch_nf"], point["finger_um"], point["drivers"],
                       point["first_stages"], point["stage_um"], point["pass_gate_um"],
-                      p_length=point.get("p_length_um", 0.35), wiring=point.get("switch_wiring", "plate"))
+                      p_length=point["p_length_um"], wiring=point["switch_wiring"],
+                      dummies=tuple(point["dummy_shares"]), driver=point["driver_ratio"], balance=point["balance"],
+                      dummy_nf=point["dummy_nf"])
 
 
 # the low-threshold switch cells; cells/tgate_lvt_spice.py writes their schematics from its own copy of these sizes

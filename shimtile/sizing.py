@@ -2,7 +2,8 @@
 
 `python3 -m shimtile.sizing measure` runs the characterisation benches with
 signoff sim and writes cells/sizing_measured.json; `python3 -m shimtile.sizing`
-reads it, sizes the block and writes cells/sizing.json and doc/sizing.md.
+reads it with the switch study's result, sizes the block and writes
+cells/sizing.json and doc/sizing.md.
 """
 
 import argparse
@@ -12,7 +13,6 @@ import re
 import subprocess
 import sys
 import tomllib
-from dataclasses import asdict, dataclass
 from pathlib import Path
 
 import numpy
@@ -26,6 +26,7 @@ LIMITS = ROOT / "signoff" / "cdac7.limits.toml"
 MEASURED = ROOT / "cells" / "sizing_measured.json"
 RESULT = ROOT / "cells" / "sizing.json"
 DOC = ROOT / "doc" / "sizing.md"
+STUDY = ROOT / "benches" / "studies" / "switch" / "result.json"
 
 BOLTZMANN = 1.380649e-23
 BITS = 7
@@ -37,30 +38,49 @@ MATCHING_SAMPLES = 40
 MATCHING_YIELD = 0.9
 MATCHING_SIDES = (0.05, 0.1, 0.2, 0.3, 0.5, 0.75, 1.0)
 STRETCH_RATIO = 0.60
-COARSE_STEP = 0.25
+COARSE_STEP = 0.5
 FINE_STEP = 0.05
 TYPICAL = "tt"
 
-# the characterised cells: the switch at 10 um, the hold load, the driver's output stage;
-# the buffer's first stages against the switch width
-SWITCH_W = 10.0
+# the characterised driver's output stage, and the buffer's first stages against the switch width
 STAGE = 0.25
-HOLD_LOAD_PF = 0.5
 DRIVER_N_W = 8.0
 DRIVER_P_W = 16.0
 
-# allowances until the block is extracted: top-plate wiring against 64 Cu,
-# bottom-plate and routing parasitics against each bit, and the share of
-# each bound that the sizing uses
-TOP_PARASITIC = 0.10
+# the switch study (benches/studies/switch) sized each pfet length and finger on the block's plate
+# at 5.55 um units at ss_1v62_0c, with bottom-plate drivers of 0.25 ns on their own bits, so its
+# widths per pF hold only with drivers that fast; its trial coupling (0.199 to 0.251 fF per um) is
+# above that of the comb wiring that the strip draws, so its pedestal and droop bound the drawn ones
+STUDY_SIDE = 5.55
+STUDY_CORNER = "ss_1v62_0c"
+STUDY_COUPLING = "trial"
+DRIVER_TAU = 0.25
+WIRING = "comb"
+# where no point meets every row, the area that a smaller hold droop may take: a tenth more than
+# cdac7 as Release 2 signed it off (79.55 x 117.05 um)
+RELEASED_AREA = 9311.33
+AREA_BUDGET = 1.10 * RELEASED_AREA
+# dummy shares re-balanced on the extracted block's pedestal bench, by pfet length and finger
+# (benches/studies/switch/dummies.py); the study's ideal gate edges put them elsewhere, and the
+# buffer stays sized on the study's shares, as in those runs
+BLOCK_SHARES = {(0.5, 10.0): (0.35, 0.50)}
+# tracking within half of its row, so that a gate of half the width misses it
+TRACK_SHARE = 0.5
+# the buffer: the final ng nfet of tgate_lvt over the gate area on ng at 0.35 um with half-size dummies
+N_LENGTH = 0.15
+REFERENCE_LENGTH = 0.35
+REFERENCE_DRIVER = 0.6
+
+# allowances until the block is extracted: bottom-plate and routing parasitics
+# against each bit, and the share of the settling bound that the drivers may use
 BOTTOM_PARASITIC = 0.05
 MARGIN = 0.8
 
 # the array: a 9 x 9 core of 67 units and fill dummies, and a ring of dummies
 CORE = 9
 SITES = (CORE + 2) ** 2
-# switch finger and driver finger pairs that the sweep tries
-FINGERS = ((2.5, 2.0), (5.0, 2.0), (10.0, 4.0), (10.0, 8.0))
+DRIVER_FINGERS = (2.0, 4.0, 8.0)
+SIDES = tuple(round(2.5 + COARSE_STEP * i, 2) for i in range(16))
 
 
 class SizingError(RuntimeError):
@@ -84,7 +104,8 @@ def limits(path=LIMITS):
     data = _read(path, tomllib.loads, "limits file")
     rows = {row.get("name"): row for row in data.get("spec", [])}
     found = {}
-    for name, key in (("tracking", "max"), ("settling", "max"), ("pedestal", "max"), ("cap_area", "min")):
+    for name, key in (("tracking", "max"), ("settling", "max"), ("pedestal", "max"), ("hold_droop", "max"),
+                      ("cap_area", "min")):
         value = rows.get(name, {}).get(key)
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise SizingError(f"{path} has no number for {key} of the {name} row")
@@ -164,52 +185,12 @@ def tracking_budget(limit_lsb=0.5, time_ns=TRACK_NS, bits=BITS):
     return time_ns / math.log(2 ** bits / limit_lsb)
 
 
-def product(pedestal_mv, ron_ohm, load_pf=HOLD_LOAD_PF):
-    """Pedestal times tracking time constant in mV ns, the same at every width."""
-    return pedestal_mv * ron_ohm * load_pf * 1e-3
-
-
-def product_limit(vdd, tau_switch_ns, limit_lsb=0.5, bits=BITS):
-    """The most that the product may be with the switch's share of the budget."""
-    return limit_lsb * vdd / 2 ** bits * 1e3 * tau_switch_ns
-
-
 def passives(corner):
     """The kit's passive corner that a limits corner names; typical when it names none."""
     found = {corner.get("res"), corner.get("cap")} - {None}
     if len(found) > 1:
         raise SizingError(f"corner {corner.get('name')} mixes res and cap corners {sorted(found)}")
     return found.pop() if found else "nom"
-
-
-def track_capacitance(side, corner):
-    """Top-plate capacitance in F that the switch charges while tracking, at the corner's passives."""
-    return UNITS * kit.mim(passives(corner)).capacitance(side, side) * (1 + TOP_PARASITIC)
-
-
-def corner_taus(ron, capacitances, width):
-    """Switch time constant in ns of each corner at one width, from its own Ron at 10 um and its own load."""
-    return {name: SWITCH_W * ron[name] / width * capacitances[name] * 1e9 for name in ron}
-
-
-def pedestals_lsb(products, taus, vdds):
-    """Pedestal in LSB of each corner: its product over its own time constant."""
-    return {name: products[name] / taus[name] / (vdds[name] / 2 ** BITS * 1e3) for name in products}
-
-
-@dataclass
-class Reserve:
-    corner: str
-    product_mv_ns: float
-    limit_mv_ns: float
-
-    @property
-    def reserve_mv_ns(self):
-        return self.limit_mv_ns - self.product_mv_ns
-
-    @property
-    def met(self):
-        return self.reserve_mv_ns >= 0
 
 
 def driver_sizes(wn, wp, finger=2.0):
@@ -310,14 +291,12 @@ class Solver:
 
 # measurement
 
+# the switch comes from the switch study; the drivers from the driver bench
 BENCHES = {
-    "switch_lvt": ("ron_peak_ohm", "ron_peak_vin_v"),
-    "hold_lvt": ("pedestal_mv_max",),
     "driver": ("r_down_ohm", "r_up_ohm"),
 }
 FIGURE = re.compile(r"(\w+)=([-+0-9.eE]+)(?=,|$)")
 CONFIG = "signoff/cdac7.toml"
-CROSSINGS_CONFIG = ROOT / "signoff" / "crossings.toml"
 
 
 def parse(output, names):
@@ -346,54 +325,15 @@ def simulate(bench, corner, config=CONFIG):
     return parse(result.stdout, BENCHES[bench])
 
 
-# crossings outside the CI corners, from the crossing configuration; the slow
-# and cold one binds the switch and is judged with the CI corners
-CROSSINGS = ("ss_1v62_0c", "ff_1v62_85c", "ff_1v98_85c")
-COLD = "ss_1v62_0c"
-CROSSING_BENCHES = ("switch_lvt", "hold_lvt")
-
-
-def crossing_corners(path=CROSSINGS_CONFIG, config=ROOT / CONFIG):
-    """The crossings that the sizing uses, as corners with their supplies and passives.
-
-    A crossing that CI keeps is a corner of the project's configuration or of the
-    limits file that it includes, the others are corners of the crossing configuration.
-    """
-    corners, seen = {}, set()
-    sources = [(config, "configuration"), (path, "crossing configuration")]
-    while sources:
-        source, what = sources.pop(0)
-        if Path(source).resolve() in seen:
-            continue
-        seen.add(Path(source).resolve())
-        data = _read(source, tomllib.loads, what)
-        corners.update({c.get("name"): c for c in data.get("corner", [])})
-        included = data.get("include", [])
-        sources += [(ROOT / name, "included file") for name in ([included] if isinstance(included, str) else included)]
-    for name in CROSSINGS:
-        corner = corners.get(name)
-        if corner is None:
-            raise SizingError(f"{path} has no corner {name}")
-        if not isinstance(corner.get("vdd"), (int, float)):
-            raise SizingError(f"{path}: the corner {name} has no vdd")
-    return {name: corners[name] for name in CROSSINGS}
-
-
 def measure():
     bounds = limits()
-    measured = {"corners": {}, "crossing": {}}
+    measured = {"corners": {}}
     for corner in bounds["corners"]:
         figures = {}
         for bench in BENCHES:
             figures.update(simulate(bench, corner))
         measured["corners"][corner] = figures
         print(corner, figures, flush=True)
-    for name in crossing_corners():
-        figures = {}
-        for bench in CROSSING_BENCHES:
-            figures.update(simulate(bench, name, CROSSINGS_CONFIG))
-        measured["crossing"][name] = figures
-        print(name, figures, flush=True)
     MEASURED.write_text(json.dumps(measured, indent=1, sort_keys=True) + "\n")
     return measured
 
@@ -415,45 +355,105 @@ def read_measured(path=MEASURED, corners=None):
         for name in needed:
             if not _usable(figures.get(name)):
                 raise SizingError(f"{path}: {corner} has no usable {name}")
-    crossings = data.get("crossing")
-    if not isinstance(crossings, dict):
-        raise SizingError(f"{path} has no crossing section")
-    for crossing in CROSSINGS:
-        figures = crossings.get(crossing)
-        if not isinstance(figures, dict):
-            raise SizingError(f"{path} has no figures for the crossing {crossing}")
-        for name in ("ron_peak_ohm", "pedestal_mv_max"):
-            if not _usable(figures.get(name)):
-                raise SizingError(f"{path}: the crossing {crossing} has no usable {name}")
     return data
 
 
 # the sizing
 
-def buffer_sizes(switch_w, finger):
-    """First-stage and pass-gate nfet widths of the low-threshold switch's buffer.
+def study_points(path=STUDY, coupling=STUDY_COUPLING, corner=STUDY_CORNER):
+    """The switch study's points with their width per pF of its plate and their figures at the coupling.
 
-    Both are a quarter of the switch, as in tgate_lvt_w10, whose extracted
-    gate edges and hold skew met their targets at ss_1v62 and ff_1v98.
+    The study sized each pfet length and finger on the block's plate at 5.55 um units; its
+    tracking, pedestal and droop hold per pF of plate, since each is a ratio of the switch's
+    conductance, charge or coupling to the plate.
     """
-    stage, _ = devices.fingered(max(0.84, switch_w * STAGE), finger)
-    return stage, stage
+    data = _read(path, json.loads, "switch study result (benches/studies/switch/run.py writes it)")
+    try:
+        plate_pf = float(data["settings"]["top_ff"][corner]) * 1e-3
+        points = data["points"]
+    except (KeyError, TypeError, ValueError) as error:
+        raise SizingError(f"{path} has no plate at {corner} or no points: {error}") from None
+    if not points or not _usable(plate_pf):
+        raise SizingError(f"{path} holds no point or no usable plate")
+    found = []
+    for index, point in enumerate(points):
+        try:
+            pedestal = [p for p in point["pedestal"] if p["coupling"] == coupling]
+            droop = [d for d in point["droop"] if d["coupling"] == coupling]
+            if len(pedestal) != 1 or len(droop) != 1:
+                raise KeyError(f"coupling {coupling}")
+            pedestal, droop = pedestal[0], droop[0]
+            entry = {"study_index": index, "length_um": point["length_um"], "finger_um": point["finger_um"],
+                     "width_per_pf": point["width_um"] / plate_pf, "dummy_shares": (point["dummy_n"], point["dummy_p"]),
+                     "tracking_lsb": point["tracking_lsb"], "tracking_percent": point["tracking_input_percent"],
+                     "pedestal_lsb": pedestal["lsb"], "pedestal_corner": pedestal["corner"],
+                     "droop_lsb": droop["droop"]["lsb"], "droop_corner": droop["droop"]["corner"],
+                     "drift_lsb": droop["drift"]["lsb"], "feedthrough_lsb": droop["feedthrough"]["lsb"]}
+        except (KeyError, TypeError, IndexError) as error:
+            raise SizingError(f"{path}: point {index} has no {error}") from None
+        for key in ("length_um", "finger_um", "width_per_pf", "tracking_lsb", "droop_lsb", "drift_lsb",
+                    "feedthrough_lsb", "pedestal_lsb"):
+            if not _usable(entry[key]) and not (key != "width_per_pf" and entry[key] == 0):
+                raise SizingError(f"{path}: point {index} has no usable {key}: {entry[key]!r}")
+        found.append(entry)
+    return found, plate_pf
 
 
-def point_sizes(switch_w, finger, drivers, driver_finger):
-    """Every size that the strip generator takes for one point of the sweep."""
-    width, nf = devices.fingered(switch_w, finger)
-    stage, pass_gate = buffer_sizes(width, finger)
-    return {"switch_w_um": width, "switch_nf": nf, "finger_um": finger, "stage_um": stage,
-            "pass_gate_um": pass_gate, "drivers": drivers, "driver_finger_um": driver_finger,
-            "first_stages": [first_stage(wn, finger) for wn, _, _ in drivers]}
+def switch_misses(point, bounds, share=TRACK_SHARE):
+    """The rows of the switch that a study point misses: tracking against its share of the row, pedestal, droop."""
+    misses = []
+    if point["tracking_lsb"] > share * bounds["tracking"]:
+        misses.append("tracking")
+    if point["pedestal_lsb"] > bounds["pedestal"]:
+        misses.append("pedestal")
+    if point["droop_lsb"] > bounds["hold_droop"]:
+        misses.append("hold_droop")
+    return misses
+
+
+def gate_loads(p_length, shares, n_length=N_LENGTH):
+    """Gate area per um of switch on ng (the nfet and the pfet dummy) and on pg (the pfet and the nfet dummy)."""
+    return n_length + shares[1] * p_length, p_length + shares[0] * n_length
+
+
+def buffer_sizes(switch_w, finger, p_length, shares):
+    """Final-stage ratio, balance, and first-stage and pass-gate widths of the switch's buffer.
+
+    The final ng inverter keeps the ratio of its nfet to the gate area on ng that the
+    tgate_lvt cells hold (0.6 um per um of a switch of 0.35 um with half-size dummies),
+    whose extracted gate edges and hold skew met their targets at ss_1v62 and ff_1v98;
+    the pg path follows its own load, and the first stages stay a quarter of the final ones.
+    """
+    ng, pg = gate_loads(p_length, shares)
+    reference, _ = gate_loads(REFERENCE_LENGTH, (0.5, 0.5))
+    ratio = round(REFERENCE_DRIVER * ng / reference, 4)
+    stage, _ = devices.fingered(max(0.84, switch_w * STAGE * ng / reference), finger)
+    return ratio, round(pg / ng, 4), stage, stage
+
+
+def point_sizes(switch, plate_pf, drivers, driver_finger):
+    """Every size that the strip generator takes for one study point on a plate of plate_pf."""
+    finger = switch["finger_um"]
+    width, nf = devices.fingered(switch["width_per_pf"] * plate_pf, finger)
+    ratio, balance, stage, pass_gate = buffer_sizes(width, finger, switch["length_um"], switch["dummy_shares"])
+    shares = BLOCK_SHARES.get((switch["length_um"], finger), switch["dummy_shares"])
+    # enough dummy fingers that none is taller than the switch's, so the dummies do not set the row height
+    dummy_nf = max(1, nf // 2, math.ceil(round(max(shares) * nf, 9)))
+    return {"dummy_nf": dummy_nf, "switch_w_um": width, "switch_nf": nf, "finger_um": finger, "p_length_um": switch["length_um"],
+            "dummy_shares": list(shares), "switch_wiring": WIRING, "driver_ratio": ratio,
+            "balance": balance, "stage_um": stage, "pass_gate_um": pass_gate, "drivers": drivers,
+            "driver_finger_um": driver_finger, "first_stages": [first_stage(wn, driver_finger) for wn, _, _ in drivers],
+            "study_index": switch["study_index"]}
 
 
 def strip_box(point):
     """Bounding box in dbu of the strip drawn at a point's sizes."""
     layout = new_layout()
     cell = strip.draw(layout, "cdac7_strip", point["switch_w_um"], point["switch_nf"], point["finger_um"],
-                      point["drivers"], point["first_stages"], point["stage_um"], point["pass_gate_um"])
+                      point["drivers"], point["first_stages"], point["stage_um"], point["pass_gate_um"],
+                      p_length=point["p_length_um"], wiring=point["switch_wiring"],
+                      dummies=tuple(point["dummy_shares"]), driver=point["driver_ratio"], balance=point["balance"],
+                      dummy_nf=point["dummy_nf"])
     return cell.drawing.cell.bbox()
 
 
@@ -466,120 +466,111 @@ def array_box(side):
         return None
 
 
-def judged_corners(bounds):
-    """The CI corners and the slow and cold crossing, which the switch width and pedestal must hold."""
-    corners = dict(bounds["corners"])
-    corners[COLD] = crossing_corners()[COLD]
-    return corners
+def plate_at(side, plate_pf):
+    """The study's plate scaled from its unit side to another by the MIM unit's capacitance."""
+    mim = kit.mim("nom")
+    return plate_pf * mim.capacitance(side, side) / mim.capacitance(STUDY_SIDE, STUDY_SIDE)
 
 
-def figures_of(measured, name):
-    return measured["crossing"][name] if name in CROSSINGS else measured["corners"][name]
+def choose(points, budget=AREA_BUDGET):
+    """The least block that misses no row, and True; else, of the points that miss nothing but
+    hold_droop, the one of least hold droop (then least area) within the area budget, or within
+    all of them when none is, and False; else None and False.
+
+    A miss that stays is not bought with much more area than the block had: a longer pfet leaks less
+    but needs a wider switch, whose strip grows with the square of the unit side, and the dummies
+    that grow with it add to the top plate's charge against voltage, on which the inl row misses.
+    """
+    met = {index: p["area_um2"] for index, p in enumerate(points) if not p["misses"]}
+    if met:
+        return points[least(met)[0]], True
+    near = [p for p in points if p["misses"] == ["hold_droop"]]
+    if not near:
+        return None, False
+    near = [p for p in near if p["area_um2"] <= budget] or near
+    _, droop = least({index: p["droop_lsb"] for index, p in enumerate(near)})
+    best = [p for p in near if p["droop_lsb"] == droop]
+    return best[least({index: p["area_um2"] for index, p in enumerate(best)})[0]], False
 
 
-def size(measured, bounds, sides=None):
+def size(measured, bounds, sides=None, study=STUDY):
     """Every figure of the sizing, as one dictionary."""
     ci = bounds["corners"]
     if TYPICAL not in ci:
         raise SizingError(f"the limits name no typical corner {TYPICAL}, which the energy count uses")
-    corners = judged_corners(bounds)
     mim_nom = kit.mim("nom")
-    vdds = {name: corner["vdd"] for name, corner in corners.items()}
     _, low = least({name: corner["vdd"] for name, corner in ci.items()})
-
     settle = settling_bound(limit_lsb=bounds["settling"])
     budget = tracking_budget(limit_lsb=bounds["tracking"])
-    total = MARGIN * budget
-    # wider drivers leave the switch more of the budget, and the switch costs far more area
-    taus = sorted({round(t, 3) for t in (0.15, 0.25, 0.4, 0.6, MARGIN * settle) if t <= MARGIN * settle})
-
-    ron = {name: figures_of(measured, name)["ron_peak_ohm"] for name in corners}
-    products = {name: product(figures_of(measured, name)["pedestal_mv_max"], ron[name]) for name in corners}
+    if DRIVER_TAU > MARGIN * settle:
+        raise SizingError(f"the drivers' {DRIVER_TAU} ns is over {MARGIN} of the settling bound {settle:.3f} ns")
+    switches, study_plate = study_points(study)
     down = worst({name: measured["corners"][name]["r_down_ohm"] for name in ci})[1] * DRIVER_N_W
     up = worst({name: measured["corners"][name]["r_up_ohm"] for name in ci})[1] * DRIVER_P_W
 
-    def sweep(sides):
+    points, unroutable = [], []
+
+    def sweep(sides, switches, fingers=DRIVER_FINGERS):
         for side in sides:
             array = array_box(side)
             if array is None:
                 unroutable.append(side)
                 continue
-            loads = {name: track_capacitance(side, corner) for name, corner in corners.items()}
-            _, slowest = worst({name: ron[name] * loads[name] for name in corners})
+            plate = plate_at(side, study_plate)
             cu_high = kit.mim("high").capacitance(side, side)
-            candidates = []
-            for tau_driver in taus:
-                tau_switch = total - tau_driver
-                switch_w = SWITCH_W * slowest / (tau_switch * 1e-9)
-                drivers = []
-                for bit in range(BITS):
-                    c_bit = (0.5 if bit == 0 else 2 ** (bit - 1)) * cu_high * (1 + BOTTOM_PARASITIC)
-                    r_bit = tau_driver * 1e-9 / c_bit
-                    drivers.append((down / r_bit, up / r_bit))
-                for finger, driver_finger in FINGERS:
+            drivers = []
+            for bit in range(BITS):
+                c_bit = (0.5 if bit == 0 else 2 ** (bit - 1)) * cu_high * (1 + BOTTOM_PARASITIC)
+                r_bit = DRIVER_TAU * 1e-9 / c_bit
+                drivers.append((down / r_bit, up / r_bit))
+            for switch in switches:
+                candidates = []
+                for driver_finger in fingers:
                     sized = [driver_sizes(wn, wp, driver_finger) for wn, wp in drivers]
-                    point = point_sizes(switch_w, finger, sized, driver_finger)
+                    point = point_sizes(switch, plate, sized, driver_finger)
                     box = strip_box(point)
                     plan = floorplan.arrange(array, box)
-                    pedestals = pedestals_lsb(products, corner_taus(ron, loads, point["switch_w_um"]), vdds)
                     capm = SITES * side ** 2
-                    point.update({"side_um": side, "width_um": plan.width_um, "height_um": plan.height_um,
-                                  "area_um2": plan.area_um2, "capm_um2": capm, "ratio": capm / plan.area_um2,
-                                  "array_w_um": array.width() * tech.DBU_UM, "array_h_um": array.height() * tech.DBU_UM,
+                    point.update({"side_um": side, "plate_pf": plate, "width_um": plan.width_um,
+                                  "height_um": plan.height_um, "area_um2": plan.area_um2, "capm_um2": capm,
+                                  "ratio": capm / plan.area_um2, "array_w_um": array.width() * tech.DBU_UM,
+                                  "array_h_um": array.height() * tech.DBU_UM,
                                   "strip_w_um": box.width() * tech.DBU_UM, "strip_h_um": box.height() * tech.DBU_UM,
-                                  "tau_driver_ns": tau_driver, "tau_switch_ns": tau_switch,
-                                  "cu_f": mim_nom.capacitance(side, side), "pedestal_lsb": pedestals,
-                                  "pedestal_met": all(v <= bounds["pedestal"] for v in pedestals.values())})
+                                  "tau_driver_ns": DRIVER_TAU, "cu_f": mim_nom.capacitance(side, side),
+                                  **{key: switch[key] for key in ("tracking_lsb", "tracking_percent", "pedestal_lsb",
+                                                                  "pedestal_corner", "droop_lsb", "droop_corner",
+                                                                  "drift_lsb", "feedthrough_lsb")}})
                     candidates.append(point)
-            # the highest ratio among the points that hold the pedestal, or among all when none does
-            pool = [point for point in candidates if point["pedestal_met"]] or candidates
-            points.append(pool[worst({index: point["ratio"] for index, point in enumerate(pool)})[0]])
+                best = candidates[worst({index: p["ratio"] for index, p in enumerate(candidates)})[0]]
+                best["misses"] = switch_misses(switch, bounds) + (["cap_area"] if best["ratio"] < bounds["cap_area"] else [])
+                points.append(best)
 
-    points, unroutable = [], []
-    coarse = sides or [round(2.5 + COARSE_STEP * i, 2) for i in range(15)]
-    sweep(coarse)
-    # between the last side that misses the row and the first that meets it, in finer steps
-    meeting = {index: p["side_um"] for index, p in enumerate(points) if p["pedestal_met"] and p["ratio"] >= bounds["cap_area"]}
-    if meeting and not sides:
-        _, first = least(meeting)
-        sweep([round(first - step * FINE_STEP, 3) for step in range(1, round(COARSE_STEP / FINE_STEP))])
-        points.sort(key=lambda p: p["side_um"])
+    coarse = sides or list(SIDES)
+    sweep(coarse, switches)
     if not points:
-        raise SizingError(f"the router draws no array at any side tried ({sides})")
-    held = [p for p in points if p["pedestal_met"]]
-    chosen = least_block(held, bounds["cap_area"])
-    stretch = least_block(held, STRETCH_RATIO)
-    # no width holds tracking and the pedestal at every corner: the least block
-    # that tracks is drawn, and its pedestal misses are reported, never hidden
-    tracking_only = None if chosen else least_block(points, bounds["cap_area"])
-    closest = chosen or tracking_only or points[worst({index: p["ratio"] for index, p in enumerate(points)})[0]]
-    tau_driver, tau_switch = closest["tau_driver_ns"], closest["tau_switch_ns"]
-    side, width = closest["side_um"], closest["switch_w_um"]
-
-    loads = {name: track_capacitance(side, corner) for name, corner in corners.items()}
-    own_taus = corner_taus(ron, loads, width)
-    worst_corner, _ = worst({name: ron[name] * loads[name] for name in corners})
-    reserves = [Reserve(name, products[name], product_limit(vdds[name], own_taus[name], bounds["pedestal"]))
-                for name in corners]
-    window = {name: SWITCH_W * ron[name] * loads[name] / (products[name] / product_limit(vdds[name], 1.0, bounds["pedestal"]) * 1e-9)
-              for name in corners}
-
-    crossing_rows = {}
-    hot = crossing_corners()
-    for name in CROSSINGS:
-        figures = measured["crossing"][name]
-        load = track_capacitance(side, hot[name])
-        tau = SWITCH_W * figures["ron_peak_ohm"] / width * load * 1e9
-        crossing_rows[name] = {"ron_ohm": figures["ron_peak_ohm"], "tau_ns": tau,
-                               "tracking_width_um": SWITCH_W * figures["ron_peak_ohm"] * load / (tau_switch * 1e-9)}
-        if name != COLD:
-            reserves.append(Reserve(f"{name} (crossing)", product(figures["pedestal_mv_max"], figures["ron_peak_ohm"]),
-                                    product_limit(hot[name]["vdd"], tau, bounds["pedestal"])))
+        raise SizingError(f"the router draws no array at any side tried ({coarse})")
+    if not sides:
+        # below each switch's first side that meets cap_area, in finer steps, with its drivers' fingers there
+        for switch in switches:
+            mine = {index: p["side_um"] for index, p in enumerate(points)
+                    if p["study_index"] == switch["study_index"] and "cap_area" not in p["misses"]}
+            if not mine:
+                continue
+            first = points[least(mine)[0]]
+            steps = range(1, round(COARSE_STEP / FINE_STEP))
+            sweep([round(first["side_um"] - step * FINE_STEP, 3) for step in steps], [switch],
+                  (first["driver_finger_um"],))
+    chosen, meets = choose(points)
+    points.sort(key=lambda p: (p["side_um"], p["study_index"]))
+    if chosen is None:
+        raise SizingError("no point of the sweep meets tracking, pedestal and cap_area together")
+    stretch_pool = [p for p in points if p["study_index"] == chosen["study_index"]]
+    stretch = least_block(stretch_pool, STRETCH_RATIO)
 
     inputs = [(i + 0.5) / 16 for i in range(16)]
-    counts = [hand_energy(model.cdac7(), x) for x in inputs]
-    vref = vdds[TYPICAL]
-    unit = closest["cu_f"] * vref ** 2 * 1e12
+    counts = [hand_energy(model.cdac7(), x, joined=True) for x in inputs]
+    vref = ci[TYPICAL]["vdd"]
+    unit = chosen["cu_f"] * vref ** 2 * 1e12
     energy = {"inputs": inputs, "cu_vref2": counts, "mean_cu_vref2": sum(counts) / len(counts),
               "vref": vref, "mean_pj": unit * sum(counts) / len(counts)}
 
@@ -591,17 +582,15 @@ def size(measured, bounds, sides=None):
         "ktc_cu_f": ktc, "ktc_side_um": plate_for(ktc, mim_nom),
         "matching_side_um": match_side, "matching_yields": yields, "matching_below_tried": below,
         "drawing_side_um": tech.rule("capm.1"),
-        "settling_bound_ns": settle, "tracking_budget_ns": budget,
-        "tau_driver_ns": tau_driver, "tau_switch_ns": tau_switch,
-        "ron_ohm": ron, "worst_corner": worst_corner, "products_mv_ns": products,
-        "corner_tau_ns": own_taus, "pedestal_width_um": window,
-        "driver_ohm_um": {"down": down, "up": up},
-        "reserves": [dict(asdict(r), reserve_mv_ns=r.reserve_mv_ns, met=r.met) for r in reserves],
-        "crossing": crossing_rows, "points": points, "unroutable_sides": unroutable,
-        "chosen": chosen, "stretch": stretch, "tracking_only": tracking_only,
-        "closest": closest, "drawn": closest, "energy": energy,
-        "taus_tried": taus, "fingers_tried": FINGERS, "stretch_ratio": STRETCH_RATIO,
-        "allowances": {"top_parasitic": TOP_PARASITIC, "bottom_parasitic": BOTTOM_PARASITIC, "margin": MARGIN},
+        "settling_bound_ns": settle, "tracking_budget_ns": budget, "tau_driver_ns": DRIVER_TAU,
+        "track_share": TRACK_SHARE, "study": {"plate_pf": study_plate, "side_um": STUDY_SIDE,
+                                              "coupling": STUDY_COUPLING, "corner": STUDY_CORNER},
+        "switches": switches, "driver_ohm_um": {"down": down, "up": up},
+        "points": points, "unroutable_sides": unroutable,
+        "chosen": chosen if meets else None, "closest": chosen, "drawn": chosen, "meets_every_row": meets,
+        "stretch": stretch, "energy": energy, "driver_fingers_tried": DRIVER_FINGERS,
+        "stretch_ratio": STRETCH_RATIO, "area_budget_um2": AREA_BUDGET,
+        "allowances": {"bottom_parasitic": BOTTOM_PARASITIC, "margin": MARGIN},
     }
 
 
@@ -618,8 +607,9 @@ def main(argv=None):
     except (SizingError, kit.KitError, model.ModelError, RuleError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    # the generators need the chosen point; the sweep is kept as a summary
-    summary = ("side_um", "ratio", "area_um2", "switch_w_um", "tau_driver_ns", "pedestal_lsb", "pedestal_met")
+    # the generators need the drawn point; the sweep is kept as a summary
+    summary = ("side_um", "study_index", "p_length_um", "finger_um", "ratio", "area_um2", "switch_w_um",
+               "switch_nf", "driver_finger_um", "droop_lsb", "misses")
     stored = dict(result, points=[{key: point[key] for key in summary} for point in result["points"]])
     RESULT.write_text(json.dumps(stored, indent=1, sort_keys=True) + "\n")
     from shimtile import sizing_doc

@@ -58,7 +58,7 @@ def test_sized_cells_follow_the_sizing():
     assert f"w={point['side_um']:g} l={point['side_um']:g}" in text
     text = (ROOT / "cells" / "cdac7_strip.spice").read_text()
     assert f"w={point['switch_w_um']:g} l=0.15 nf={point['switch_nf']}" in text
-    assert f"w={point['switch_w_um']:g} l=0.35 nf={point['switch_nf']}" in text
+    assert f"w={point['switch_w_um']:g} l={point['p_length_um']:g} nf={point['switch_nf']}" in text
     text = (ROOT / "cells" / "carray7_cdac7.spice").read_text()
     assert text.count(f"w={point['side_um']:g} l={point['side_um']:g}") == 121
 

@@ -38,9 +38,14 @@ def edge_difference(corner):
     return float(figure.group(1))
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="DR11: the 1 ns edge on sample raises the pedestal by 0.128 LSB at ff_1v98, above the "
-                   "0.1 LSB of the finding, because the slow edge reaches the pass-gate path to ng and the "
-                   "inverter path to pg differently")
 def test_pedestal_does_not_depend_on_the_edge_at_ff_1v98():
+    # 0.097 LSB with the 0.5 um switch and its re-balanced dummies
     assert edge_difference("ff_1v98") <= EDGE_DIFFERENCE_LSB
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="DR11: the 1 ns edge on sample raises the pedestal by 0.1002 LSB at sf_1v98_0c, just above "
+                   "the 0.1 LSB of the finding, because the slow edge reaches the pass-gate path to ng and the "
+                   "inverter path to pg differently")
+def test_pedestal_does_not_depend_on_the_edge_at_sf_1v98_0c():
+    assert edge_difference("sf_1v98_0c") <= EDGE_DIFFERENCE_LSB

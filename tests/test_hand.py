@@ -6,7 +6,6 @@ import pytest
 
 from conftest import ROOT
 from shimtile import build, hand, kit
-from shimtile.cells import strip
 
 VDD = 1.62
 VIN = 0.1
@@ -191,9 +190,9 @@ def test_block_pedestal_against_hand_figure():
     point = build.sized()
     width, count = point["switch_w_um"], point["switch_nf"]
     figure = hand.pedestal(worst / 100 * 1.62, 1.62, edges["ng_fall"], edges["pg_rise"], edges["hold_skew"],
-                           4.70e-12, w=width, nf=count, dummy_w=tuple(width * share for share in strip.DUMMIES),
-                           dummy_nf=count // 2,
-                           devices=BLOCK_DEVICES, lengths=(0.15, 0.35)) / (1.62 / 128)
+                           4.70e-12, w=width, nf=count, dummy_w=tuple(width * share for share in point["dummy_shares"]),
+                           dummy_nf=point["dummy_nf"],
+                           devices=BLOCK_DEVICES, lengths=(0.15, point["p_length_um"])) / (1.62 / 128)
     assert (figure > 0) == (simulated[worst] > 0), (worst, simulated[worst], figure)
     assert hand.agrees(abs(simulated[worst]), abs(figure), hand.PEDESTAL_BANDS["cdac7", "tt_1v62"]), \
         (worst, simulated[worst], figure)

@@ -5,7 +5,7 @@ import tomllib
 import pytest
 
 from conftest import ROOT
-from shimtile import hand, ngspice
+from shimtile import build, hand, ngspice
 
 DECK = ROOT / "benches" / "hold_droop.sp"
 STUB = ROOT / "tests" / "cases" / "droop_stub_cdac7.spice"
@@ -19,9 +19,12 @@ MIDDLE = re.compile(r"^\.ic v\(xdut\.xarray\.mid\).*\n", re.MULTILINE)
 # figures are printed to six digits, so a sum of printed parts agrees to this, or to this share
 PRINTED = 1e-5
 
-# the block's switch, eight single fingers of 10.09 um as Magic extracts them
-FINGERS = 8
-FINGER = "w=10.09 ad=1.4126 pd=10.37 as=1.4126 ps=10.37"
+# the block's switch pfet in single fingers, with the junctions of an inner finger as Magic extracts them
+SWITCH = build.sized()
+FINGERS = SWITCH["switch_nf"]
+WIDTH = round(SWITCH["switch_w_um"] / FINGERS, 4)
+FINGER = (f"l={SWITCH['p_length_um']:g} w={WIDTH:g} ad={0.14 * WIDTH:.5g} pd={WIDTH + 0.28:.5g} "
+          f"as={0.14 * WIDTH:.5g} ps={WIDTH + 0.28:.5g}")
 # the drift is read from 0.5 ns after the end of the vin move, at 3.6 ns, to 38 ns
 DRIFT_TIME = 34.4e-9
 
@@ -252,7 +255,7 @@ def off_current(folder, out, corner):
     """Off current in A of one finger of the switch's pfet at the hold, with vin at vdd and top at vdd / 2."""
     deck = "\n".join([
         "off pfet finger of the sampling switch", model_header(out, corner),
-        f"xpfet top vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 {FINGER}",
+        f"xpfet top vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt {FINGER}",
         "vtop top 0 {vdd / 2}", "vsupply vdd 0 {vdd}",
         ".control", "set num_threads=1", "op", "let leak = i(vtop)", 'echo "off_current = $&leak"', ".endc",
         ".end", ""])

@@ -16,14 +16,6 @@ def test_ktc_bound_against_hand_figure():
 def test_budgets():
     assert sizing.tracking_budget() == pytest.approx(10 / 5.5452, rel=1e-4)
     assert sizing.settling_bound() == pytest.approx(5 / 4.8520, rel=1e-4)
-    assert sizing.product_limit(1.62, 1.80) == pytest.approx(11.39, abs=0.01)
-
-
-def test_product_just_past_the_limit():
-    limit = sizing.product_limit(1.62, 1.80)
-    assert not sizing.Reserve("tt_1v62", limit + 0.01, limit).met
-    assert sizing.Reserve("tt_1v62", limit - 0.01, limit).met
-    assert sizing.Reserve("tt_1v62", 11.41, 11.4).reserve_mv_ns == pytest.approx(-0.01)
 
 
 RON = {"tt_1v62": 5500.0, "ss_1v62": 4300.0, "ff_1v98": 2100.0}
@@ -130,9 +122,8 @@ def test_missing_and_garbled_measurements(tmp_path):
     path.write_text("{not json")
     with pytest.raises(sizing.SizingError):
         sizing.read_measured(path)
-    path.write_text(json.dumps({"corners": {"tt": {"ron_peak_ohm": 1000.0, "ron_peak_vin_v": 0.9,
-                                                     "r_down_ohm": 100.0, "r_up_ohm": 200.0}}}))
-    with pytest.raises(sizing.SizingError, match="pedestal"):
+    path.write_text(json.dumps({"corners": {"tt": {"r_down_ohm": 100.0}}}))
+    with pytest.raises(sizing.SizingError, match="r_up_ohm"):
         sizing.read_measured(path)
     path.write_text(json.dumps({"corners": {}}))
     with pytest.raises(sizing.SizingError):
@@ -173,83 +164,17 @@ def test_garbled_limit_and_corner(tmp_path):
         sizing.limits(path)
 
 
-def two_corners(fast_first):
-    # the slow corner sets the width; the fast one has a fifth of its time
-    # constant and about three times its product, so its pedestal binds
-    corners = {"slow": {"name": "slow", "vdd": 1.62}, "fast": {"name": "fast", "vdd": 1.98, "cap": "low", "res": "low"}}
-    ron = {"slow": 5000.0, "fast": 1000.0}
-    products = {"slow": 2.0, "fast": 6.0}
-    order = ["fast", "slow"] if fast_first else ["slow", "fast"]
-    return ({n: corners[n] for n in order}, {n: ron[n] for n in order}, {n: products[n] for n in order})
-
-
-@pytest.mark.parametrize("fast_first", [True, False])
-def test_fast_corner_binds_the_pedestal(fast_first):
-    corners, ron, products = two_corners(fast_first)
-    loads = {name: sizing.track_capacitance(4.0, corner) for name, corner in corners.items()}
-    vdds = {name: corner["vdd"] for name, corner in corners.items()}
-    # the width that gives the slow corner 1.44 ns
-    width = sizing.SWITCH_W * ron["slow"] * loads["slow"] / 1.44e-9
-    taus = sizing.corner_taus(ron, loads, width)
-    assert taus["slow"] == pytest.approx(1.44)
-    assert taus["fast"] < taus["slow"] / 5
-    pedestals = sizing.pedestals_lsb(products, taus, vdds)
-    # slow: 2.0 mV ns / 1.44 ns = 1.39 mV, 0.11 LSB at 1.62 V
-    assert pedestals["slow"] == pytest.approx(2.0 / 1.44 / (1.62 / 128 * 1e3))
-    assert pedestals["fast"] > 0.5 > pedestals["slow"]
-    assert sizing.worst(pedestals)[0] == "fast"
-    reserves = {name: sizing.Reserve(name, products[name], sizing.product_limit(vdds[name], taus[name]))
-                for name in corners}
-    assert reserves["slow"].met and not reserves["fast"].met
-
-
-def test_pedestal_just_past_the_limit_at_its_own_corner():
-    taus = {"tt": 1.0}
-    lsb_mv = 1.8 / 128 * 1e3
-    assert sizing.pedestals_lsb({"tt": 0.5 * lsb_mv * 1.001}, taus, {"tt": 1.8})["tt"] > 0.5
-    assert sizing.pedestals_lsb({"tt": 0.5 * lsb_mv * 0.999}, taus, {"tt": 1.8})["tt"] < 0.5
-
-
 def test_passives_of_a_corner():
     assert sizing.passives({"name": "tt"}) == "nom"
     assert sizing.passives({"name": "ss", "res": "high", "cap": "high"}) == "high"
     with pytest.raises(sizing.SizingError, match="mixes"):
         sizing.passives({"name": "odd", "res": "high", "cap": "low"})
-    assert (sizing.track_capacitance(4.0, {"cap": "low", "res": "low"})
-            < sizing.track_capacitance(4.0, {}) < sizing.track_capacitance(4.0, {"cap": "high", "res": "high"}))
 
 
 def write_measured(tmp_path, measured):
     path = tmp_path / "measured.json"
     path.write_text(json.dumps(measured))
     return path
-
-
-@pytest.mark.parametrize("crossing", list(sizing.CROSSINGS))
-def test_missing_crossing_is_named(tmp_path, crossing):
-    measured = json.loads((ROOT / "cells" / "sizing_measured.json").read_text())
-    del measured["crossing"][crossing]
-    with pytest.raises(sizing.SizingError, match=crossing):
-        sizing.read_measured(write_measured(tmp_path, measured))
-
-
-@pytest.mark.parametrize("crossing, figure", [("ff_1v62_85c", "pedestal_mv_max"), ("ss_1v62_0c", "pedestal_mv_max"),
-                                              ("ff_1v98_85c", "ron_peak_ohm")])
-def test_missing_crossing_figure_is_named(tmp_path, crossing, figure):
-    measured = json.loads((ROOT / "cells" / "sizing_measured.json").read_text())
-    del measured["crossing"][crossing][figure]
-    with pytest.raises(sizing.SizingError, match=f"{crossing} has no usable {figure}"):
-        sizing.read_measured(write_measured(tmp_path, measured))
-    measured["crossing"][crossing][figure] = "fast"
-    with pytest.raises(sizing.SizingError, match=figure):
-        sizing.read_measured(write_measured(tmp_path, measured))
-
-
-def test_missing_crossing_section(tmp_path):
-    measured = json.loads((ROOT / "cells" / "sizing_measured.json").read_text())
-    del measured["crossing"]
-    with pytest.raises(sizing.SizingError, match="crossing"):
-        sizing.read_measured(write_measured(tmp_path, measured))
 
 
 def test_typical_corner_is_required():
@@ -277,21 +202,11 @@ def test_matching_bound_below_the_sides_tried():
 def test_sizing_doc_names_the_lowest_supply_and_the_bound():
     from shimtile import sizing_doc
     result = json.loads((ROOT / "cells" / "sizing.json").read_text())
-    result["points"] = [dict(result["closest"], **{k: v for k, v in p.items()}) for p in result["points"]]
+    result["points"] = [dict(result["drawn"], **p) for p in result["points"]]
     result["lowest_vdd"] = 1.7
     text = sizing_doc.render(result)
     assert "at 1.7 V and 85 C" in text and "1.62 V and 85 C" not in text
     assert "yield bound, not a 3 sigma bound" in text
-
-
-def test_crossing_corners_must_be_named(tmp_path):
-    assert set(sizing.crossing_corners()) == set(sizing.CROSSINGS)
-    path = tmp_path / "crossings.toml"
-    path.write_text('[[corner]]\nname = "ss_1v62_0c"\nprocess = "ss"\nvdd = 1.62\ntemp = 0\n')
-    with pytest.raises(sizing.SizingError, match="ff_1v62_85c"):
-        sizing.crossing_corners(path)
-    with pytest.raises(sizing.SizingError, match="missing"):
-        sizing.crossing_corners(tmp_path / "none.toml")
 
 
 def built_box(name):
@@ -315,3 +230,129 @@ def test_swept_block_against_the_two_cells_placed():
     plan = floorplan.arrange(built_box("carray7_cdac7"), built_box("cdac7_strip"))
     assert plan.area_um2 == pytest.approx(point["area_um2"], rel=0.01)
     assert point["capm_um2"] / plan.area_um2 == pytest.approx(point["ratio"], rel=0.01)
+
+
+# the switch from the study
+
+def study_file(tmp_path, edit=None):
+    data = json.loads(sizing.STUDY.read_text())
+    if edit:
+        edit(data)
+    path = tmp_path / "result.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def test_study_points_per_pf_of_the_study_plate():
+    points, plate = sizing.study_points()
+    data = json.loads(sizing.STUDY.read_text())
+    assert plate == pytest.approx(data["settings"]["top_ff"]["ss_1v62_0c"] * 1e-3)
+    # the chosen point of the study: 140.25 um on 5.298 pF, 26.47 um per pF (Sampling switch, "Results")
+    chosen = points[data["chosen"]["index"]]
+    assert chosen["length_um"] == 1.0 and chosen["width_per_pf"] == pytest.approx(26.47, abs=0.01)
+    assert chosen["droop_lsb"] == pytest.approx(0.480, abs=0.001)
+    assert chosen["pedestal_lsb"] == pytest.approx(0.419, abs=0.001)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda d: d.pop("points"), "no plate"),
+    (lambda d: d["settings"]["top_ff"].pop("ss_1v62_0c"), "no plate"),
+    (lambda d: d["points"][3]["droop"].pop(), "point 3 has no"),
+    (lambda d: d["points"][2].pop("tracking_lsb"), "point 2 has no"),
+    (lambda d: d["points"][5].update(width_um="wide"), "point 5"),
+    (lambda d: d["points"][5].update(width_um=-1.0), "point 5"),
+    (lambda d: d.update(points=[]), "no point"),
+])
+def test_garbled_study_fails(tmp_path, edit, message):
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.study_points(study_file(tmp_path, edit))
+    with pytest.raises(sizing.SizingError, match="missing"):
+        sizing.study_points(tmp_path / "none.json")
+
+
+BOUNDS = {"tracking": 0.5, "pedestal": 0.5, "hold_droop": 0.5}
+
+
+def switch(tracking=0.2, pedestal=0.3, droop=0.4):
+    return {"tracking_lsb": tracking, "pedestal_lsb": pedestal, "droop_lsb": droop}
+
+
+def test_switch_rows_just_past_each_limit():
+    assert sizing.switch_misses(switch(), BOUNDS) == []
+    # tracking is held to half of its row, so that a gate of half the width misses it
+    assert sizing.switch_misses(switch(tracking=0.2501), BOUNDS) == ["tracking"]
+    assert sizing.switch_misses(switch(tracking=0.25), BOUNDS) == []
+    assert sizing.switch_misses(switch(pedestal=0.5001), BOUNDS) == ["pedestal"]
+    assert sizing.switch_misses(switch(droop=0.5001), BOUNDS) == ["hold_droop"]
+    assert sizing.switch_misses(switch(droop=0.5), BOUNDS) == []
+
+
+def point(index, area, droop, misses):
+    return {"study_index": index, "area_um2": area, "droop_lsb": droop, "misses": misses}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_choose_the_least_block_that_meets_every_row(reverse):
+    points = [point(0, 9000.0, 0.4, []), point(1, 8000.0, 0.3, []), point(2, 7000.0, 0.6, ["hold_droop"]),
+              point(3, 6000.0, 0.2, ["cap_area"])]
+    chosen, meets = sizing.choose(points[::-1] if reverse else points)
+    assert meets and chosen["study_index"] == 1
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_choose_the_least_droop_within_the_area_budget_when_none_meets(reverse):
+    # 9,311 um2 is within a budget of 9,311 and 9,312 is not; 14,000 is far over
+    points = [point(0, 8400.0, 4.5, ["hold_droop"]), point(1, 9311.0, 1.0, ["hold_droop"]),
+              point(2, 9312.0, 0.9, ["hold_droop"]), point(3, 14000.0, 0.6, ["hold_droop"]),
+              point(4, 6000.0, 0.3, ["hold_droop", "cap_area"]), point(5, 5000.0, 0.1, ["tracking"]),
+              point(6, 9000.0, 1.0, ["hold_droop"])]
+    chosen, meets = sizing.choose(points[::-1] if reverse else points, budget=9311.0)
+    # of two equal droops within the budget, the smaller block
+    assert not meets and chosen["study_index"] == 6
+    # with no point within the budget, the least droop of all
+    chosen, _ = sizing.choose(points[::-1] if reverse else points, budget=100.0)
+    assert chosen["study_index"] == 3
+
+
+def test_choose_nothing_when_every_point_misses_more_than_the_droop():
+    assert sizing.choose([point(0, 9000.0, 0.1, ["cap_area"]), point(1, 9000.0, 0.1, ["pedestal"])]) == (None, False)
+
+
+def test_buffer_follows_the_gate_load():
+    # the reference switch, 0.35 um with half-size dummies, keeps tgate_lvt's 0.6 and its balance
+    ratio, balance, _, _ = sizing.buffer_sizes(40.0, 10.0, 0.35, (0.5, 0.5))
+    assert ratio == pytest.approx(0.6) and balance == pytest.approx((0.35 + 0.075) / (0.15 + 0.175), abs=1e-4)
+    # 0.7 um with shares 0.43 / 0.45: ng carries 0.15 + 0.315 um2 per um, pg 0.7 + 0.0645
+    ratio, balance, stage, _ = sizing.buffer_sizes(100.0, 20.0, 0.7, (0.43, 0.45))
+    assert ratio == pytest.approx(0.6 * 0.465 / 0.325, abs=1e-4)
+    assert balance == pytest.approx(0.7645 / 0.465, abs=1e-4)
+    assert stage == pytest.approx(100.0 * 0.25 * 0.465 / 0.325, abs=0.02)
+
+
+def test_plate_scales_with_the_unit():
+    assert sizing.plate_at(sizing.STUDY_SIDE, 5.3) == pytest.approx(5.3)
+    assert sizing.plate_at(2 * sizing.STUDY_SIDE, 5.3) > 3.5 * 5.3
+
+
+def test_block_shares_replace_the_study_shares_only_at_their_point():
+    switches, plate = sizing.study_points()
+    drivers = [(0.42, 0.84, 1)] * sizing.BITS
+    for switch in switches:
+        point = sizing.point_sizes(switch, plate, drivers, 2.0)
+        key = (switch["length_um"], switch["finger_um"])
+        assert tuple(point["dummy_shares"]) == sizing.BLOCK_SHARES.get(key, switch["dummy_shares"])
+        # the buffer follows the study's shares, with which the block's shares were measured
+        ratio, balance, _, _ = sizing.buffer_sizes(point["switch_w_um"], switch["finger_um"], switch["length_um"],
+                                                   switch["dummy_shares"])
+        assert (point["driver_ratio"], point["balance"]) == (ratio, balance)
+    assert any((s["length_um"], s["finger_um"]) in sizing.BLOCK_SHARES for s in switches)
+
+
+@pytest.mark.parametrize("shares, count, dummies", [((0.35, 0.5), 7, 4), ((0.35, 0.5), 8, 4), ((0.43, 0.44), 7, 4),
+                                                    ((0.3, 0.35), 8, 4), ((0.3, 0.35), 7, 3), ((0.5, 0.3), 1, 1)])
+def test_no_dummy_finger_is_taller_than_the_switch(shares, count, dummies):
+    switch = {"study_index": 0, "length_um": 0.35, "finger_um": 10.0, "width_per_pf": count * 10.0,
+              "dummy_shares": shares}
+    point = sizing.point_sizes(switch, 1.0, [(0.42, 0.84, 1)] * sizing.BITS, 2.0)
+    assert point["switch_nf"] == count and point["dummy_nf"] == dummies
+    assert max(shares) * point["switch_w_um"] / point["dummy_nf"] <= point["switch_w_um"] / point["switch_nf"] + 1e-9

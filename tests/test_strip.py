@@ -14,6 +14,12 @@ def arguments(point):
             point["stage_um"], point["pass_gate_um"])
 
 
+def keywords(point, **changes):
+    found = {"p_length": point["p_length_um"], "wiring": point["switch_wiring"], "dummies": tuple(point["dummy_shares"]),
+             "driver": point["driver_ratio"], "balance": point["balance"], "dummy_nf": point["dummy_nf"]}
+    return dict(found, **changes)
+
+
 @pytest.fixture(scope="module")
 def built():
     layout = new_layout()
@@ -39,7 +45,8 @@ def writer():
 def test_size_is_the_drawn_bounding_box(built):
     layout, cell = built
     box = cell.dbbox()
-    assert strip.size(*arguments(build.sized())) == (box.width(), box.height())
+    point = build.sized()
+    assert strip.size(*arguments(point), **keywords(point)) == (box.width(), box.height())
 
 
 def test_size_follows_the_switch():
@@ -71,7 +78,7 @@ def test_drivers_in_bit_order_after_the_switch(built):
 def test_device_counts(built):
     layout, cell = built
     point = build.sized()
-    columns = strip.columns(*arguments(point))
+    columns = strip.columns(*arguments(point), **keywords(point))
     listed = [device for column in columns for device in (column.n, column.p)]
     assert len(listed) == 14 + 4 * strip.BITS
     kinds = Counter(device.kind for device in listed)
@@ -81,7 +88,7 @@ def test_device_counts(built):
     assert gates.count() == sum(device.nf for device in listed)
     lvt = gates & region(layout, cell, "lvtn")
     assert lvt.count() == sum(device.nf for device in listed if devices.low_threshold(device.kind))
-    assert lvt.count() == 2 * point["switch_nf"] + 2 * max(1, point["switch_nf"] // 2)
+    assert lvt.count() == 2 * point["switch_nf"] + 2 * point["dummy_nf"]
 
 
 def test_schematic_is_the_generated_one():
@@ -99,7 +106,8 @@ def test_schematic_agrees_with_the_drawn_devices(built):
         if line.startswith("x"):
             fields = dict(field.split("=") for field in line.split()[6:])
             written[(models[line.split()[5]], float(fields["w"]), float(fields["l"]), int(fields["nf"]))] += 1
-    columns = strip.columns(*arguments(build.sized()))
+    point = build.sized()
+    columns = strip.columns(*arguments(point), **keywords(point))
     drawn = Counter((device.kind, device.w, device.l, device.nf) for column in columns for device in (column.n, column.p))
     assert written == drawn
     gates = region(layout, cell, "poly") & region(layout, cell, "diff")
@@ -116,7 +124,7 @@ def test_seven_drivers_needed():
 @pytest.mark.parametrize("p_length", [0.5, 0.7])
 def test_length_and_wiring_reach_the_switch(p_length):
     point = build.sized()
-    listed = [device for column in strip.columns(*arguments(point), p_length=p_length, wiring="comb")
+    listed = [device for column in strip.columns(*arguments(point), **keywords(point, p_length=p_length, wiring="comb"))
               for device in (column.n, column.p)]
     assert sorted((d.kind, d.shorted) for d in listed if d.l == p_length) == [("pfet_lvt", False), ("pfet_lvt", True)]
     assert {d.l for d in listed if d.l != p_length} == {0.15}
@@ -131,7 +139,7 @@ def test_short_pfet_fails():
 
 def test_comb_keeps_the_strip_box():
     point = build.sized()
-    assert strip.size(*arguments(point), wiring="comb") == strip.size(*arguments(point))
+    assert strip.size(*arguments(point), **keywords(point)) == strip.size(*arguments(point), **keywords(point, wiring="plate"))
 
 
 @pytest.mark.parametrize("p_length", [0.35, 0.5, 0.7])
@@ -144,10 +152,9 @@ def test_schematic_follows_the_length(p_length):
         if line.startswith("x"):
             fields = dict(field.split("=") for field in line.split()[6:])
             written[(models[line.split()[5]], float(fields["w"]), float(fields["l"]), int(fields["nf"]))] += 1
-    columns = strip.columns(*arguments(point), p_length=p_length)
+    columns = strip.columns(*arguments(point), **keywords(point))
     drawn = Counter((device.kind, device.w, device.l, device.nf) for column in columns for device in (column.n, column.p))
     assert written == drawn
-    assert writer().balance(p_length) == pytest.approx(tgate.load_ratio("lvt", p_length=p_length))
 
 
 def test_sized_strip_reads_the_point(monkeypatch):
@@ -158,5 +165,5 @@ def test_sized_strip_reads_the_point(monkeypatch):
     drains = {t.layer for t in cell.terminals if t.net == "top"}
     assert drains == {"met2", "met3"}
     gates = region(layout, cell.drawing.cell, "poly") & region(layout, cell.drawing.cell, "diff")
-    columns = strip.columns(*arguments(point), p_length=0.5)
+    columns = strip.columns(*arguments(point), **keywords(point))
     assert gates.area() == sum(um(d.w) * um(d.l) for column in columns for d in (column.n, column.p))

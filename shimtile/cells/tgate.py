@@ -49,7 +49,7 @@ def draw(layout, name, **sizes):
 
 
 def columns(w=10.0, dummy=0.5, driver=None, stage=0.84, pass_gate=0.63, nf=None, finger=2.5,
-            flavour="plain", balance=None, p_length=None, wiring="plate"):
+            flavour="plain", balance=None, p_length=None, wiring="plate", dummy_nf=None):
     """Switch of width w um per device and dummies of dummy * w, or of (nfet, pfet) shares of w.
 
     The final inverter of ng has an nfet of driver * w, the first inverter
@@ -62,6 +62,7 @@ def columns(w=10.0, dummy=0.5, driver=None, stage=0.84, pass_gate=0.63, nf=None,
     p_length sets the length of the switch pfet and its dummy, by default
     the flavour's own. wiring is the drain wiring of the two switch devices,
     "plate" or "comb" (devices.DRAINS); the dummies keep their plates.
+    dummy_nf is the dummies' finger count, by default half the switch's.
     """
     if flavour not in FLAVOURS:
         raise ValueError(f"switch flavour {flavour!r} is none of {', '.join(FLAVOURS)}")
@@ -73,7 +74,7 @@ def columns(w=10.0, dummy=0.5, driver=None, stage=0.84, pass_gate=0.63, nf=None,
     width_rule = devices.width_rule(n_kind)
     check_size(w, width_rule, "switch width")
     nf = nf or fingers(w, finger)
-    dummy_nf = max(1, nf // 2)
+    dummy_nf = dummy_nf or max(1, nf // 2)
     dummy_n, dummy_p = dummy if isinstance(dummy, tuple) else (dummy, dummy)
     dummy_n, dummy_p = (round(w * share / (dummy_nf * 0.005)) * dummy_nf * 0.005 for share in (dummy_n, dummy_p))
     if min(dummy_n, dummy_p) / dummy_nf < 0.42:
