@@ -8,7 +8,8 @@ from pathlib import Path
 import klayout.db as db
 
 from shimtile import tech
-from shimtile.cells import bpdrv, carray7, cdac7, guardring, strip, tgate, unitcap
+from shimtile.blocks import carray7, cdac7, strip
+from shimtile.cells import bpdrv, guardring, tgate, unitcap
 from shimtile.draw import Drawing, RuleError, new_layout, to_dbu
 
 

@@ -18,7 +18,7 @@ from pathlib import Path
 import numpy
 
 from shimtile import devices, floorplan, kit, model, route, tech
-from shimtile.cells import carray7, strip
+from shimtile.blocks import carray7, strip
 from shimtile.draw import RuleError, new_layout
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -5,7 +5,7 @@ import pytest
 
 from conftest import ROOT
 from shimtile import kit, layoutcheck
-from shimtile.cells import carray7
+from shimtile.blocks import carray7
 from shimtile.draw import new_layout
 
 SIDE = 4.3

@@ -6,7 +6,7 @@ import pytest
 
 from conftest import ROOT, region, um
 from shimtile import place, route, tech
-from shimtile.cells import carray7
+from shimtile.blocks import carray7
 from shimtile.draw import RuleError, new_layout
 
 

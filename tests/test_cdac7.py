@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from shimtile import build, floorplan, layoutcheck, tech
-from shimtile.cells import cdac7
+from shimtile.blocks import cdac7
 from shimtile.draw import new_layout
 
 

@@ -5,7 +5,8 @@ import pytest
 
 from conftest import ROOT, region, um
 from shimtile import build, devices, tech
-from shimtile.cells import strip, tgate
+from shimtile.blocks import strip
+from shimtile.cells import tgate
 from shimtile.draw import RuleError, new_layout
 
 

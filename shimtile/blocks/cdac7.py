@@ -1,7 +1,8 @@
 import klayout.db as db
 
 from shimtile import floorplan, place, route, tech
-from shimtile.cells import carray7, guardring, strip
+from shimtile.blocks import carray7, strip
+from shimtile.cells import guardring
 from shimtile.draw import Drawing, to_dbu
 from shimtile.draw import rule_dbu as r
 

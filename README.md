@@ -65,7 +65,8 @@ rsync -rl --exclude pending ../shared/lock/ .
 | shimtile/draw.py | boxes, rings, cut arrays, labels and pins on the grid |
 | shimtile/kit.py | MIM constants and transistor model bins read from the kit's model files |
 | shimtile/devices.py | nfet_01v8, pfet_01v8 and their low-threshold forms drawn from diffusion up |
-| shimtile/cells/ | generators: unitcap, guardring, tgate, bpdrv, strip, carray7, cdac7, and cmos (columns of devices with their rings and wiring) |
+| shimtile/cells/ | generators of the primitive cells: unitcap, guardring, tgate, bpdrv, and cmos (columns of devices with their rings and wiring) |
+| shimtile/blocks/ | generators of the assembled structures, above placement, routing and the floor plan: carray7 (the arrays), strip (the edge of switch and drivers) and cdac7 (the block); imports run one way, from the primitive cells through place, route and floorplan to the blocks |
 | shimtile/place.py | common-centroid placer of the array |
 | shimtile/route.py | grid router of the array: plates, bit tracks, top-plate mesh |
 | shimtile/layoutcheck.py | area ratio, centroid error, dummy ring and guard ring of a GDS, from its own connectivity (`python -m shimtile.layoutcheck GDS`) |
