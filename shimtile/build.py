@@ -8,8 +8,8 @@ from pathlib import Path
 import klayout.db as db
 
 from shimtile import tech
-from shimtile.blocks import carray7, cdac7, strip
-from shimtile.cells import bpdrv, guardring, tgate, unitcap
+from shimtile.blocks import carray7, carray7d, cdac7, strip
+from shimtile.cells import bpdrv, guardring, tgate, unitcap, unitinv
 from shimtile.draw import Drawing, RuleError, new_layout, to_dbu
 
 
@@ -132,6 +132,10 @@ CELLS = {
     "carray7_cdac7": sized_array,
     "carray7_4p3": lambda layout, name: carray7.draw(layout, 4.3, name),
     "carray7_2p5": lambda layout, name: carray7.draw(layout, 2.5, name),
+    "unitinv_3p5": lambda layout, name: unitinv.draw(layout, 3.5, name),
+    "unitinv_4p3": lambda layout, name: unitinv.draw(layout, 4.3, name),
+    "carray7d_3p5": lambda layout, name: carray7d.draw(layout, 3.5, name),
+    "carray7d_4p3": lambda layout, name: carray7d.draw(layout, 4.3, name),
     "cdac7": sized_block,
 }
 

@@ -14,6 +14,7 @@ from shimtile import tech
 
 GDS_HEADER = b"\x00\x06\x00\x02"
 BIT = re.compile(r"b([1-6])")
+CONTROL = re.compile(r"c([1-6])")
 
 # units in each group of a 7-bit array; the split LSB and the termination
 # make up the group lsb of the centroid figure
@@ -53,6 +54,17 @@ unit joins no group. A missing bit, a wrong count or a unit in no group is a
 problem, and the centroid figure is then inf. Nets are named by the text
 labels of the checked cell itself on li1 to met4 (datatypes 20, 5 and 16).
 
+An array with transistors under its capm plates, where each unit carries its
+own inverter, is grouped by gate net instead. A unit's driver gate is the
+gate net of the transistors (diff crossed by poly, under nsdm, or under psdm
+in nwell) that have a source or drain on its met3. Capm on top with the gate
+on cK is bit K, and capm on vss with the gate on vref, or with met3 on vss
+too, a dummy. The split LSB
+is a unit gated by c0 whose capm is an unlabelled node, with the unit that
+has capm on top and met3 on that node, and the termination is the same with
+a unit gated by vref. A plate with no driver, with drivers of two gate nets
+or with its gate on an unlabelled net joins no group.
+
 Every readable GDS gets every figure. With no unit in any group the centroid
 error is inf and the worst group none, and with no functional unit dummy_ring
 is 0. The exit status is 2, with no figures, for a file that is missing,
@@ -74,6 +86,8 @@ class Unit:
     group: str
     capm: str = ""
     met3: str = ""
+    # gate nets of the plate's drivers, None where plates set the group
+    gates: tuple = None
 
 
 @dataclass
@@ -147,12 +161,28 @@ class Nets:
         self.regions["via3.capm"] = via3 & self.regions["capm"]
         self.regions["via3.met3"] = via3 - self.regions["capm"]
 
+        # transistors, n+ under nsdm and p+ under psdm in nwell
+        diff, poly = self.region("diff"), self.region("poly")
+        ndiff = diff & self.region("nsdm")
+        pdiff = diff & self.region("psdm") & self.region("nwell")
+        self.regions["poly"] = poly
+        self.regions["nsd"] = ndiff - poly
+        self.regions["psd"] = pdiff - poly
+        gates = {"NMOS": ndiff & poly, "PMOS": pdiff & poly}
+        self.gates = gates["NMOS"] + gates["PMOS"]
+
         for name, region in self.regions.items():
             self.extractor.register(region, name)
             self.extractor.connect(region)
         for lower, cut, upper in STACK + [("capm", "via3.capm", "met4"), ("met3", "via3.met3", "met4")]:
             self.extractor.connect(self.regions[lower], self.regions[cut])
             self.extractor.connect(self.regions[cut], self.regions[upper])
+        for conductor in ("poly", "nsd", "psd"):
+            self.extractor.connect(self.regions[conductor], self.regions["licon"])
+        for kind, gate in gates.items():
+            self.extractor.register(gate, f"{kind}.gate")
+            self.extractor.extract_devices(db.DeviceExtractorMOS3Transistor(kind),
+                                           {"SD": self.regions[f"{kind[0].lower()}sd"], "G": gate, "P": poly})
 
         # only the cell's own labels name its nets, as in LVS, since a subcell's
         # labels are its pins (every unitcap carries top and bot)
@@ -164,6 +194,14 @@ class Nets:
             self.extractor.register(texts, f"{name}.text")
             self.extractor.connect(self.regions[name], texts)
         self.extractor.extract_netlist()
+
+        # gate nets of the transistors on each source or drain net
+        self.drivers = {}
+        for device in self.extractor.netlist().circuit_by_name(cell.name).each_device():
+            gate = device.net_for_terminal("G")
+            for terminal in ("S", "D"):
+                net = device.net_for_terminal(terminal)
+                self.drivers.setdefault(net.expanded_name(), set()).add(gate.expanded_name())
 
     def region(self, name):
         index = self.layout.layer(*tech.layer(name))
@@ -205,6 +243,25 @@ def group_of(capm_net, met3_net, split_nodes=(), termination_nodes=()):
     return "unassigned"
 
 
+def driven_group_of(capm_net, met3_net, gates, split_nodes=(), termination_nodes=()):
+    # a dummy's plate may be tied to vss beside its tied-off inverter, and every nfet source is on vss
+    if capm_net == "vss" and met3_net == "vss":
+        return "dummy"
+    if len(gates) > 1:
+        return "unassigned"
+    gate = gates[0] if gates else ""
+    if capm_net == "vss" and gate == "vref":
+        return "dummy"
+    bit = CONTROL.fullmatch(gate)
+    if capm_net == "top" and bit:
+        return f"bit{bit.group(1)}"
+    if (capm_net == "top" and met3_net in split_nodes) or (gate == "c0" and capm_net in split_nodes):
+        return "split_lsb"
+    if (capm_net == "top" and met3_net in termination_nodes) or (gate == "vref" and capm_net in termination_nodes):
+        return "termination"
+    return "unassigned"
+
+
 def units(nets):
     dbu = nets.layout.dbu
     plates = []
@@ -212,6 +269,17 @@ def units(nets):
         point = inside(polygon)
         centre = polygon.bbox().center()
         plates.append((centre.x * dbu, centre.y * dbu, nets.key("capm", point), nets.key("met3", point)))
+
+    # an array whose units carry inverters under their plates is grouped by
+    # the gate net of each plate's driver, since its plates share no metal
+    if not nets.gates.interacting(nets.regions["capm"]).is_empty():
+        found = [Unit(x, y, "", capm, met3, tuple(sorted(nets.drivers.get(met3, ()))))
+                 for x, y, capm, met3 in plates]
+        split_nodes = {unit.capm for unit in found if unit.gates == ("c0",) and unnamed(unit.capm)}
+        termination_nodes = {unit.capm for unit in found if unit.gates == ("vref",) and unnamed(unit.capm)}
+        for unit in found:
+            unit.group = driven_group_of(unit.capm, unit.met3, unit.gates, split_nodes, termination_nodes)
+        return found
 
     # middle nodes of the series units carry no label
     split_nodes = {capm for _, _, capm, met3 in plates if met3 == "b0" and unnamed(capm)}
@@ -251,6 +319,18 @@ def describe(net):
     return "an unlabelled net" if unnamed(net) else net
 
 
+def connections(unit):
+    """A unit's nets, for a problem line."""
+    plates = f"capm on {describe(unit.capm)}"
+    if unit.gates is None:
+        return f"{plates}, met3 on {describe(unit.met3)}"
+    if not unit.gates:
+        return f"{plates}, met3 on {describe(unit.met3)}, no driver gate"
+    if len(unit.gates) == 1:
+        return f"{plates}, driver gate on {describe(unit.gates[0])}"
+    return f"{plates}, driver gates on " + " and ".join(describe(gate) for gate in unit.gates)
+
+
 def problems(found):
     """(group, words) for each missing or malformed group, bits first."""
     counts = Counter(unit.group for unit in found)
@@ -261,9 +341,9 @@ def problems(found):
         elif counts[name] != wanted:
             found_problems.append((name, f"{name} has {count_of(counts[name])}, not {wanted}"))
 
-    strays = Counter((describe(unit.capm), describe(unit.met3)) for unit in found if unit.group == "unassigned")
-    for (capm, met3), count in sorted(strays.items()):
-        found_problems.append(("unassigned", f"{count_of(count)} in no group (capm on {capm}, met3 on {met3})"))
+    strays = Counter((describe(unit.capm), connections(unit)) for unit in found if unit.group == "unassigned")
+    for (_, words), count in sorted(strays.items()):
+        found_problems.append(("unassigned", f"{count_of(count)} in no group ({words})"))
     return found_problems
 
 

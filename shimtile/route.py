@@ -3,15 +3,12 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from shimtile import place, tech
-from shimtile.cells import unitcap
-from shimtile.draw import RuleError
+from shimtile.cells import unitinv
+from shimtile.cells.site import Grid, grid, snap  # noqa: F401
 from shimtile.draw import rule_dbu as r
 
 BITS = ("b6", "b5", "b4", "b3", "b2", "b1", "b0")
 TOP, VSS, MID, MID_T = "top", "vss", "mid", "mid_t"
-
-# bit tracks keep this far from under the top-plate arms, so no bit wire runs beside the top node
-ARM_CLEARANCE = r("m4.5b")
 
 
 class RouteError(ValueError):
@@ -20,81 +17,6 @@ class RouteError(ValueError):
     def __init__(self, net, message):
         self.net = net
         super().__init__(f"{net}: {message}")
-
-
-def snap(value):
-    return value // 5 * 5
-
-
-@dataclass(frozen=True)
-class Grid:
-    """One site of the array in dbu, capm at the origin of site (0, 0)."""
-
-    w: int
-    capm: db.Box
-    plate: db.Box
-    cover: db.Box
-    tie: db.Box
-    pitch_x: int
-    pitch_y: int
-    arm: int
-    lane: tuple
-    centre_y: int
-    tips: dict
-    tracks: tuple
-    track_step: int
-
-    @property
-    def capacity(self):
-        first, last = self.tracks
-        return max(0, (last - first) // self.track_step + 1)
-
-    def origin(self, site):
-        return site[0] * self.pitch_x, site[1] * self.pitch_y
-
-
-def grid(w):
-    """The geometry of a w um unit: plate, cover, pitches, arms and the track span under a plate."""
-    w_dbu, _ = unitcap.check(w, w)
-    x1 = -snap(w_dbu // 2)
-    capm = db.Box(x1, x1, x1 + w_dbu, x1 + w_dbu)
-
-    # the plate is widened below for the via2 landing, clear of capm
-    rim = r("capm.3")
-    landing = r("capm.8") + r("via2.4") + r("via2.1a") + r("m3.4")
-    plate = db.Box(capm.left - rim, capm.bottom - landing, capm.right + rim, capm.top + rim)
-    space = max(r("capm.2b"), r("capm.11") - min(rim, landing))
-    pitch_x, pitch_y = plate.width() + space, plate.height() + space
-
-    # the landing also holds the via3 that ties a dummy's or a series unit's met4 to its plate
-    tie_top = capm.bottom - r("capm.5")
-    if tie_top - r("via3.1") - plate.bottom < r("via3.4"):
-        raise RuleError("via3.4", "the via2 landing is too narrow to hold a via3")
-    tab_top = tie_top + r("m4.3")
-
-    # the cover stops short of capm's lower edge, so a tab that is not linked to it keeps m4.5b
-    inset = r("capm.4") - r("m4.3")
-    cover = db.Box(capm.left + inset, tab_top + r("m4.5b"), capm.right - inset, capm.top - inset)
-    if cover.height() < r("via3.1") + 2 * r("m4.3"):
-        raise RuleError("capm.1", f"a {w} um plate leaves no room for a via3 under its cover")
-
-    arm = max(r("m4.1"), r("via3.1") + 2 * r("m4.3"))
-    lane = (cover.right - arm, cover.right)
-    middle = (lane[0] + lane[1]) // 2
-    tie = db.Box(middle - r("via3.1") // 2, tie_top - r("via3.1"), middle + r("via3.1") // 2, tie_top)
-    centre_y = capm.bottom + snap(w_dbu // 2)
-
-    gap = r("m4.5b")
-    right = plate.right + snap((space - gap) // 2)
-    up = plate.top + snap((space - gap) // 2)
-    tips = {"right": right, "left": right + gap - pitch_x, "up": up, "down": up + gap - pitch_y}
-
-    # bit tracks under the plate, left of the arm lane
-    pad = r("via2.1a") // 2 + r("via2.4")
-    first = plate.left + r("via2.1a") // 2 + r("m3.4")
-    last = lane[0] - ARM_CLEARANCE - pad
-    step = pad + r("m2.2") + r("m2.1") // 2
-    return Grid(w_dbu, capm, plate, cover, tie, pitch_x, pitch_y, arm, lane, centre_y, tips, (first, last), step)
 
 
 @dataclass(frozen=True)
@@ -375,6 +297,193 @@ def route(placed, w, gaps=None):
     _connected(plan, blocked)
 
     # the top pin sits on the lowest top cover nearest column 0
+    site = min((site for site, unit in plan.units.items() if unit.capm == TOP), key=lambda site: (site[1], abs(site[0]), site[0]))
+    plan.top = plan.site_box(site, plan.grid.cover)
+    return plan
+
+
+# arrays whose every unit carries its own inverter
+
+CONTROLS = {bit: "c" + bit[1:] for bit in BITS}
+TIED = unitinv.TIED
+TRACK_PITCH = 400
+
+
+@dataclass(frozen=True)
+class Driver:
+    """The inverter under a site: its input (a control line or TIED) and whether its output is on the plate."""
+
+    control: str
+    output: bool = True
+
+
+def driven_units(placed):
+    """Every site's nets and its inverter's input.
+
+    The split LSB is top | mid above and mid | its inverter below, so the middle node is a met4
+    path left of column 0 that lands on the upper plate. The termination is top | mid_t above and
+    mid_t | its inverter below, its middle node a met4 path right of column 0 from the upper tab.
+    The upper unit of each pair keeps its inverter, tied off, with the output off the plate.
+    """
+    units, drivers = {}, {}
+    for site, group in placed.items():
+        if group in place.DUMMIES:
+            units[site] = Unit(group, VSS, VSS, tie=True)
+            drivers[site] = Driver(TIED)
+        elif group in BITS and group != "b0":
+            units[site] = Unit(group, TOP, f"{group}_out")
+            drivers[site] = Driver(CONTROLS[group])
+
+    upper, lower = _pair(placed, "b0")
+    if upper[0] != 0 or lower[0] != 0:
+        raise RouteError(MID, f"the split LSB at {upper} and {lower} is not in column 0, so its middle node has no path")
+    units[upper] = Unit("b0", TOP, MID)
+    drivers[upper] = Driver(TIED, output=False)
+    units[lower] = Unit("b0", MID, "b0_out")
+    drivers[lower] = Driver(CONTROLS["b0"])
+
+    upper, lower = _pair(placed, "termination")
+    if upper[0] != 0 or lower[0] != 0:
+        raise RouteError(MID_T, f"the termination at {upper} and {lower} is not in column 0, so its middle node has no path")
+    units[upper] = Unit("termination", TOP, MID_T, linked=False, tie=True)
+    drivers[upper] = Driver(TIED, output=False)
+    units[lower] = Unit("termination", MID_T, "termination_out")
+    drivers[lower] = Driver(TIED)
+    return units, drivers
+
+
+@dataclass
+class DrivenPlan(Plan):
+    drivers: dict = field(default_factory=dict)
+    lines: dict = field(default_factory=dict)
+    trunks: dict = field(default_factory=dict)
+    mirrored: dict = field(default_factory=dict)
+
+
+def mirrored(row):
+    """Rows alternate, so each vref rail and its nwell serve two rows; the lowest row has vss below it."""
+    return (row + place.RING) % 2 == 1
+
+
+def _line_heights(g, count):
+    """Heights in site coordinates of count control lines, spread over the span under the plate."""
+    low, high = unitinv.track_span(g)
+    if count == 0:
+        return []
+    room = (high - low) // TRACK_PITCH + 1
+    if count > room:
+        raise RouteError("controls", f"a row needs {count} control lines and a {g.w / 1000:g} um site holds {room}")
+    step = TRACK_PITCH if count < 2 else max(TRACK_PITCH, snap((high - low) // (count - 1)))
+    return [low + index * step for index in range(count)]
+
+
+def _control_lines(plan, trunk_x):
+    """One met2 line for each bit with units in a row, from its trunk to the bit's last unit there."""
+    g = plan.grid
+    contact = r("licon.1")
+    source_dx = unitinv.GATE_X - (unitinv.um(unitinv.LENGTH) // 2 + r("licon.11") + contact // 2)
+    pad = r("via.1a") // 2 + r("m2.4")
+    half = r("m2.1") // 2
+    for row in range(-place.RING, place.RING + 1):
+        members = {}
+        for (i, j), driver in plan.drivers.items():
+            if j == row and driver.control != TIED:
+                members.setdefault(driver.control, []).append(i)
+        order = [CONTROLS[bit] for bit in BITS if CONTROLS[bit] in members]
+        for net, height in zip(order, _line_heights(g, len(order))):
+            y = row * g.pitch_y + height
+            end = max(members[net]) * g.pitch_x + source_dx + pad
+            plan.lines[(row, net)] = height
+            plan.add("met2", net, trunk_x[net] - r("via2.1a") // 2 - r("via2.4"), y - half, end, y + half)
+            _via2_pad(plan, net, trunk_x[net], y)
+            plan.trunks.setdefault(net, []).append(y)
+
+
+def _via2_pad(plan, net, x, y):
+    """A via2 from a met2 line up to a met3 trunk, with both pads."""
+    half = r("via2.1a") // 2
+    plan.add("via2", net, x - half, y - half, x + half, y + half)
+    plan.add("met2", net, x - half - r("via2.4"), y - half - r("via2.5"), x + half + r("via2.4"), y + half + r("via2.5"))
+    plan.add("met3", net, x - half - r("m3.4"), y - half - r("m3.4") - 30, x + half + r("m3.4"), y + half + r("m3.4") + 30)
+
+
+def trunk_places(g):
+    """x of each bit's met3 trunk, left of the array, the MSB's nearest, clear of the ring units' capm."""
+    width = r("via2.1a") + 2 * r("m3.4")
+    pitch = width + r("m3.2")
+    nearest = -place.RING * g.pitch_x + g.capm.left - r("capm.11") - width // 2
+    return {CONTROLS[bit]: snap(nearest - index * pitch) for index, bit in enumerate(BITS)}
+
+
+def _driven_top_plates(plan):
+    """The met4 mesh: every cover's arms, the split's middle node left of column 0 onto the upper
+    plate's landing, and the termination's right of column 0 from the upper tab."""
+    g = plan.grid
+    half = g.arm // 2
+    gap = r("m4.5b")
+    groups = {site: unit.group for site, unit in plan.units.items()}
+    split_upper, split_lower = _pair(groups, "b0")
+    term_upper, term_lower = _pair(groups, "termination")
+
+    left_between = [(0, row) for row in range(split_lower[1] + 1, split_upper[1])]
+    right_between = [(0, row) for row in range(term_lower[1] + 1, term_upper[1])]
+    blocked = {((-1, row), "right") for _, row in left_between} | {(site, "right") for site in right_between}
+    right_segment = (g.cover.right + gap, g.cover.right + gap + r("m4.1"))
+    left_segment = (g.cover.left - gap - r("m4.1"), g.cover.left - gap)
+    if g.pitch_x + g.tips["left"] - right_segment[1] < r("m4.2"):
+        raise RouteError(MID_T, "no room for the termination's middle node right of column 0")
+
+    for site, unit in sorted(plan.units.items()):
+        x0, y0 = g.origin(site)
+        net = unit.capm
+        ring_side = {side for side in ("left", "right", "up", "down") if _neighbour(site, side) is None}
+        if "left" not in ring_side and site not in left_between:
+            plan.add("met4", net, x0 + g.tips["left"], y0 + g.centre_y - half, x0 + g.cover.left, y0 + g.centre_y + half)
+        if "right" not in ring_side and site not in right_between:
+            plan.add("met4", net, x0 + g.cover.right, y0 + g.centre_y - half, x0 + g.tips["right"], y0 + g.centre_y + half)
+        if "up" not in ring_side:
+            plan.add("met4", net, x0 + g.lane[0], y0 + g.cover.top, x0 + g.lane[1], y0 + g.tips["up"])
+        tab_bottom = g.plate.bottom if "down" in ring_side else g.tips["down"]
+        tab_top = g.tie.top + r("m4.3")
+        plan.add("met4", unit.tab, x0 + g.lane[0], y0 + tab_bottom, x0 + g.lane[1], y0 + tab_top)
+        if unit.linked:
+            plan.add("met4", net, x0 + g.lane[0], y0 + tab_top, x0 + g.lane[1], y0 + g.cover.bottom)
+        if unit.tie:
+            plan.add("via3", unit.plate, x0 + g.tie.left, y0 + g.tie.bottom, x0 + g.tie.right, y0 + g.tie.top)
+
+        if _joined(plan, site, "right", blocked):
+            plan.add("met4", net, x0 + g.tips["right"], y0 + g.centre_y - half,
+                     x0 + g.tips["right"] + gap, y0 + g.centre_y + half)
+        if _joined(plan, site, "up", blocked):
+            plan.add("met4", net, x0 + g.lane[0], y0 + g.tips["up"], x0 + g.lane[1], y0 + g.tips["up"] + gap)
+
+    # the split's middle node: a stub over the upper plate's landing, down to the lower unit's left arm
+    x0, y0 = g.origin(split_upper)
+    via_x = g.plate.left + r("via3.4") + r("via3.1") // 2 + 40
+    low, high = y0 + g.tie.bottom - r("m4.3"), y0 + g.tie.top + r("m4.3")
+    plan.add("via3", MID, x0 + via_x - r("via3.1") // 2, y0 + g.tie.bottom, x0 + via_x + r("via3.1") // 2, y0 + g.tie.top)
+    plan.add("met4", MID, x0 + left_segment[0], low, x0 + via_x + r("via3.1") // 2 + r("m4.3"), high)
+    bottom = split_lower[1] * g.pitch_y + g.centre_y - half
+    plan.add("met4", MID, left_segment[0], bottom, left_segment[1], high)
+
+    # the termination's middle node, from the upper tab to the lower unit's right arm
+    x0, y0 = g.origin(term_upper)
+    low = y0 + g.tips["down"]
+    plan.add("met4", MID_T, x0 + g.lane[0], low, x0 + right_segment[1], low + g.arm)
+    bottom = term_lower[1] * g.pitch_y + g.centre_y - half
+    plan.add("met4", MID_T, right_segment[0], bottom, right_segment[1], low + g.arm)
+    return blocked
+
+
+def route_driven(placed, w):
+    """The control lines and trunks, and the top-plate mesh, for a placement of w um unit cells."""
+    units, drivers = driven_units(placed)
+    plan = DrivenPlan(grid(w), units, drivers=drivers)
+    plan.mirrored = {row: mirrored(row) for row in range(-place.RING, place.RING + 1)}
+    _control_lines(plan, trunk_places(plan.grid))
+    blocked = _driven_top_plates(plan)
+    _connected(plan, blocked)
+
     site = min((site for site, unit in plan.units.items() if unit.capm == TOP), key=lambda site: (site[1], abs(site[0]), site[0]))
     plan.top = plan.site_box(site, plan.grid.cover)
     return plan

@@ -453,3 +453,132 @@ def test_netlist_names_the_cell(tmp_path, capsys):
     assert layoutcheck.main([str(path), "--netlist", str(netlist)]) != 0
     assert layoutcheck.main([str(path), "--netlist", str(tmp_path / "none.spice")]) != 0
     assert capsys.readouterr().out == ""
+
+
+def driven(tmp_path, change=None, name="layoutcheck_placement.json", **options):
+    """An array with an inverter under each unit, sites changed by {(i, j): code}."""
+    case = arrays.case(name)
+    placed = arrays.sites(case["rows"])
+    placed.update(change or {})
+    path = tmp_path / "driven.gds"
+    arrays.draw_driven(path, rows_of(placed), case["w"], **options)
+    return path
+
+
+def test_driven_groups(tmp_path, capsys):
+    assert {"poly", "diff", "nsdm", "psdm", "nwell"} <= set(tech.LAYERS)
+    path = driven(tmp_path)
+    status, lines = report(path, capsys)
+    assert status == 0 and problems(lines) == []
+    assert lines[1:4] == ["centroid_error_um = 0.000000", "dummy_ring = 1", "guard_ring = 1"]
+
+    result = layoutcheck.check(*layoutcheck.load(path))
+    counts = {name: count for name, (count, _) in result.groups.items()}
+    assert counts == {"bit1": 1, "bit2": 2, "bit3": 4, "bit4": 8, "bit5": 16, "bit6": 32, "lsb": 4}
+    assert result.dummies == 54 and result.unassigned == 0
+
+    # no two driven plates share a net, so only the gates tell the bits apart
+    found = layoutcheck.units(layoutcheck.Nets(*layoutcheck.load(path)))
+    plates = [unit.met3 for unit in found if unit.gates]
+    assert len(plates) == len(set(plates)) == 119 and all(plate.startswith("$") for plate in plates)
+    for unit in found:
+        if unit.group.startswith("bit"):
+            assert unit.gates == (f"c{unit.group[3]}",)
+
+
+@pytest.mark.parametrize("shift,passes", [(0.011, False), (0.009, True)])
+def test_driven_centroid(tmp_path, capsys, shift, passes):
+    # one of bit 2's two units moved along x with its inverter
+    _, figures, worst = run(driven(tmp_path, shifts={(0, 2): (shift, 0)}), capsys)
+    assert figures["centroid_error_um"] == pytest.approx(shift / 2, abs=1e-9)
+    assert (figures["centroid_error_um"] <= 0.005) == passes
+    assert worst == "bit2"
+
+
+@pytest.mark.parametrize("label,worst_group,named", [
+    ("c3", "bit3", ["bit3 has no units", "4 units in no group (capm on top, driver gate on an unlabelled net)"]),
+    ("c0", "split_lsb", ["split_lsb has no units",
+                         "1 unit in no group (capm on an unlabelled net, driver gate on an unlabelled net)",
+                         "1 unit in no group (capm on top, met3 on an unlabelled net, no driver gate)"]),
+])
+def test_driven_missing_label(tmp_path, capsys, label, worst_group, named):
+    path = driven(tmp_path)
+    _, labelled, _ = run(path, capsys)
+    copy = tmp_path / "unlabelled.gds"
+    assert arrays.unlabel(path, copy, label) == 1
+    status, lines = report(copy, capsys)
+    assert status == 0
+    assert "centroid_error_um = inf" in lines
+    assert f"# worst_group: {worst_group}" in lines
+    assert problems(lines) == named
+    figures = dict(line.split(" = ") for line in lines if not line.startswith("#"))
+    assert {name: float(figures[name]) for name in FIGURES if name != "centroid_error_um"} == \
+        {name: value for name, value in labelled.items() if name != "centroid_error_um"}
+
+
+@pytest.mark.parametrize("bit2_shift,bit3_shift,worst_group,error", [
+    (0.02, 0.06, "bit3", 0.015),
+    (0.06, 0.02, "bit2", 0.03),
+])
+def test_driven_worst_group(tmp_path, capsys, bit2_shift, bit3_shift, worst_group, error):
+    shifts = {(0, 2): (bit2_shift, 0), (-2, 1): (0, bit3_shift)}
+    _, figures, worst = run(driven(tmp_path, shifts=shifts), capsys)
+    assert worst == worst_group
+    assert figures["centroid_error_um"] == pytest.approx(error, abs=1e-9)
+
+
+def test_driven_swap(tmp_path, capsys):
+    # the gates of a bit 2 unit and a bit 6 unit traded, their plates left in place
+    case = arrays.case("driven_swap.json")
+    array = arrays.case(case["array"])
+    placed = arrays.sites(array["rows"])
+    p, q = (tuple(site) for site in case["swap"])
+    assert placed[p] == "2" and placed[q] == "6" and q != (-p[0], -p[1])
+
+    _, figures, worst = run(driven(tmp_path, {p: "6", q: "2"}, case["array"]), capsys)
+    hand = math.hypot(q[0] - p[0], q[1] - p[1]) / 2 * arrays.pitch(array["w"])
+    assert worst == "bit2"
+    assert figures["centroid_error_um"] == pytest.approx(hand, abs=1e-6)
+
+
+@pytest.mark.parametrize("change,joined,named", [
+    ({}, [((0, 0), (1, 0))],
+     ["bit1 has no units", "bit5 has 15 units, not 16",
+      "2 units in no group (capm on top, driver gates on c1 and c5)"]),
+    ({(0, 0): "n"}, [],
+     ["bit1 has no units", "1 unit in no group (capm on top, met3 on an unlabelled net, no driver gate)"]),
+])
+def test_driven_malformed_plate(tmp_path, capsys, change, joined, named):
+    # a met3 strap joins the bit 1 plate to a bit 5 plate, or the bit 1 inverter misses its plate
+    status, lines = report(driven(tmp_path, change, joined=joined), capsys)
+    assert status == 0
+    assert "centroid_error_um = inf" in lines
+    assert "# worst_group: bit1" in lines
+    assert problems(lines) == named
+
+
+@pytest.mark.parametrize("change,ring,dummies,named", [
+    ({}, 1, 16, []),
+    ({(0, 2): "e"}, 0, 15, ["1 unit in no group (capm on vss, driver gate on c1)"]),
+])
+def test_driven_dummies(tmp_path, change, ring, dummies, named):
+    result = layoutcheck.check(*layoutcheck.load(driven(tmp_path, change, "driven_small.json")))
+    assert result.dummy_ring == ring and result.dummies == dummies
+    assert [words for words in result.problems if "no group" in words] == named
+
+
+def test_driven_dummies_need_vref(tmp_path):
+    path = driven(tmp_path, name="driven_small.json")
+    copy = tmp_path / "unlabelled.gds"
+    assert arrays.unlabel(path, copy, "vref") == 1
+    result = layoutcheck.check(*layoutcheck.load(copy))
+    assert result.dummy_ring == 0 and result.dummies == 0
+    assert "16 units in no group (capm on vss, driver gate on an unlabelled net)" in result.problems
+
+
+def test_driven_dummy_with_its_plate_tied_to_vss():
+    # every nfet source sits on vss, so a tied plate sees every gate net
+    assert layoutcheck.driven_group_of("vss", "vss", ("c0", "c6", "d6", "vref")) == "dummy"
+    assert layoutcheck.driven_group_of("vss", "$7", ("vref",)) == "dummy"
+    assert layoutcheck.driven_group_of("vss", "$7", ("c1",)) == "unassigned"
+    assert layoutcheck.driven_group_of("top", "vss", ("c1", "vref")) == "unassigned"
