@@ -3,7 +3,7 @@ Design review table
 
 The findings DR1 to DR22 come from the design review of the cdac7 plan, from its review of the changed plan and from its review of the plan for Release 2's closure and Release 3. The cases of the second review come from the review that followed the first. Each row names the test or signoff item that covers the finding. A row that says "not covered yet" names the part or row of signoff/pending, or the work, that will cover it.
 
-Built so far: the unit capacitor, the guard rings, the drawn nfet_01v8 and pfet_01v8 and their low-threshold forms, the sampling switch (tgate, plain and low-threshold), the bottom-plate driver (bpdrv), the strip of switch and drivers (cdac7_strip), the common-centroid placer, the grid router and the capacitor array carray7 at two unit sizes with its layout check (doc/array.md), the block cdac7, with twenty cells clean in signoff's drc, lvs and pex, the linearity bench (doc/linearity.md), the dynamic benches (doc/dynamics.md), the switch bench described in the sampling switch document (doc/switch.md), the behavioural model with its thesis study (doc/thesis_study.md), and the sizing code (doc/sizing.md).
+Built so far: the unit capacitor, the guard rings, the drawn nfet_01v8 and pfet_01v8 and their low-threshold forms, the sampling switch (tgate, plain and low-threshold), the bottom-plate driver (bpdrv), the strip of switch and drivers (cdac7_strip), the common-centroid placer, the grid router and the capacitor array carray7 at two unit sizes with its layout check (doc/array.md), the unit cell with its own inverter (unitinv) and the array drawn on it (carray7d) at 3.5 and 4.3 um, the block cdac7, with 27 cells clean in signoff's drc, lvs and pex, the linearity bench (doc/linearity.md), the dynamic benches (doc/dynamics.md), the switch bench described in the sampling switch document (doc/switch.md), the behavioural model with its thesis study (doc/thesis_study.md), and the sizing code (doc/sizing.md).
 
 Findings of the design review
 -----------------------------
@@ -38,7 +38,7 @@ Findings of the design review
      - Partly. The patches dropped_msb_unit and halved_gate edit the generators and the schematics together. The dropped_msb_unit copy stays clean in DRC and LVS, and spec:dnl catches it at 1 LSB with the charge method (doc/linearity.md). The halved_gate patch halves the switch and its dummies in the drawn point of cells/sizing.json and in the committed schematic, keeping the finger count and raising the buffer's driver ratio so that the final inverters keep their size; the copy stays clean in DRC and LVS, and spec:tracking catches it at 1.98 LSB at ss_1v62_0c (signoff run --only faults).
    * - DR8
      - a swap of two mirrored units changes nothing
-     - Covered on the array. tests/test_layoutcheck.py swaps a bit-2 unit at p with a bit-6 unit at q, q not -p, and reads the hand figure (q - p) / 2. The planted fault swapped_units (tests/faults/swapped_units.patch) does the same on carray7 after the placer's checks, and spec:carray7_4p3_centroid catches it at 4.18 um. On the block spec:centroid reads 0 um.
+     - Covered on the array. tests/test_layoutcheck.py swaps a bit-2 unit at p with a bit-6 unit at q, q not -p, and reads the hand figure (q - p) / 2. The planted fault swapped_units (tests/faults/swapped_units.patch) does the same on carray7 after the placer's checks, and spec:carray7_4p3_centroid catches it at 4.18 um. On the block spec:centroid reads 0 um. On carray7d, whose units share no plate metal, the layout check groups each unit by the net at its inverter's gate, tests/test_layoutcheck.py reads (q - p) / 2 for a swap of two units' control connections, and the planted fault swapped_controls (tests/faults/swapped_controls.patch) trades the control lines of the bit-2 unit at (0, 2) and the MSB unit at (1, 3), for spec:carray7d_4p3_centroid to catch at the hand figure of 4.18 um.
    * - DR9
      - shared met3 plates break the point symmetry
      - Covered on the array. Every site of carray7 has one pitch, and tests/test_layoutcheck.py reads about 0.32 um for one shared pair at W = 4 um. carray7_4p3 and carray7_2p5 read 0 um (spec:carray7_4p3_centroid, spec:carray7_2p5_centroid). On the block spec:centroid reads 0 um.
@@ -71,7 +71,7 @@ Findings of the design review
      - Covered. The switch study sizes the width from tracking decks with inputs every 2% of vdd at ss, 1.62 V, 0 C (doc/switch.md), and the CI tracking bench adds each corner's peak-resistance input, found by a ramp in the same deck, to its fixed points. On the block with the 0.5 um switch the dense form (`--at dense=1`) reads 0.2227 LSB at 60% of vdd and the CI form 0.2234 LSB at 59% at ss_1v62_0c, and tests/test_dynamics.py holds the two within 0.05 LSB. The planted fault halved_gate halves the switch and its dummies and is caught by spec:tracking.
    * - DR19
      - the droop and the on-resistance depend on finger width
-     - Partly. The switch study measures every length and finger width on single-finger devices as Magic extracts them, and its table judges every point against tracking, pedestal and droop (doc/switch.md). The hold_droop bench runs on the extracted block at every corner. With the 0.5 um pfet in 10 um fingers the row misses at fs_1v98_85c (1.07 LSB) and ff_1v98_85c (0.53 LSB) and is listed in signoff/pending (cdac7:spec:hold_droop), since the only study points that meet it, a 1.0 um pfet, hold cap_area to 0.33 at most.
+     - Partly. The switch study measures every length and finger width on single-finger devices as Magic extracts them, and its table judges every point against tracking, pedestal and droop (doc/switch.md). The hold_droop bench runs on the extracted block at every corner. With the 0.5 um pfet in 10 um fingers the row misses at fs_1v98_85c (1.07 LSB) and ff_1v98_85c (0.53 LSB) and is listed in signoff/pending (cdac7:spec:hold_droop), since the only study points that meet it, a 1.0 um pfet, hold cap_area to 0.33 at most. The inverter of each unit cell of carray7d (unitinv) is one single-finger nfet_01v8 and one single-finger pfet_01v8, and its schematic and the bit buffers' write one instance per finger with no nf=, so the extracted and the drawn devices bin alike.
    * - DR20
      - a Verilog-A model with one pedestal, one resistance and an event hold cannot match the block
      - Not covered yet (views:veriloga). A test that compiles the model and shows that it holds a sampled value, and a comparison of the model with the extracted block at every corner, will cover it when the model is written.

@@ -233,3 +233,92 @@ def leak_droop(current, time, total):
     _numbers(current=current)
     _positive(time=time, total=total)
     return current * time / total
+
+
+# met2 top to met4 bottom in the sky130 stack, the depth over which an edge's fringe spreads
+FRINGE_DEPTH_UM = 2.29
+MAGIC_TECH = Path("sky130A") / "libs.tech" / "magic" / "sky130A.tech"
+
+
+def magic_coefficients(path=None):
+    """Magic's met4 over met2 coefficients: overlap aF/um2, met4 edge over met2 and met2 edge under met4 aF/um."""
+    import os
+    if path is None:
+        if not os.environ.get("PDK_ROOT"):
+            raise ValueError("PDK_ROOT is not set, so Magic's tech file cannot be found")
+        path = Path(os.environ["PDK_ROOT"]) / MAGIC_TECH
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"Magic tech file {path} is missing")
+    text = path.read_text(errors="replace")
+    found = {}
+    for key, pattern in (("overlap", r"defaultoverlap\s+allm4\s+metal4\s+allm2\s+metal2\s+(\S+)"),
+                         ("edge_over", r"defaultsideoverlap\s+allm4\s+metal4\s+allm2\s+metal2\s+(\S+)"),
+                         ("edge_under", r"defaultsideoverlap\s+allm2\s+metal2\s+allm4\s+metal4\s+(\S+)")):
+        match = re.search(pattern, text)
+        if match is None:
+            raise ValueError(f"{path} holds no {key} coefficient of met4 over met2")
+        try:
+            found[key] = float(match.group(1))
+        except ValueError:
+            raise ValueError(f"{path}: {key} coefficient {match.group(1)!r} is no number") from None
+        _positive(**{key: found[key]})
+    return found
+
+
+def fringe_share(near, far, depth=FRINGE_DEPTH_UM):
+    """Share of an edge's fringe that lands on a strip from near to far um beyond it, on a plane depth um below."""
+    _numbers(near=near, far=far)
+    _positive(depth=depth)
+    if near < 0 or far < near:
+        raise ValueError(f"a strip from {near} to {far} um is not beyond the edge")
+    return 2 / math.pi * (math.atan(far / depth) - math.atan(near / depth))
+
+
+def line_coupling(lines, mesh, shields, coefficients, reach=8.0):
+    """aF from a met4 mesh to met2 lines, all given as lists of (left, bottom, right, top) boxes in um.
+
+    Where no met3 shield lies between them, a line under the mesh couples by area and by its
+    edges, and a line beside the mesh by the fringe of each mesh edge within reach um of it.
+    """
+    import klayout.db as db
+
+    def region(boxes):
+        return db.Region([db.Box(round(a * 1000), round(b * 1000), round(c * 1000), round(d * 1000))
+                          for a, b, c, d in boxes]).merged()
+
+    line, top, shield = region(lines), region(mesh), region(shields)
+    open_line = line - shield
+    total = (open_line & top).area() / 1e6 * coefficients["overlap"]
+    total += ((open_line.edges() & top).length() / 1e3) * coefficients["edge_under"]
+    beside = open_line - top
+    total += _fringe(top, beside, coefficients["edge_over"], reach)
+    total += _fringe(beside, (top - shield).decompose_trapezoids_to_region(), coefficients["edge_under"], reach)
+    return total
+
+
+def _fringe(edges_of, onto, coefficient, reach):
+    """aF of the fringe from every edge of one region onto the boxes of another that lie beyond it."""
+    import klayout.db as db
+
+    total = 0.0
+    for edge in edges_of.edges().each():
+        horizontal = edge.dy() == 0
+        low, high = sorted((edge.p1.x, edge.p2.x) if horizontal else (edge.p1.y, edge.p2.y))
+        at = edge.p1.y if horizontal else edge.p1.x
+        for polygon in onto.each():
+            box = polygon.bbox()
+            span = (box.left, box.right) if horizontal else (box.bottom, box.top)
+            across = (box.bottom, box.top) if horizontal else (box.left, box.right)
+            length = min(high, span[1]) - max(low, span[0])
+            if length <= 0:
+                continue
+            for near, far in ((across[0] - at, across[1] - at), (at - across[1], at - across[0])):
+                if near >= 0 and near / 1000 < reach:
+                    # the strip must lie on the edge's outer side, off the mesh
+                    step = 5 if near == across[0] - at else -5
+                    middle = (max(low, span[0]) + min(high, span[1])) // 2
+                    probe = db.Point(middle, at + step) if horizontal else db.Point(at + step, middle)
+                    if (edges_of & db.Region(db.Box(probe.x - 1, probe.y - 1, probe.x + 1, probe.y + 1))).is_empty():
+                        total += length / 1000 * coefficient * fringe_share(near / 1000, far / 1000)
+    return total

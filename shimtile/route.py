@@ -4,7 +4,7 @@ import klayout.db as db
 
 from shimtile import place, tech
 from shimtile.cells import unitinv
-from shimtile.cells.site import Grid, grid, snap  # noqa: F401
+from shimtile.cells.site import ARM_CLEARANCE, Grid, grid, snap  # noqa: F401
 from shimtile.draw import rule_dbu as r
 
 BITS = ("b6", "b5", "b4", "b3", "b2", "b1", "b0")
@@ -219,27 +219,20 @@ def _joined(plan, lower_left, side, blocked):
     return one.capm == two.tab
 
 
-def _top_plates(plan):
-    """Arms from every cover toward its four neighbours, joined where both carry one net."""
+def _arms(plan, no_left, no_right, blocked):
+    """Each cover's arms toward its neighbours, its tab over the landing and its tie, and the links
+    across the gaps where two neighbours carry one net; sites in no_left or no_right draw no arm
+    on that side, where a middle node's path runs."""
     g = plan.grid
     half = g.arm // 2
     gap = r("m4.5b")
-    upper, lower = _pair({site: unit.group for site, unit in plan.units.items()}, "b0")
-
-    # the split's middle node runs beside column 0, from the upper unit's tab to the lower unit's right arm
-    between = [(0, row) for row in range(lower[1] + 1, upper[1])]
-    blocked = {(site, "right") for site in between}
-    segment = (g.cover.right + r("m4.5b"), g.cover.right + r("m4.5b") + r("m4.1"))
-    if g.pitch_x + g.tips["left"] - segment[1] < r("m4.2"):
-        raise RouteError(MID, "no room for the split middle node in the gap right of column 0")
-
     for site, unit in sorted(plan.units.items()):
         x0, y0 = g.origin(site)
         net = unit.capm
         ring_side = {side for side in ("left", "right", "up", "down") if _neighbour(site, side) is None}
-        if "left" not in ring_side:
+        if "left" not in ring_side and site not in no_left:
             plan.add("met4", net, x0 + g.tips["left"], y0 + g.centre_y - half, x0 + g.cover.left, y0 + g.centre_y + half)
-        if "right" not in ring_side and site not in between:
+        if "right" not in ring_side and site not in no_right:
             plan.add("met4", net, x0 + g.cover.right, y0 + g.centre_y - half, x0 + g.tips["right"], y0 + g.centre_y + half)
         if "up" not in ring_side:
             plan.add("met4", net, x0 + g.lane[0], y0 + g.cover.top, x0 + g.lane[1], y0 + g.tips["up"])
@@ -257,12 +250,33 @@ def _top_plates(plan):
         if _joined(plan, site, "up", blocked):
             plan.add("met4", net, x0 + g.lane[0], y0 + g.tips["up"], x0 + g.lane[1], y0 + g.tips["up"] + gap)
 
+
+def _top_plates(plan):
+    """Arms from every cover toward its four neighbours, joined where both carry one net."""
+    g = plan.grid
+    upper, lower = _pair({site: unit.group for site, unit in plan.units.items()}, "b0")
+
+    # the split's middle node runs beside column 0, from the upper unit's tab to the lower unit's right arm
+    between = [(0, row) for row in range(lower[1] + 1, upper[1])]
+    blocked = {(site, "right") for site in between}
+    segment = (g.cover.right + r("m4.5b"), g.cover.right + r("m4.5b") + r("m4.1"))
+    if g.pitch_x + g.tips["left"] - segment[1] < r("m4.2"):
+        raise RouteError(MID, "no room for the split middle node in the gap right of column 0")
+
+    _arms(plan, set(), set(between), blocked)
+
+    _tab_to_arm(plan, MID, upper, lower, segment)
+    return blocked
+
+
+def _tab_to_arm(plan, net, upper, lower, segment):
+    """A middle node from the upper unit's tab into the gap, and down it to the lower unit's right arm."""
+    g = plan.grid
     x0, y0 = g.origin(upper)
     low = y0 + g.tips["down"]
-    plan.add("met4", MID, x0 + g.lane[0], low, x0 + segment[1], low + g.arm)
-    bottom = lower[1] * g.pitch_y + g.centre_y - half
-    plan.add("met4", MID, segment[0], bottom, segment[1], low + g.arm)
-    return blocked
+    plan.add("met4", net, x0 + g.lane[0], low, x0 + segment[1], low + g.arm)
+    bottom = lower[1] * g.pitch_y + g.centre_y - g.arm // 2
+    plan.add("met4", net, segment[0], bottom, segment[1], low + g.arm)
 
 
 def _connected(plan, blocked):
@@ -365,16 +379,28 @@ def mirrored(row):
     return (row + place.RING) % 2 == 1
 
 
-def _line_heights(g, count):
-    """Heights in site coordinates of count control lines, spread over the span under the plate."""
+def line_slots(g):
+    """Heights in site coordinates where a control line may run: under the plate, a line pitch
+    apart, and clear of the band under the top plate's arms that cross the gaps beside it."""
     low, high = unitinv.track_span(g)
+    pad = r("via.1a") // 2 + r("m2.5")
+    band = (g.centre_y - g.arm // 2 - ARM_CLEARANCE - pad, g.centre_y + g.arm // 2 + ARM_CLEARANCE + pad)
+    slots = []
+    for start, end in ((low, min(high, band[0])), (max(low, band[1]), high)):
+        slots += list(range(start, end + 1, TRACK_PITCH)) if end >= start else []
+    return slots
+
+
+def _line_heights(g, count):
+    """Heights of count control lines, spread over the slots of a site."""
     if count == 0:
         return []
-    room = (high - low) // TRACK_PITCH + 1
-    if count > room:
-        raise RouteError("controls", f"a row needs {count} control lines and a {g.w / 1000:g} um site holds {room}")
-    step = TRACK_PITCH if count < 2 else max(TRACK_PITCH, snap((high - low) // (count - 1)))
-    return [low + index * step for index in range(count)]
+    slots = line_slots(g)
+    if count > len(slots):
+        raise RouteError("controls", f"a row needs {count} control lines and a {g.w / 1000:g} um site holds {len(slots)}")
+    if count == 1:
+        return [slots[0]]
+    return [slots[round(index * (len(slots) - 1) / (count - 1))] for index in range(count)]
 
 
 def _control_lines(plan, trunk_x):
@@ -433,29 +459,7 @@ def _driven_top_plates(plan):
     if g.pitch_x + g.tips["left"] - right_segment[1] < r("m4.2"):
         raise RouteError(MID_T, "no room for the termination's middle node right of column 0")
 
-    for site, unit in sorted(plan.units.items()):
-        x0, y0 = g.origin(site)
-        net = unit.capm
-        ring_side = {side for side in ("left", "right", "up", "down") if _neighbour(site, side) is None}
-        if "left" not in ring_side and site not in left_between:
-            plan.add("met4", net, x0 + g.tips["left"], y0 + g.centre_y - half, x0 + g.cover.left, y0 + g.centre_y + half)
-        if "right" not in ring_side and site not in right_between:
-            plan.add("met4", net, x0 + g.cover.right, y0 + g.centre_y - half, x0 + g.tips["right"], y0 + g.centre_y + half)
-        if "up" not in ring_side:
-            plan.add("met4", net, x0 + g.lane[0], y0 + g.cover.top, x0 + g.lane[1], y0 + g.tips["up"])
-        tab_bottom = g.plate.bottom if "down" in ring_side else g.tips["down"]
-        tab_top = g.tie.top + r("m4.3")
-        plan.add("met4", unit.tab, x0 + g.lane[0], y0 + tab_bottom, x0 + g.lane[1], y0 + tab_top)
-        if unit.linked:
-            plan.add("met4", net, x0 + g.lane[0], y0 + tab_top, x0 + g.lane[1], y0 + g.cover.bottom)
-        if unit.tie:
-            plan.add("via3", unit.plate, x0 + g.tie.left, y0 + g.tie.bottom, x0 + g.tie.right, y0 + g.tie.top)
-
-        if _joined(plan, site, "right", blocked):
-            plan.add("met4", net, x0 + g.tips["right"], y0 + g.centre_y - half,
-                     x0 + g.tips["right"] + gap, y0 + g.centre_y + half)
-        if _joined(plan, site, "up", blocked):
-            plan.add("met4", net, x0 + g.lane[0], y0 + g.tips["up"], x0 + g.lane[1], y0 + g.tips["up"] + gap)
+    _arms(plan, set(left_between), set(right_between), blocked)
 
     # the split's middle node: a stub over the upper plate's landing, down to the lower unit's left arm
     x0, y0 = g.origin(split_upper)
@@ -466,12 +470,7 @@ def _driven_top_plates(plan):
     bottom = split_lower[1] * g.pitch_y + g.centre_y - half
     plan.add("met4", MID, left_segment[0], bottom, left_segment[1], high)
 
-    # the termination's middle node, from the upper tab to the lower unit's right arm
-    x0, y0 = g.origin(term_upper)
-    low = y0 + g.tips["down"]
-    plan.add("met4", MID_T, x0 + g.lane[0], low, x0 + right_segment[1], low + g.arm)
-    bottom = term_lower[1] * g.pitch_y + g.centre_y - half
-    plan.add("met4", MID_T, right_segment[0], bottom, right_segment[1], low + g.arm)
+    _tab_to_arm(plan, MID_T, term_upper, term_lower, right_segment)
     return blocked
 
 

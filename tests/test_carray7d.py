@@ -72,8 +72,9 @@ def test_lines_of_a_row_keep_their_pitch(plan):
     plate = plan.grid.plate
     for (row, _), height in plan.lines.items():
         assert low <= height <= high
-        # every line and its via pads run under the plate
+        # every line and its via pads run under the plate, clear of the arms over the gaps beside it
         assert plate.bottom < height - 160 and height + 160 <= plate.top
+        assert abs(height - plan.grid.centre_y) >= plan.grid.arm // 2 + route.ARM_CLEARANCE + 160
         rows.setdefault(row, []).append(height)
     for heights in rows.values():
         heights.sort()
@@ -86,9 +87,11 @@ def test_rows_alternate_and_the_lowest_has_vss_below():
 
 
 def test_too_many_lines_for_a_row_fails():
-    g = route.grid(1.7)
+    g = route.grid(3.5)
+    slots = route.line_slots(g)
+    assert route._line_heights(g, len(slots)) == slots
     with pytest.raises(route.RouteError, match="control lines"):
-        route._line_heights(g, 20)
+        route._line_heights(g, len(slots) + 1)
     assert route._line_heights(g, 0) == []
 
 
@@ -140,3 +143,34 @@ def test_schematics_are_those_the_generator_writes():
         plan = route.route_driven(place.placement(), side)
         written = (ROOT / "cells" / f"carray7d_{size}.spice").read_text()
         assert written == module.text(size, side, carray7d.buffer_sizes(plan))
+
+
+# extracted over hand coupling of a control line to top; Magic's fringe over the gaps is the larger
+COUPLING_BAND = (0.8, 1.45)
+
+
+def hand_coupling(plan, net):
+    from shimtile import hand
+
+    def boxes(found):
+        return [(b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000) for b in found]
+
+    g = plan.grid
+    mesh = [s.box for s in plan.shapes if s.layer == "met4" and s.net == route.TOP]
+    mesh += [plan.site_box(site, g.cover) for site, unit in plan.units.items() if unit.capm == route.TOP]
+    shields = [plan.site_box(site, g.plate) for site in place.sites()]
+    lines = [s.box for s in plan.shapes if s.layer == "met2" and s.net == net]
+    return hand.line_coupling(boxes(lines), boxes(mesh), boxes(shields), hand.magic_coefficients())
+
+
+@pytest.mark.parametrize("side", [3.5, 4.3])
+def test_control_line_coupling_to_top_against_hand_figure(side):
+    from shimtile import hand
+    name = carray7d.name_for(side)
+    netlist = ROOT / "build" / "extracted" / f"{name}.spice"
+    plan = route.route_driven(place.placement(), side)
+    for net in carray7d.CONTROLS:
+        extracted = hand.capacitance_between(netlist, net, route.TOP, name) * 1e18
+        figure = hand_coupling(plan, net)
+        assert COUPLING_BAND[0] <= extracted / figure <= COUPLING_BAND[1], (net, extracted, figure)
+    assert COUPLING_BAND[1] / COUPLING_BAND[0] < 2

@@ -196,3 +196,45 @@ def test_block_pedestal_against_hand_figure():
     assert (figure > 0) == (simulated[worst] > 0), (worst, simulated[worst], figure)
     assert hand.agrees(abs(simulated[worst]), abs(figure), hand.PEDESTAL_BANDS["cdac7", "tt_1v62"]), \
         (worst, simulated[worst], figure)
+
+
+def test_fringe_share_by_hand():
+    from shimtile import hand
+    # the whole fringe lands on a plane that reaches far beyond the edge
+    assert hand.fringe_share(0.0, 1e9) == pytest.approx(1.0, abs=1e-6)
+    assert hand.fringe_share(1.0, 1.0) == 0.0
+    # a strip one depth wide next to the edge takes half the fringe
+    assert hand.fringe_share(0.0, 2.29) == pytest.approx(0.5)
+    assert hand.fringe_share(0.5, 0.6) < hand.fringe_share(0.4, 0.5)
+    for near, far in ((-0.1, 1.0), (1.0, 0.5), (float("nan"), 1.0)):
+        with pytest.raises(ValueError):
+            hand.fringe_share(near, far)
+
+
+def test_line_coupling_by_hand():
+    from shimtile import hand
+    coefficients = {"overlap": 20.0, "edge_over": 40.0, "edge_under": 20.0}
+    # a 0.2 um line across a 1 um mesh strip, nothing between them: area and two line edges under it
+    under = hand.line_coupling([(-2, 0, 2, 0.2)], [(0, -5, 1, 5)], [], coefficients, reach=0.0)
+    assert under == pytest.approx(0.2 * 20 + 2 * 1.0 * 20)
+    # the same line shielded where it passes under the mesh
+    assert hand.line_coupling([(-2, 0, 2, 0.2)], [(0, -5, 1, 5)], [(-3, -1, 3, 1)], coefficients) == 0.0
+    # a line beside a mesh edge, 0.5 to 0.7 um from it along 1 um: the mesh edge's fringe and the line edge's
+    beside = hand.line_coupling([(0, 0.5, 1, 0.7)], [(0, -3, 1, 0)], [], coefficients)
+    assert beside == pytest.approx(1.0 * 40 * hand.fringe_share(0.5, 0.7) + 1.0 * 20 * hand.fringe_share(0.5, 3.5))
+
+
+def test_magic_coefficients(tmp_path):
+    from shimtile import hand
+    found = hand.magic_coefficients()
+    assert found == {"overlap": 20.33, "edge_over": 46.38, "edge_under": 22.33}
+    with pytest.raises(ValueError):
+        hand.magic_coefficients(tmp_path / "missing.tech")
+    garbled = tmp_path / "garbled.tech"
+    garbled.write_text(" defaultoverlap     allm4 metal4 allm2 metal2 2O.33\n")
+    with pytest.raises(ValueError):
+        hand.magic_coefficients(garbled)
+    partial = tmp_path / "partial.tech"
+    partial.write_text(" defaultoverlap     allm4 metal4 allm2 metal2 20.33\n")
+    with pytest.raises(ValueError):
+        hand.magic_coefficients(partial)

@@ -24,10 +24,12 @@ Every layout is drawn by the project's own generators on the 5 nm grid. No kit P
 | unitcap_cdac7 | the unit at the size that the sizing chose (doc/sizing.md) | top, bot |
 | tgate_cdac7 | the plain switch at the width of the first sizing, 166.6 um, kept as a library cell | vin, top, sample, vdd, vss |
 | bpdrv_cdac7_b0, bpdrv_cdac7_b6 | the drivers of the split LSB and of the MSB of the first sizing, kept as library cells | d, out, vref, vdd, vss |
-| cdac7_strip | the low-threshold switch at the length, finger, width and dummy shares that the sizing takes from the switch study (a 0.5 um pfet, 67.69 um in 7 fingers, dummies of 0.43 and 0.44 of its width, drains on the comb wiring), its buffer scaled to the gate load, and the seven drivers in one pair of rows and rings, switch at the vin end and drivers in bit order from bit 0 | vin, top, sample, d0 to d6, b0 to b6, vref, vdd, vss |
+| cdac7_strip | the low-threshold switch at the length, finger, width and dummy shares that the sizing takes from the switch study (a 0.5 um pfet, 68.915 um in 7 fingers, dummies of 0.35 and 0.50 of its width, re-balanced on the block, drains on the comb wiring), its buffer scaled to the gate load, and the seven drivers in one pair of rows and rings, switch at the vin end and drivers in bit order from bit 0 | vin, top, sample, d0 to d6, b0 to b6, vref, vdd, vss |
 | carray7_4p3 | the 7-bit common-centroid array of 4.3 um units, 9 x 9 core in a ring of dummies, inside a p+ guard ring (doc/array.md) | top, b6 to b0, vss |
 | carray7_2p5 | the same array of 2.5 um units | top, b6 to b0, vss |
 | carray7_cdac7 | the same array at the unit size that the sizing chose, its ports in the gaps right of columns 0 to 4 so that they stand over the strip's drivers | top, b6 to b0, vss |
+| unitinv_3p5, unitinv_4p3 | one array site: a 3.5 or 4.3 um MIM unit over its own inverter of nfet_01v8 and pfet_01v8 between vref and vss, whose output is the unit's met3 plate, with its vss and vref rails, taps and nwell on the site's edges (doc/array.md) | top, in, out, vref, vss |
+| carray7d_3p5, carray7d_4p3 | the 7-bit array on those unit cells, the control lines under the plates, a buffer for each bit below it in bit order, inside a p+ guard ring (doc/array.md) | top, d6 to d0, vref, vdd, vss |
 | cdac7 | the block: carray7_cdac7 above cdac7_strip, placed by shimtile/floorplan.py with the wiring channel between them, inside one p+ ring tied to vss | vin, top, sample, d6 to d0, vref, vdd, vss |
 
 The top plate (capm, through a via3 array to met4) is the `top` port and the met3 bottom plate is `bot`. The p+ ring is tied to vss and the n+ ring to vdd, both on met1. In the transistor cells every pfet sits in an nwell inside an n+ ring, and the whole cell inside a p+ ring. `sample` = 1 tracks vin onto top, and `d` = 1 puts the driver's output at vref. The switch is characterised in doc/switch.md. The cells unitcap_cdac7, carray7_cdac7 and cdac7_strip are drawn from cells/sizing.json, which `make sizing` writes. The schematics of carray7_cdac7 and cdac7_strip are written from the same file by cells/carray7_spice.py and cells/cdac7_strip_spice.py, which `make sizing` runs last, and that of unitcap_cdac7 follows it by hand, so LVS fails when the sizing moves and a schematic does not.
@@ -65,10 +67,10 @@ rsync -rl --exclude pending ../shared/lock/ .
 | shimtile/draw.py | boxes, rings, cut arrays, labels and pins on the grid |
 | shimtile/kit.py | MIM constants and transistor model bins read from the kit's model files |
 | shimtile/devices.py | nfet_01v8, pfet_01v8 and their low-threshold forms drawn from diffusion up |
-| shimtile/cells/ | generators of the primitive cells: unitcap, guardring, tgate, bpdrv, and cmos (columns of devices with their rings and wiring) |
-| shimtile/blocks/ | generators of the assembled structures, above placement, routing and the floor plan: carray7 (the arrays), strip (the edge of switch and drivers) and cdac7 (the block); imports run one way, from the primitive cells through place, route and floorplan to the blocks |
+| shimtile/cells/ | generators of the primitive cells: unitcap, unitinv (a MIM unit over its own inverter), guardring, tgate, bpdrv, cmos (columns of devices with their rings and wiring), and site (the geometry of one array site) |
+| shimtile/blocks/ | generators of the assembled structures, above placement, routing and the floor plan: carray7 (the arrays), carray7d (the array on unit cells with their own inverters, and its bit buffers), strip (the edge of switch and drivers) and cdac7 (the block); imports run one way, from the primitive cells through place, route and floorplan to the blocks |
 | shimtile/place.py | common-centroid placer of the array |
-| shimtile/route.py | grid router of the array: plates, bit tracks, top-plate mesh |
+| shimtile/route.py | grid router of the arrays: plates, bit tracks and top-plate mesh, and for carray7d the control lines and trunks |
 | shimtile/layoutcheck.py | area ratio, centroid error, dummy ring and guard ring of a GDS, from its own connectivity (`python -m shimtile.layoutcheck GDS`) |
 | shimtile/hand.py | hand figures that simulated figures are compared with |
 | shimtile/model.py | behavioural model of the DAC in its SAR loop: bit gains, transitions, DNL, INL and the MSB figure |
@@ -76,7 +78,7 @@ rsync -rl --exclude pending ../shared/lock/ .
 | shimtile/floorplan.py | the arrangement of cdac7: the array above the strip, a wiring channel and one guard ring, which the sizing and the block share |
 | shimtile/pending.py | the check of the project's rows in signoff/pending |
 | shimtile/build.py | the list of signoff cells and the GDS writer |
-| cells/ | schematics, one SPICE subcircuit for each cell; the array schematics are written by cells/carray7_spice.py from the unit counts, the strip's by cells/cdac7_strip_spice.py from the sizing, and those of the low-threshold switches by cells/tgate_lvt_spice.py |
+| cells/ | schematics, one SPICE subcircuit for each cell; the array schematics are written by cells/carray7_spice.py and cells/carray7d_spice.py from the unit counts, the strip's by cells/cdac7_strip_spice.py from the sizing, and those of the low-threshold switches by cells/tgate_lvt_spice.py |
 | benches/ | ngspice benches run by signoff, the commands linearity.py (bit charges and held charge of the extracted block, folded into the behavioural model's code edges) and energy.py (one conversion against the hand count), words.py that writes the word sequences of transitions.sp and settling.sp, and studies/ with their own runners |
 | signoff/ | cdac7.toml, crossings.toml (crossing corners for signoff sim), the locked limits of cdac7 and of the next release, sar8 (a copy, not read yet), and the pending list |
 | tests/ | pytest cases, tests/cases (the project's own test inputs) and tests/faults (planted faults that signoff applies to a copy) |

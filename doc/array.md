@@ -58,6 +58,52 @@ The bench `array` (benches/array.sp) runs on the extracted carray7_4p3 with the 
 
 Every bit reads 3.9 to 5.7% above its drawn capacitance. Bits 6 to 3 agree with each other within 0.2%, because the met4 cover of every unit couples alike to the unit's own met3 rim and only scales the weights (design review DR13). Bit 2 reads 1.7% more than the MSB. Its plates share column 0 with the termination's middle node, and the extracted netlist couples mid_t to b2 by about 2.5 fF. Bits 1 and 0 read about 1% more, and the split LSB's middle-node path runs in the gap beside bit 1, where bit 1's cover has no arm. The total top-plate capacitance is 2655.1 fF and its capacitance to vss is 39.6 fF, 1.56% of 64 Cu, of which the termination is 19.8 fF drawn. tests/test_array.py runs the bench on every test run and holds each bit within 1.0 to 1.1 times its drawn capacitance. The band catches a factor of 2, not one missing MSB unit (3% of the bit), which the linearity rows of the block are for.
 
+## Array on unit cells with their own inverters
+
+carray7d is the same placement drawn on one unit cell at every site, a MIM unit over its own inverter between vref and vss (shimtile/cells/unitinv.py), so that no bottom-plate wire leaves the array and every bit is driven by as many equal inverters as it has units. It is built at 3.5 and 4.3 um (carray7d_3p5, carray7d_4p3), and the unit cell alone at the same sizes (unitinv_3p5, unitinv_4p3). All four are listed in signoff/cdac7.toml and are clean in signoff's drc, lvs and pex.
+
+| Port | Description |
+| --- | --- |
+| top | top node, on the capm plate of every functional unit and the met4 mesh over them |
+| d6 to d0 | bit controls, 1 puts the bit's plates at vref |
+| vref | the unit inverters' supply and their nwell |
+| vdd | the bit buffers' supply |
+| vss | the unit inverters' sources, the dummies and the guard ring |
+
+The unit cell has the site's pitch (4.98 x 5.245 um at 3.5 um, 5.78 x 6.045 um at 4.3 um). Its nfet_01v8 (0.42 / 0.15 um) and pfet_01v8 (0.84 / 0.15 um) are single fingers on one vertical poly gate, drawn under the met3 plate and clear of the gaps, over which the top mesh runs. The drains are joined on li1, and the output rises on met1, via1, a met2 pad and a via2 that lands on the plate's widened lower edge outside capm. The vss and vref rails lie on the site's lower and upper edges with a p+ and an n+ tap under each, and the rows alternate, so every vref rail and its nwell serve two rows and every vss rail two more. The devices, wells and metal below the plate are the same at every site. Only the gate strap (to a control line, or tied to vref) and the output's via2 differ.
+
+| Units | Inverter input | Inverter output | Plates |
+| --- | --- | --- | --- |
+| bits 6 to 1 | control line ck | on the plate | capm on top |
+| split LSB, lower | c0 | on the plate | capm on the middle node mid |
+| split LSB, upper | tied to vref | open | capm on top, met3 on mid |
+| termination, lower | tied to vref | on the plate, at vss | capm on the middle node mid_t |
+| termination, upper | tied to vref | open | capm on top, met3 on mid_t |
+| fill and ring dummies | tied to vref | on the plate, at vss | both plates tied to vss |
+
+Each row carries one met2 control line for each bit that has units in it, at most four, under the plates and clear of the band under the met4 arms that cross the gaps at the plate's middle height. A line enters from its bit's met3 trunk left of the array and ends at the gate of the bit's last unit in that row. The trunks run down across the guard ring to a channel of met2 rows, and from there to a buffer for each bit in bit order below the array (one inverter on vdd, d = 1 pulling the line low). Each buffer is sized for a fan-out of 4 on its bit's inverter gates, with its lines counted as gate width at 0.025 um per um (about 0.04 fF per um of line against 1.7 fF per um of gate). The MSB's buffer is 4.46 / 8.92 um in four fingers at 4.3 um. The split LSB's middle node is a met4 path left of column 0 that lands on the upper unit's plate, and the termination's a met4 path right of column 0 from the upper unit's tab, so bit 1 between them reaches the mesh through the upper split unit's tab.
+
+| Cell | Bounding box (um) | cap_area_ratio | centroid_error_um | dummy_ring | guard_ring |
+| --- | --- | --- | --- | --- | --- |
+| carray7d_3p5 | 61.9 x 75.205 | 0.3184 | 0 | 1 | 1 |
+| carray7d_4p3 | 70.7 x 83.855 | 0.3774 | 0 | 1 | 1 |
+
+The bounding box holds the buffers and the channel below the ring, about 17 um of the height. The units of a bit share no plate metal, so shimtile/layoutcheck.py groups a unit by the net at its inverter's gate: capm on top and the gate on ck is bit k, and a unit whose gate net carries no label joins no group, which makes the centroid figure inf. The rows carray7d_4p3_centroid and carray7d_3p5_centroid (benches layout_carray7d_4p3 and layout_carray7d_3p5) hold the centroid to 5 nm. The planted fault swapped_controls trades the control connections of the bit-2 unit at (0, 2) and the MSB unit at (1, 3), so the lines follow and the copy stays clean in LVS, and the layout check reads 4.182 um for bit 2, the hand figure (q - p) / 2.
+
+The bench `array_d` (benches/array_d.sp) runs on the extracted carray7d_4p3 at tt with the top plate floating, puts 0.5 pC onto it to read its total capacitance (2658.4 fF), and then raises the bit controls one after another from the MSB, each step moving its bit's plates from vss to vref through the buffer and the unit inverters. Each bit's weight is its share of the top plate's step, read as a capacitance. The coupling beyond its units is the extracted capacitance between the bit's control line and top, and the hand figure is the area and edges of the line where no plate shields it, times Magic's met4-to-met2 coefficients (20.33 aF/um2 of overlap, 46.38 and 22.33 aF/um of edge), with the fringe of each edge spread over the 2.29 um from met2 to met4 as 2 / pi times the angle it subtends.
+
+| Bit | Drawn (fF) | Weight (fF) | Weight / drawn | Line to top, extracted (aF) | Hand (aF) |
+| --- | --- | --- | --- | --- | --- |
+| 6 | 1267.4 | 1315.6 | 1.0380 | 460.0 | 360.8 |
+| 5 | 633.7 | 657.25 | 1.0372 | 433.9 | 335.6 |
+| 4 | 316.8 | 328.97 | 1.0383 | 178.6 | 138.5 |
+| 3 | 158.4 | 164.29 | 1.0371 | 127.3 | 103.9 |
+| 2 | 79.2 | 82.413 | 1.0404 | 82.7 | 75.9 |
+| 1 | 39.6 | 41.218 | 1.0407 | 39.2 | 37.2 |
+| 0 | 19.8 | 20.174 | 1.0189 | 32.6 | 34.7 |
+
+Every bit from 6 to 1 reads 3.7 to 4.1% above its drawn capacitance, so the bits agree with each other within 0.4%, against 1.8% on carray7_4p3. The split LSB reads 0.489 of bit 1. The lines couple 0.03 to 0.46 fF to top, which grows with the rows a line runs in (the MSB's line runs in 9 rows and bit 5's in 7), and is under 0.04% of every bit's weight. At 3.5 um the lines read 34 to 497 aF extracted. Extracted over hand reads 0.94 to 1.29 at 4.3 um and 0.89 to 1.20 at 3.5 um, and tests/test_carray7d.py holds every line at both sizes within 0.8 to 1.45 of its hand figure.
+
 ## Commands
 
 Every figure above was made from the project's root after `make`:
@@ -67,6 +113,10 @@ signoff sim signoff/cdac7.toml array --corner tt
 build/venv/bin/python -m shimtile.layoutcheck build/gds/carray7_4p3.gds
 build/venv/bin/python -m shimtile.layoutcheck build/gds/carray7_2p5.gds
 build/venv/bin/python -c "from shimtile import place; print(place.table(place.placement()))"
+signoff sim signoff/cdac7.toml array_d --corner tt
+build/venv/bin/python -m shimtile.layoutcheck build/gds/carray7d_4p3.gds
+build/venv/bin/python -m shimtile.layoutcheck build/gds/carray7d_3p5.gds
+build/venv/bin/python -m pytest -q tests/test_carray7d.py -k coupling
 ```
 
-The pitches and boxes are those of the GDS that `make gds` writes. The bench `array` is not a specification row, and `signoff run` does not run it.
+The pitches and boxes are those of the GDS that `make gds` writes, and the extracted capacitances those of build/extracted after `make`. The benches `array` and `array_d` are not specification rows, and `signoff run` does not run them.
