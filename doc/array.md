@@ -104,6 +104,20 @@ The bench `array_d` (benches/array_d.sp) runs on the extracted carray7d_4p3 at t
 
 Every bit from 6 to 1 reads 3.7 to 4.1% above its drawn capacitance, so the bits agree with each other within 0.4%, against 1.8% on carray7_4p3. The split LSB reads 0.489 of bit 1. The lines couple 0.03 to 0.46 fF to top, which grows with the rows a line runs in (the MSB's line runs in 9 rows and bit 5's in 7), and is under 0.04% of every bit's weight. At 3.5 um the lines read 34 to 497 aF extracted. Extracted over hand reads 0.94 to 1.29 at 4.3 um and 0.89 to 1.20 at 3.5 um, and tests/test_carray7d.py holds every line at both sizes within 0.8 to 1.45 of its hand figure.
 
+The same run reads each step's delay from its control edge to 10% of the top plate's move, and its rise from 10 to 90%. Every unit's plate is driven by its own inverter of one size, but on a floating top plate each plate's load is its unit in series with the rest of the top plate, so an MSB unit sees about half a unit and a bit-1 unit nearly a whole one, and the rise grows from the MSB down. The schematic (`--schematic`) gives the second figure, without the wiring's capacitance.
+
+| Bit | Delay, extracted (ps) | Rise, extracted (ps) | Rise, schematic (ps) | Extracted / schematic |
+| --- | --- | --- | --- | --- |
+| 6 | 153 | 324 | 247 | 1.31 |
+| 5 | 173 | 378 | 302 | 1.25 |
+| 4 | 175 | 416 | 333 | 1.25 |
+| 3 | 227 | 449 | 349 | 1.29 |
+| 2 | 260 | 476 | 356 | 1.34 |
+| 1 | 220 | 466 | 358 | 1.30 |
+| 0 | 190 | 173 | 59 | 2.92 |
+
+The split LSB's plate sees half a unit, so its own rise is short, and in the extraction its step follows the fall of its control line, whose trunk and channel row load a buffer of least size. Every step is complete within about 0.7 ns of its edge, against the 5 ns of a bit step.
+
 ## Commands
 
 Every figure above was made from the project's root after `make`:
@@ -114,6 +128,7 @@ build/venv/bin/python -m shimtile.layoutcheck build/gds/carray7_4p3.gds
 build/venv/bin/python -m shimtile.layoutcheck build/gds/carray7_2p5.gds
 build/venv/bin/python -c "from shimtile import place; print(place.table(place.placement()))"
 signoff sim signoff/cdac7.toml array_d --corner tt
+signoff sim signoff/cdac7.toml array_d --corner tt --schematic
 build/venv/bin/python -m shimtile.layoutcheck build/gds/carray7d_4p3.gds
 build/venv/bin/python -m shimtile.layoutcheck build/gds/carray7d_3p5.gds
 build/venv/bin/python -m pytest -q tests/test_carray7d.py -k coupling
