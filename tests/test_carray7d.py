@@ -174,3 +174,25 @@ def test_control_line_coupling_to_top_against_hand_figure(side):
         figure = hand_coupling(plan, net)
         assert COUPLING_BAND[0] <= extracted / figure <= COUPLING_BAND[1], (net, extracted, figure)
     assert COUPLING_BAND[1] / COUPLING_BAND[0] < 2
+
+
+def test_with_the_switch_the_cell_has_the_ports_of_cdac7():
+    from shimtile import build
+    layout = new_layout()
+    drawing = carray7d.draw(layout, 3.5, "dac", switch=build.sized())
+    found = {}
+    for name in tech.ROUTING:
+        for shape in drawing.cell.shapes(layout.layer(*tech.layer(name, "pin"))).each():
+            found.setdefault(name, 0)
+        for shape in drawing.cell.shapes(layout.layer(*tech.layer(name, "label"))).each():
+            found[shape.text.string] = name
+    assert set(carray7d.BLOCK_PORTS) <= set(found)
+    assert found["top"] == "met4"
+    # top leaves its cover by via4 and crosses the dummy ring on met5
+    assert region(layout, drawing.cell, "via4").count() == 2
+    spec = importlib.util.spec_from_file_location("carray7d_spice", ROOT / "cells" / "carray7d_spice.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    text = module.text("3p5", 3.5, drawing.sizes, build.sized(), "dac")
+    assert ".subckt dac vin top sample d6 d5 d4 d3 d2 d1 d0 vref vdd vss" in text
+    assert "xns top ng vin vss sky130_fd_pr__nfet_01v8_lvt" in text

@@ -5,8 +5,8 @@ import math
 import klayout.db as db
 
 from shimtile import place, route
-from shimtile.blocks.cdac7 import labels
-from shimtile.cells import cmos, guardring, unitinv
+from shimtile.blocks.cdac7 import labels, landing
+from shimtile.cells import cmos, guardring, tgate, unitinv
 from shimtile.cells.cmos import Column, Device
 from shimtile.draw import Drawing, to_dbu
 from shimtile.draw import rule_dbu as r
@@ -14,6 +14,9 @@ from shimtile.draw import rule_dbu as r
 CONTROLS = tuple(route.CONTROLS[bit] for bit in route.BITS)
 INPUTS = tuple("d" + bit[1:] for bit in route.BITS)
 PORTS = ("top",) + INPUTS + ("vref", "vdd", "vss")
+BLOCK_PORTS = ("vin", "top", "sample") + INPUTS + ("vref", "vdd", "vss")
+# room between the ring and the channel for the top wire's turn from met5 to met4
+TOP_ZONE = 2400
 
 # each buffer drives its bit's inverter gates and line at this fan-out, pfet twice the nfet
 FANOUT = 4
@@ -56,12 +59,24 @@ def buffer_sizes(plan):
     return sizes
 
 
-def buffers(layout, name, sizes):
-    """One inverter column for each bit in bit order, d = 1 pulling its control line low."""
-    columns = [Column(n=Device("nfet", wn, gate=d, drain=c, source="vss", nf=nf),
-                      p=Device("pfet", wp, gate=d, drain=c, source="vdd", nf=nf))
-               for d, c, (wn, wp, nf) in zip(INPUTS, CONTROLS, sizes)]
-    return cmos.build(layout, name, columns, INPUTS + CONTROLS + ("vdd", "vss"))
+def switch_columns(point):
+    """The sampling switch with its buffer and dummies at a sizing point, as cdac7_strip draws it."""
+    return tgate.columns(w=point["switch_w_um"], nf=point["switch_nf"], finger=point["finger_um"],
+                         stage=point["stage_um"], pass_gate=point["pass_gate_um"], flavour="lvt",
+                         dummy=tuple(point["dummy_shares"]), p_length=point["p_length_um"],
+                         wiring=point["switch_wiring"], driver=point["driver_ratio"], balance=point["balance"],
+                         dummy_nf=point["dummy_nf"])
+
+
+def buffers(layout, name, sizes, switch=None):
+    """One inverter column for each bit in bit order, d = 1 pulling its control line low, after the
+    sampling switch of a sizing point where one is given."""
+    columns = switch_columns(switch) if switch else []
+    columns += [Column(n=Device("nfet", wn, gate=d, drain=c, source="vss", nf=nf),
+                       p=Device("pfet", wp, gate=d, drain=c, source="vdd", nf=nf))
+                for d, c, (wn, wp, nf) in zip(INPUTS, CONTROLS, sizes)]
+    ports = INPUTS + CONTROLS + ("vdd", "vss") + (tgate.PORTS[:3] if switch else ())
+    return cmos.build(layout, name, columns, ports, probes=tgate.PROBES if switch else ())
 
 
 def _units(drawing, layout, plan, w):
@@ -118,9 +133,13 @@ def _bottom_ties(drawing, plan):
         drawing.box("via", x - cut, rail - cut, x + cut, rail + cut)
 
 
-def draw(layout, w, name=None):
+def draw(layout, w, name=None, switch=None):
     """carray7d of w um unit cells: the array, its trunks and vref strap inside a p+ ring, and the
-    bit buffers below it, wired across a channel of met2 rows."""
+    bit buffers below it, wired across a channel of met2 rows.
+
+    With switch, a sizing point, the sampling switch and its buffer stand at the left end of the
+    buffers' row, and top runs to it, so the cell is the whole DAC with the ports of cdac7.
+    """
     placed = place.placement()
     plan = route.route_driven(placed, w)
     g = plan.grid
@@ -151,10 +170,10 @@ def draw(layout, w, name=None):
 
     # buffers below the channel
     sizes = buffer_sizes(plan)
-    buffer_cell = buffers(layout, f"{drawing.cell.name}_buffers", sizes)
+    buffer_cell = buffers(layout, f"{drawing.cell.name}_{'edge' if switch else 'buffers'}", sizes, switch)
     body = buffer_cell.drawing.cell
     box = body.bbox()
-    channel_top = ring_bottom - 600
+    channel_top = ring_bottom - 600 - (TOP_ZONE if switch else 0)
     channel_bottom = channel_top - len(CONTROLS) * CHANNEL_PITCH
     offset = (snap(-box.center().x), snap(channel_bottom - 600 - box.top))
     drawing.place(body, *offset)
@@ -190,11 +209,14 @@ def draw(layout, w, name=None):
 
     # ports
     found = labels(layout, body)
-    for net in INPUTS + ("vdd",):
+    for net in INPUTS + ("vdd",) + (("vin", "sample") if switch else ()):
         layer, _, pin_box = found[net]
         drawing.pin(layer, net, pin_box.moved(*offset))
     drawing.pin("met2", "vref", db.Box(vref_strap.left, low, vref_strap.right, low + 400))
-    drawing.pin("met4", "top", plan.top)
+    if switch:
+        drawing.pin("met4", "top", _wire_top(drawing, plan, buffer_cell, offset, ring_bottom - 600 - TOP_ZONE // 2))
+    else:
+        drawing.pin("met4", "top", plan.top)
     drawing.plan = plan
     drawing.sizes = sizes
     return drawing
@@ -202,3 +224,46 @@ def draw(layout, w, name=None):
 
 def snap(value):
     return value // 5 * 5
+
+
+def _wire_top(drawing, plan, edge_cell, offset, turn):
+    """top from a cover of the lowest core row, over the dummy ring on met5, to the switch's dummy.
+
+    The vss dummies close a met4 ring around the top mesh, so top leaves the cover by via4 and
+    crosses the ring row and the guard ring on met5. It turns to met4 at the height turn, runs
+    along above the channel and down across it, and lands on met3 on the drain plate of the
+    switch's pfet dummy farthest from the buffers. Returns the cover.
+    """
+    g = plan.grid
+    plate = landing(drawing.layout, edge_cell).moved(*offset)
+    x_land = snap(plate.center().x)
+    row = -place.CORE
+    sites = [site for site, unit in plan.units.items() if site[1] == row and unit.capm == route.TOP]
+    site = min(sites, key=lambda site: abs(site[0] * g.pitch_x - x_land))
+    cover = plan.site_box(site, g.cover)
+    x = snap(cover.center().x)
+    centre = site[1] * g.pitch_y + g.centre_y
+
+    # down over the ring on met5
+    cut, half = r("via4.1"), r("m5.1") // 2
+    drawing.box("via4", x - cut // 2, centre - cut // 2, x + cut // 2, centre + cut // 2)
+    drawing.box("met5", x - half, turn - half, x + half, centre + half)
+    drawing.box("via4", x - cut // 2, turn - cut // 2, x + cut // 2, turn + cut // 2)
+    pad = cut // 2 + r("via4.4")
+    drawing.box("met4", x - pad, turn - pad, x + pad, turn + pad)
+
+    # along and down on met4, then onto the plate on met3
+    width = 2 * r("m4.1")
+    drawing.box("met4", min(x, x_land) - width // 2, turn - width // 2, max(x, x_land) + width // 2, turn + width // 2)
+    above = offset[1] + edge_cell.drawing.cell.bbox().top + 600
+    drawing.box("met4", x_land - width // 2, above - width // 2, x_land + width // 2, turn + width // 2)
+    cut3 = r("via3.1") // 2
+    drawing.box("via3", x_land - cut3, above - cut3, x_land + cut3, above + cut3)
+    reach = cut3 + r("via3.5")
+    drawing.box("met3", x_land - reach, above - reach, x_land + reach, above + reach)
+    cut2 = r("via2.1a") // 2
+    y = plate.top - r("via2.5") - cut2
+    strap = cut2 + r("m3.4")
+    drawing.box("met3", x_land - strap, y - strap, x_land + strap, above)
+    drawing.box("via2", x_land - cut2, y - cut2, x_land + cut2, y + cut2)
+    return cover
