@@ -118,7 +118,7 @@ The same run reads each step's delay from its control edge to 10% of the top pla
 
 The split LSB's plate sees half a unit, so its own rise is short, and in the extraction its step follows the fall of its control line, whose trunk and channel row load a buffer of least size. Every step is complete within about 0.7 ns of its edge, against the 5 ns of a bit step.
 
-With a sizing point, `carray7d.draw(layout, w, name, switch=point)` also draws the sampling switch and its buffer at the left end of the buffers' row and runs top to the switch's pfet dummy over the dummy ring on met5, so the cell has the ports of cdac7. Drawn once at 4.3 um with the switch of cells/sizing.json, it was clean in signoff's drc and lvs under a scratch configuration (7,457 um2). It is not a signoff cell yet. With the switch scaled to each plate at the study's width per pF, the row of switch and buffers drawn by the cmos generator stands 29 to 36 um tall (9 um without the switch), and the whole cell reads cap_area 0.27 at 4.3 um and reaches 0.40 only near 6.5 um (12,409 um2), so the rebuilt block needs a lower edge than that row.
+With a sizing point, `carray7d.draw(layout, w, name, switch=point)` also draws the sampling switch and its buffer at the left end of the buffers' row and runs top to the switch's pfet dummy over the dummy ring on met5, so the cell has the ports of cdac7. Drawn once at 4.3 um with the switch of cells/sizing.json, it was clean in signoff's drc and lvs under a scratch configuration (7,457 um2). It is not a signoff cell yet. With the switch scaled to each plate at the study's width per pF, the row of switch and buffers drawn by the cmos generator stands 29 to 36 um tall (9 um without the switch), and the whole cell reads cap_area 0.27 at 4.3 um and reaches 0.40 only near 6.5 um (12,409 um2), In 2.5 um fingers the same row at 4.3 um (a 39.6 um switch, the study's 14.65 um per pF at 0.5 um in 2.5 um fingers) is 12.3 um tall but 89.0 um wide, against the array's 70.7 um, and the switch grows with the plate, as the square of the unit, where the array grows with the unit, so the rebuilt block needs an edge folded along more than one side or a switch under the array.
 
 ## Commands
 
