@@ -88,7 +88,7 @@ Each row carries one met2 control line for each bit that has units in it, at mos
 | carray7d_3p5 | 61.9 x 75.205 | 0.3184 | 0 | 1 | 1 |
 | carray7d_4p3 | 70.7 x 83.855 | 0.3774 | 0 | 1 | 1 |
 
-The bounding box holds the buffers and the channel below the ring, about 17 um of the height. The units of a bit share no plate metal, so shimtile/layoutcheck.py groups a unit by the net at its inverter's gate: capm on top and the gate on ck is bit k, and a unit whose gate net carries no label joins no group, which makes the centroid figure inf. The rows carray7d_4p3_centroid and carray7d_3p5_centroid (benches layout_carray7d_4p3 and layout_carray7d_3p5) hold the centroid to 5 nm. The planted fault swapped_controls trades the control connections of the bit-2 unit at (0, 2) and the MSB unit at (1, 3), so the lines follow and the copy stays clean in LVS, and the layout check reads 4.182 um for bit 2, the hand figure (q - p) / 2.
+The bounding box holds the buffers and the channel below the ring, 15.1 um of the height at 4.3 um and 15.25 um at 3.5 um. The units of a bit share no plate metal, so shimtile/layoutcheck.py groups a unit by the net at its inverter's gate: capm on top and the gate on ck is bit k, and a unit whose gate net carries no label joins no group, which makes the centroid figure inf. The rows carray7d_4p3_centroid and carray7d_3p5_centroid (benches layout_carray7d_4p3 and layout_carray7d_3p5) hold the centroid to 5 nm. The planted fault swapped_controls trades the control connections of the bit-2 unit at (0, 2) and the MSB unit at (1, 3), so the lines follow and the copy stays clean in LVS, and the layout check reads 4.182 um for bit 2, the hand figure (q - p) / 2.
 
 The bench `array_d` (benches/array_d.sp) runs on the extracted carray7d_4p3 at tt with the top plate floating, puts 0.5 pC onto it to read its total capacitance (2658.4 fF), and then raises the bit controls one after another from the MSB, each step moving its bit's plates from vss to vref through the buffer and the unit inverters. Each bit's weight is its share of the top plate's step, read as a capacitance. The coupling beyond its units is the extracted capacitance between the bit's control line and top, and the hand figure is the area and edges of the line where no plate shields it, times Magic's met4-to-met2 coefficients (20.33 aF/um2 of overlap, 46.38 and 22.33 aF/um of edge), with the fringe of each edge spread over the 2.29 um from met2 to met4 as 2 / pi times the angle it subtends.
 
