@@ -1,9 +1,12 @@
 """Hand figures that simulated figures are compared with once."""
 
 import math
+import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
+
+import klayout.db as db
 
 from shimtile import kit
 
@@ -242,7 +245,6 @@ MAGIC_TECH = Path("sky130A") / "libs.tech" / "magic" / "sky130A.tech"
 
 def magic_coefficients(path=None):
     """Magic's met4 over met2 coefficients: overlap aF/um2, met4 edge over met2 and met2 edge under met4 aF/um."""
-    import os
     if path is None:
         if not os.environ.get("PDK_ROOT"):
             raise ValueError("PDK_ROOT is not set, so Magic's tech file cannot be found")
@@ -281,8 +283,6 @@ def line_coupling(lines, mesh, shields, coefficients, reach=8.0):
     Where no met3 shield lies between them, a line under the mesh couples by area and by its
     edges, and a line beside the mesh by the fringe of each mesh edge within reach um of it.
     """
-    import klayout.db as db
-
     def region(boxes):
         return db.Region([db.Box(round(a * 1000), round(b * 1000), round(c * 1000), round(d * 1000))
                           for a, b, c, d in boxes]).merged()
@@ -299,8 +299,6 @@ def line_coupling(lines, mesh, shields, coefficients, reach=8.0):
 
 def _fringe(edges_of, onto, coefficient, reach):
     """aF of the fringe from every edge of one region onto the boxes of another that lie beyond it."""
-    import klayout.db as db
-
     total = 0.0
     for edge in edges_of.edges().each():
         horizontal = edge.dy() == 0

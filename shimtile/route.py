@@ -406,8 +406,7 @@ def _line_heights(g, count):
 def _control_lines(plan, trunk_x):
     """One met2 line for each bit with units in a row, from its trunk to the bit's last unit there."""
     g = plan.grid
-    contact = r("licon.1")
-    source_dx = unitinv.GATE_X - (unitinv.um(unitinv.LENGTH) // 2 + r("licon.11") + contact // 2)
+    source_dx, _ = unitinv.columns()
     pad = r("via.1a") // 2 + r("m2.4")
     half = r("m2.1") // 2
     for row in range(-place.RING, place.RING + 1):

@@ -5,8 +5,9 @@ import math
 import klayout.db as db
 
 from shimtile import place, route
-from shimtile.blocks.cdac7 import labels, landing
+from shimtile.blocks.cdac7 import drop_onto_plate, labels, landing
 from shimtile.cells import cmos, guardring, tgate, unitinv
+from shimtile.cells.site import snap
 from shimtile.cells.cmos import Column, Device
 from shimtile.draw import Drawing, to_dbu
 from shimtile.draw import rule_dbu as r
@@ -118,8 +119,7 @@ def _bottom_ties(drawing, plan):
     """The dummies of the lowest row join their plates, on vss, to the vss rail below them."""
     g = plan.grid
     frame = unitinv.frame(g)
-    contact = r("licon.1")
-    x_drain = unitinv.GATE_X + unitinv.um(unitinv.LENGTH) // 2 + r("licon.11") + contact // 2
+    _, x_drain = unitinv.columns()
     cut = r("via.1a") // 2
     pad_x, pad_y = cut + r("m2.4"), cut + r("m2.5")
     row = -place.RING
@@ -222,10 +222,6 @@ def draw(layout, w, name=None, switch=None):
     return drawing
 
 
-def snap(value):
-    return value // 5 * 5
-
-
 def _wire_top(drawing, plan, edge_cell, offset, turn):
     """top from a cover of the lowest core row, over the dummy ring on met5, to the switch's dummy.
 
@@ -257,13 +253,5 @@ def _wire_top(drawing, plan, edge_cell, offset, turn):
     drawing.box("met4", min(x, x_land) - width // 2, turn - width // 2, max(x, x_land) + width // 2, turn + width // 2)
     above = offset[1] + edge_cell.drawing.cell.bbox().top + 600
     drawing.box("met4", x_land - width // 2, above - width // 2, x_land + width // 2, turn + width // 2)
-    cut3 = r("via3.1") // 2
-    drawing.box("via3", x_land - cut3, above - cut3, x_land + cut3, above + cut3)
-    reach = cut3 + r("via3.5")
-    drawing.box("met3", x_land - reach, above - reach, x_land + reach, above + reach)
-    cut2 = r("via2.1a") // 2
-    y = plate.top - r("via2.5") - cut2
-    strap = cut2 + r("m3.4")
-    drawing.box("met3", x_land - strap, y - strap, x_land + strap, above)
-    drawing.box("via2", x_land - cut2, y - cut2, x_land + cut2, y + cut2)
+    drop_onto_plate(drawing, x_land, above, plate)
     return cover

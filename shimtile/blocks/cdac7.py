@@ -102,18 +102,21 @@ def wire_top(drawing, plan, array_cell, strip_cell, channel_y):
     x = plate.center().x // 5 * 5
     width = 2 * r("m4.1")
     drawing.box("met4", pad.left, channel_y - width // 2, x + width // 2, channel_y + width // 2)
-    cut3 = r("via3.1") // 2
-    drawing.box("via3", x - cut3, channel_y - cut3, x + cut3, channel_y + cut3)
-    reach = cut3 + r("via3.5")
-    drawing.box("met3", x - reach, channel_y - reach, x + reach, channel_y + reach)
-
-    # down on met3 onto the plate's upper end
-    cut2 = r("via2.1a") // 2
-    y = plate.top - r("via2.5") - cut2
-    strap = cut2 + r("m3.4")
-    drawing.box("met3", x - strap, y - strap, x + strap, channel_y)
-    drawing.box("via2", x - cut2, y - cut2, x + cut2, y + cut2)
+    drop_onto_plate(drawing, x, channel_y, plate)
     return cover
+
+
+def drop_onto_plate(drawing, x, y, plate):
+    """From met4 at (x, y) by via3 down on met3 to a via2 on a met2 plate's upper end."""
+    cut3 = r("via3.1") // 2
+    drawing.box("via3", x - cut3, y - cut3, x + cut3, y + cut3)
+    reach = cut3 + r("via3.5")
+    drawing.box("met3", x - reach, y - reach, x + reach, y + reach)
+    cut2 = r("via2.1a") // 2
+    low = plate.top - r("via2.5") - cut2
+    strap = cut2 + r("m3.4")
+    drawing.box("met3", x - strap, low - strap, x + strap, y)
+    drawing.box("via2", x - cut2, low - cut2, x + cut2, low + cut2)
 
 
 def wire_bits(drawing, plan, array_cell, strip_cell, rows):

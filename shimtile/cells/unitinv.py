@@ -76,6 +76,12 @@ def track_span(grid):
     return site.snap(low + 4), site.snap(high)
 
 
+def columns():
+    """x of the inverter's source and drain contact columns, either side of its gate."""
+    column = um(LENGTH) // 2 + r("licon.11") + r("licon.1") // 2
+    return GATE_X - column, GATE_X + column
+
+
 class _Cell:
     def __init__(self, drawing, grid, mirrored):
         self.drawing, self.grid, self.mirrored = drawing, grid, mirrored
@@ -156,9 +162,8 @@ def draw(layout, w, name=None, mirrored=False, gate=None, output=True, pins=True
 
     contact = r("licon.1")
     half_l = um(LENGTH) // 2
-    column = half_l + r("licon.11") + contact // 2
-    x_source, x_drain = GATE_X - column, GATE_X + column
-    reach = column + contact // 2 + r("licon.5a")
+    x_source, x_drain = columns()
+    reach = x_drain - GATE_X + contact // 2 + r("licon.5a")
     _devices(c, x_source, x_drain, reach)
 
     # gate and its contact between the devices, on the source side
