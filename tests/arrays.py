@@ -26,6 +26,14 @@ def case(name):
     return json.loads((CASES / name).read_text())
 
 
+def extent(placed, step, half):
+    """The columns and rows that sites are placed in, and the box of their units, in dbu."""
+    columns = sorted({i for i, _ in placed})
+    lines = sorted({j for _, j in placed})
+    return columns, lines, (columns[0] * step - half, lines[0] * step - half,
+                            columns[-1] * step + half, lines[-1] * step + half)
+
+
 def sites(rows):
     """{(i, j): code} with the centre site at (0, 0) and the first row on top; "." is empty."""
     half_i, half_j = len(rows[0]) // 2, len(rows) // 2
@@ -48,10 +56,7 @@ def draw(path, rows, w=4.0, shifts=None, shared=(), ring="vss", name="array"):
     drawing = Drawing(layout, name)
     placed = sites(rows)
     step, half = to_dbu(pitch(w)), to_dbu(w) // 2
-    columns = sorted({i for i, _ in placed})
-    lines = sorted({j for _, j in placed})
-    left, right = columns[0] * step - half, columns[-1] * step + half
-    bottom, top = lines[0] * step - half, lines[-1] * step + half
+    columns, lines, (left, bottom, right, top) = extent(placed, step, half)
 
     def moved(site):
         dx, dy = shifts.get(site, (0, 0))
@@ -97,10 +102,7 @@ def draw(path, rows, w=4.0, shifts=None, shared=(), ring="vss", name="array"):
 
 def capm_lanes(drawing, capm_nets, step, half):
     """capm nets by site: met4 lanes above (top) and below (vss) each row, joined by spines."""
-    columns = sorted({i for i, _ in capm_nets})
-    lines = sorted({j for _, j in capm_nets})
-    left, right = columns[0] * step - half, columns[-1] * step + half
-    bottom, top = lines[0] * step - half, lines[-1] * step + half
+    columns, lines, (left, bottom, right, top) = extent(capm_nets, step, half)
     for j in lines:
         y = j * step
         drawing.box("met4", left - 1100, y + half + 300, right, y + half + 600)
@@ -290,10 +292,7 @@ def draw_driven(path, rows, w=4.0, shifts=None, joined=(), ring="vss", name="arr
     drawing = Drawing(layout, name)
     placed = sites(rows)
     step, half = to_dbu(pitch(w)), to_dbu(w) // 2
-    columns = sorted({i for i, _ in placed})
-    lines = sorted({j for _, j in placed})
-    left, right = columns[0] * step - half, columns[-1] * step + half
-    bottom, top = lines[0] * step - half, lines[-1] * step + half
+    columns, lines, (left, bottom, right, top) = extent(placed, step, half)
 
     for (upper, lower), _ in SERIES_PAIRS:
         ends = [i for (i, _), code in placed.items() if code in (upper, lower)]

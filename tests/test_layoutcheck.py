@@ -165,6 +165,25 @@ def test_series_units_swapped(tmp_path, capsys):
         assert group_line(lines, name).endswith(f"off centre {pitch:.6f} um, dx 0.000000 um, dy {dy:.6f} um")
 
 
+def unlabelled_report(tmp_path, capsys, path, label, worst_group):
+    """The report of a copy with one label removed, which must read inf and name the worst group,
+    and the figures of the labelled layout."""
+    _, labelled, _ = run(path, capsys)
+    copy = tmp_path / "unlabelled.gds"
+    assert arrays.unlabel(path, copy, label) == 1
+    status, lines = report(copy, capsys)
+    assert status == 0
+    assert "centroid_error_um = inf" in lines
+    assert f"# worst_group: {worst_group}" in lines
+    return lines, labelled
+
+
+def assert_other_figures_kept(lines, labelled):
+    figures = dict(line.split(" = ") for line in lines if not line.startswith("#"))
+    assert {name: float(figures[name]) for name in FIGURES if name != "centroid_error_um"} == \
+        {name: value for name, value in labelled.items() if name != "centroid_error_um"}
+
+
 @pytest.mark.parametrize("label,worst_group,named", [
     ("b6", "bit6", ["bit6 has no units", "32 units in no group (capm on top, met3 on an unlabelled net)"]),
     ("top", "bit1", [f"bit{bit} has no units" for bit in range(1, 7)]
@@ -173,17 +192,9 @@ def test_series_units_swapped(tmp_path, capsys):
 ])
 def test_missing_label(tmp_path, capsys, label, worst_group, named):
     path = placement(tmp_path)
-    _, labelled, _ = run(path, capsys)
-    copy = tmp_path / "unlabelled.gds"
-    assert arrays.unlabel(path, copy, label) == 1
-    status, lines = report(copy, capsys)
-    assert status == 0
-    assert "centroid_error_um = inf" in lines
-    assert f"# worst_group: {worst_group}" in lines
+    lines, labelled = unlabelled_report(tmp_path, capsys, path, label, worst_group)
     assert problems(lines)[:len(named)] == named
-    figures = dict(line.split(" = ") for line in lines if not line.startswith("#"))
-    assert {name: float(figures[name]) for name in FIGURES if name != "centroid_error_um"} == \
-        {name: value for name, value in labelled.items() if name != "centroid_error_um"}
+    assert_other_figures_kept(lines, labelled)
 
 
 BIT3 = [(-2, 1), (2, 1), (-2, -1), (2, -1)]
@@ -503,17 +514,9 @@ def test_driven_centroid(tmp_path, capsys, shift, passes):
 ])
 def test_driven_missing_label(tmp_path, capsys, label, worst_group, named):
     path = driven(tmp_path)
-    _, labelled, _ = run(path, capsys)
-    copy = tmp_path / "unlabelled.gds"
-    assert arrays.unlabel(path, copy, label) == 1
-    status, lines = report(copy, capsys)
-    assert status == 0
-    assert "centroid_error_um = inf" in lines
-    assert f"# worst_group: {worst_group}" in lines
+    lines, labelled = unlabelled_report(tmp_path, capsys, path, label, worst_group)
     assert problems(lines) == named
-    figures = dict(line.split(" = ") for line in lines if not line.startswith("#"))
-    assert {name: float(figures[name]) for name in FIGURES if name != "centroid_error_um"} == \
-        {name: value for name, value in labelled.items() if name != "centroid_error_um"}
+    assert_other_figures_kept(lines, labelled)
 
 
 @pytest.mark.parametrize("bit2_shift,bit3_shift,worst_group,error", [
