@@ -32,7 +32,7 @@ Every layout is drawn by the project's own generators on the 5 nm grid. No kit P
 | carray7d_3p5, carray7d_4p3 | the 7-bit array on those unit cells, the control lines under the plates, a buffer for each bit below it in bit order, inside a p+ guard ring (doc/array.md) | top, d6 to d0, vref, vdd, vss |
 | cdac7 | the block: carray7_cdac7 above cdac7_strip, placed by shimtile/floorplan.py with the wiring channel between them, inside one p+ ring tied to vss | vin, top, sample, d6 to d0, vref, vdd, vss |
 
-The top plate (capm, through a via3 array to met4) is the `top` port and the met3 bottom plate is `bot`. The p+ ring is tied to vss and the n+ ring to vdd, both on met1. In the transistor cells every pfet sits in an nwell inside an n+ ring, and the whole cell inside a p+ ring. `sample` = 1 tracks vin onto top, and `d` = 1 puts the driver's output at vref. The switch is characterised in doc/switch.md. The cells unitcap_cdac7, carray7_cdac7 and cdac7_strip are drawn from cells/sizing.json, which `make sizing` writes. The schematics of carray7_cdac7 and cdac7_strip are written from the same file by cells/carray7_spice.py and cells/cdac7_strip_spice.py, which `make sizing` runs last, and that of unitcap_cdac7 follows it by hand, so LVS fails when the sizing moves and a schematic does not.
+The top plate (capm, through a via3 array to met4) is the `top` port and the met3 bottom plate is `bot`. The p+ ring is tied to vss and the n+ ring to vdd, both on met1. In the transistor cells every pfet sits in an nwell inside an n+ ring, and the whole cell inside a p+ ring. `sample` = 1 tracks vin onto top, and `d` = 1 puts the driver's output at vref. The rows are specified with vin driven through 50 ohm with 5 pF to vss at the pin. Without that capacitor, a resistive source of 20 ohm or more fails the pedestal row with vin near vss. The switch is characterised in doc/switch.md. The cells unitcap_cdac7, carray7_cdac7 and cdac7_strip are drawn from cells/sizing.json, which `make sizing` writes. The schematics of carray7_cdac7 and cdac7_strip are written from the same file by cells/carray7_spice.py and cells/cdac7_strip_spice.py, which `make sizing` runs last, and that of unitcap_cdac7 follows it by hand, so LVS fails when the sizing moves and a schematic does not.
 
 The sampling gate of cdac7 is built from the low-threshold forms of the 1.8 V devices, nfet_01v8_lvt and pfet_01v8_lvt, because a gate of nfet_01v8 and pfet_01v8 cannot meet tracking and pedestal together at ss, 1.62 V, 0 C, which the specification's range includes. Every other device stays nfet_01v8 or pfet_01v8. In cdac7_strip the driver outputs are named b0 to b6 after the bottom plates they drive.
 

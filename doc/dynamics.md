@@ -1,6 +1,6 @@
 # Dynamics
 
-The dynamic rows of cdac7 are judged on the extracted block, through its own switch, buffer and drivers, at every corner of the limits. Each bench is an ngspice deck or command in benches/ that drives the block's ports alone: `sample`, `vin` and d6 to d0, with vref tied to vdd. One LSB is vdd / 128 unless a row says otherwise.
+The dynamic rows of cdac7 are judged on the extracted block, through its own switch, buffer and drivers, at every corner of the limits. Each bench is an ngspice deck or command in benches/ that drives the block's ports alone: `sample`, `vin` and d6 to d0, with vref tied to vdd and vin from an ideal source. One LSB is vdd / 128 unless a row says otherwise.
 
 | Bench | Row | What it does |
 | --- | --- | --- |
